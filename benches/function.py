@@ -1,0 +1,59 @@
+"""function: the whole of rosds from power-up (DR-9).
+
+VDD ramps from 0 V in 200 ns through 1 ohm and 1 nH (the trim pins follow it through 1 kohm, as
+static CMOS levels do); the bias chain starts by itself; a -40 dBm 2.44 GHz tone from the 50 ohm
+port starts at TONE_S (a SIN with delay); the gain is the tone's amplitude at RFOUT over half the
+source EMF, from a DFT over the last 20 periods. Prints gain_db, the supply current just before
+the tone (idd_ma, for the record) and how far RFOUT's DC had settled by then."""
+
+import math
+
+import numpy as np
+
+from measure import raw, spectrum, twotone
+from benches import rf
+
+RAMP_S = 200e-9
+TONE_S = 1.0e-6        # the bias chain has settled well before (settle_us of the startup row)
+PERIODS = 20
+RUN_PERIODS = 60       # tone periods simulated; the DFT takes the last 20
+PIN_DBM = -40.0
+
+
+def bench():
+    run = rf.Run()
+    code = rf.trim_code(run.corner)
+    emf = twotone.available_power_emf(PIN_DBM, rf.RS)
+    period = 1 / rf.F0
+    stop = TONE_S + RUN_PERIODS * period
+    supply = f"pwl(0 0 {RAMP_S:.4g} {{vdd}})"
+    body = f"""
+{rf.dut(code, supply=supply)}
+VS src 0 dc 0 sin(0 {emf:.9g} {rf.F0:.6g} {TONE_S:.6g} 0 0)
+RS src rfin {rf.RS}
+.control
+save v(rfout) i(vsup)
+tran 10p {stop + 20e-12:.6g} 0 10p uic
+write function.raw v(rfout) i(vsup)
+.endc
+"""
+    run.ngspice("function", run.deck("function from power-up", body), minutes=20)
+    plot = raw.last_plot(run.dir / "function.raw", "Transient")
+    time, out, idd = plot["time"], plot["v(rfout)"], plot["i(vsup)"]
+    if time[-1] < stop:
+        raise rf.BenchError(f"the run ended at {time[-1]:.6g} s, before {stop:.6g} s")
+    window = PERIODS * period
+    tone = spectrum.coherent(time, out, stop - window, stop, 20 * PERIODS * 8)
+    gain = abs(tone.amplitude(rf.F0)) / (emf / 2)
+    if not gain > 0:
+        raise rf.BenchError("no tone at RFOUT")
+    before = (time > TONE_S - 50e-9) & (time < TONE_S)
+    drift = np.ptp(out[before])
+    rf.emit("gain_db", 20 * math.log10(gain))
+    rf.emit("idd_ma", -1e3 * float(np.mean(idd[before])))
+    rf.emit("rfout_drift_mv", 1e3 * drift)
+    rf.emit("trim_code", code)
+
+
+if __name__ == "__main__":
+    rf.main(bench)

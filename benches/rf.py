@@ -1,0 +1,129 @@
+"""The parts that rosds's command benches share: the run's corner, the trim code, the deck around
+the top cell, and ngspice runs that fail loudly.
+
+signoff runs each command bench once a corner (and a sample) from the project's root, with
+SIGNOFF_HEADER (models, temperature, vdd), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (the
+run's folder) set. The benches include spice/rosds.spice, the level above the leaves.
+"""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "rosds.spice"
+CODES = ROOT / "trim" / "codes.csv"
+F0 = 2.44e9          # the band centre
+RS = 50.0            # the source and port resistance
+CLOAD = "150f"       # the mixer's gm input
+T0_C = 16.85         # 290 K, the noise figure's reference temperature
+
+# ngspice lines that void a run. A failed measure is caught where it is read.
+FATAL = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*"
+                   r"|.*transient op.*|.*gmin stepping failed.*|.*source stepping failed.*|.*no such vector.*"
+                   r"|.*unable to open.*|.*could not find.*|.*unknown subckt.*|.*too (few|many) parameters.*)$")
+
+
+class BenchError(RuntimeError):
+    """The bench could not measure: the run, not the circuit, is at fault, or the circuit never did what is measured."""
+
+
+class Run:
+    """The corner and the files that signoff hands to a command bench."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset (use 'signoff sim signoff/rosds.toml BENCH')")
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.dir = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (self.header, self.netlist, TOP):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    def deck(self, title, body):
+        """A whole deck: the corner's header, the leaf cells, the top cell, then the bench's own lines."""
+        return "\n".join([f"* {title} at {self.corner}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                          f'.include "{TOP}"', body.strip(), ".end", ""])
+
+    def ngspice(self, name, text, minutes=10):
+        """Run one deck in the run's folder; return its log. Any error in the log, a non-zero exit or a
+        time-out raises BenchError, so no figure is printed from a broken run."""
+        deck, log = self.dir / f"{name}.sp", self.dir / f"{name}.log"
+        deck.write_text(text)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True,
+                                  timeout=minutes * 60, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice {name} did not finish in {minutes} minutes") from None
+        except FileNotFoundError:
+            raise BenchError("ngspice is not on PATH") from None
+        output = done.stdout + done.stderr
+        log.write_text(output)
+        if done.returncode != 0:
+            raise BenchError(f"ngspice {name} exited with {done.returncode}; see {log}")
+        if bad := FATAL.search(output):
+            raise BenchError(f"ngspice {name}: {bad[1].strip()[:160]}; see {log}")
+        return output
+
+
+def trim_code(corner):
+    """The corner's trim code from trim/codes.csv, the product's trim table."""
+    if not CODES.is_file():
+        raise BenchError(f"{CODES} is missing: run 'make trim'")
+    rows = [row for row in csv.DictReader(line for line in CODES.read_text().splitlines() if not line.startswith("#"))]
+    found = [row for row in rows if row.get("corner") == corner]
+    if len(found) != 1:
+        raise BenchError(f"{CODES} has {len(found)} rows for corner {corner}")
+    code = int(found[0]["code"])
+    if not 0 <= code <= 15:
+        raise BenchError(f"{CODES}: code {code} at {corner} is not 4 bits")
+    return code
+
+
+def dut(code, supply="{vdd}", load=CLOAD):
+    """rosds as the benches see it: VDD through 1 ohm and 1 nH, trim pins through 1 kohm from the
+    supply or ground, RFOUT loaded by the mixer's 150 fF. RFIN is left for the bench's source."""
+    lines = [f"VSUP vsup 0 {supply}", "RSUP vsup vsup1 1", "LSUP vsup1 vdd 1n",
+             "XDUT rfin rfout t0 t1 t2 t3 vdd 0 rosds"]
+    for bit in range(4):
+        lines.append(f"RT{bit} {'vsup' if code >> bit & 1 else '0'} t{bit} 1k")
+    if load:
+        lines.append(f"CLOAD rfout 0 {load}")
+    return "\n".join(lines)
+
+
+def measured(log, name):
+    """The value of a measure or print line 'name = number' in an ngspice log; a failed or missing one raises."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found or re.search(rf"(?im)^\s*\.?meas\w*\s+\w+\s+{re.escape(name)}\b.*failed", log):
+        raise BenchError(f"ngspice gave no value for {name}")
+    try:
+        value = float(found[-1].rstrip(","))
+    except ValueError:
+        raise BenchError(f"{name} = {found[-1]} is no number") from None
+    if value != value:
+        raise BenchError(f"{name} is NaN")
+    return value
+
+
+def emit(name, value, note=""):
+    """Print a figure the way signoff reads it."""
+    print(f"{name} = {value:.6g}" + (f"    {note}" if note else ""))
+
+
+def main(body):
+    """Run a bench's body; turn a BenchError into a message and a non-zero exit, as signoff wants."""
+    try:
+        body()
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,88 @@
+"""Two-tone linearity: IIP3, spur floor, IM3 slope, source EMF.
+
+With tones f_lo < f_hi of equal input power Pin (dBm, each tone) and output
+levels P in dB of one output quantity, the third-order intercept referred to
+the input, per side, is
+    IIP3_low  = Pin + (P(f_lo) - P(2 f_lo - f_hi)) / 2
+    IIP3_high = Pin + (P(f_hi) - P(2 f_hi - f_lo)) / 2
+and the judged figure is the lower of the two.
+"""
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import MeasureError
+
+
+@dataclass(frozen=True)
+class IIP3:
+    low_dbm: float    # from the IM3 product at 2 f_lo - f_hi
+    high_dbm: float   # from the IM3 product at 2 f_hi - f_lo
+    worst_dbm: float  # min(low, high)
+    worst_side: str   # 'low' or 'high'
+
+
+def iip3(spec, f1, f2, pin_dbm):
+    """Input IP3 (dBm) of both IM3 sides of a coherent Spectrum; tone order free."""
+    if f1 == f2:
+        raise MeasureError("the two tones must differ")
+    lo, hi = min(f1, f2), max(f1, f2)
+    low = pin_dbm + (spec.dbv(lo) - spec.dbv(2 * lo - hi)) / 2.0
+    high = pin_dbm + (spec.dbv(hi) - spec.dbv(2 * hi - lo)) / 2.0
+    side = "low" if low <= high else "high"
+    return IIP3(float(low), float(high), float(min(low, high)), side)
+
+
+def mixing_bins(spec, f1, f2, max_order):
+    """Bins of all |m f1 + n f2| with |m| + |n| <= max_order (DC included)."""
+    k1, k2 = spec.index(f1), spec.index(f2)
+    return {abs(m * k1 + n * k2)
+            for m in range(-max_order, max_order + 1)
+            for n in range(-(max_order - abs(m)), max_order - abs(m) + 1)}
+
+
+def floor_dbc(spec, f1, f2, f_low, f_high, max_order=9):
+    """Largest non-mixing bin in [f_low, f_high], dB below the weaker tone."""
+    if f_low > f_high or f_high > spec.freqs[-1]:
+        raise MeasureError(f"band {f_low:g} .. {f_high:g} Hz is empty or beyond "
+                           f"{spec.freqs[-1]:g} Hz")
+    skip = mixing_bins(spec, f1, f2, max_order)
+    ks = [k for k in range(int(np.ceil(f_low / spec.df - 1e-9)),
+                           int(np.floor(f_high / spec.df + 1e-9)) + 1) if k not in skip]
+    if not ks:
+        raise MeasureError(f"band {f_low:g} .. {f_high:g} Hz holds no bin that is "
+                           f"not a mixing product of order <= {max_order}")
+    spur = np.max(np.abs(spec.bins[ks]))
+    ref = min(abs(spec.amplitude(f1)), abs(spec.amplitude(f2)))
+    if spur == 0.0 or ref == 0.0:
+        raise MeasureError("zero spur or tone amplitude: no dBc value")
+    return 20.0 * np.log10(spur / ref)
+
+
+@dataclass(frozen=True)
+class Slope:
+    lsq: float         # least-squares slope of P3 against Pin, dB/dB
+    local: np.ndarray  # slopes between neighbouring powers, ascending Pin
+    worst: float       # the local slope farthest from 3
+
+
+def im3_slope(pins_dbm, p3_dbm):
+    """IM3 slope dP3/dPin: least squares, local, and worst local (judged)."""
+    pin, p3 = np.asarray(pins_dbm, float), np.asarray(p3_dbm, float)
+    if pin.shape != p3.shape or pin.ndim != 1 or len(pin) < 3:
+        raise MeasureError(f"need >= 3 (Pin, P3) pairs, got {pin.shape} and {p3.shape}")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(p3))):
+        raise MeasureError("non-finite tone or IM3 power")
+    order = np.argsort(pin)
+    pin, p3 = pin[order], p3[order]
+    if np.any(np.diff(pin) == 0):
+        raise MeasureError("repeated tone power")
+    local = np.diff(p3) / np.diff(pin)
+    lsq = np.polyfit(pin, p3, 1)[0]
+    return Slope(float(lsq), local, float(local[np.argmax(np.abs(local - 3.0))]))
+
+
+def available_power_emf(pin_dbm, r=50.0):
+    """Peak EMF V of a source of resistance r with available power
+    P = V^2 / (8 r), P = 1 mW * 10^(pin_dbm / 10)."""
+    return np.sqrt(8.0 * r * 1e-3 * 10.0 ** (pin_dbm / 10.0))

@@ -1,0 +1,14 @@
+* 6 dB pi pad (as pad_sp.cir) between a 50 ohm source and a 50 ohm load: noise
+* Pad at 290 K, source left at the circuit's 27 C: F = 300.15/290 + L - 1.
+V1 emf 0 dc 0 ac 1
+Rs emf p1 50
+R1 p1 0 150.476 dtemp=-10.15
+R2 p1 p2 37.3519 dtemp=-10.15
+R3 p2 0 150.476 dtemp=-10.15
+RL p2 0 50 noisy=0
+.control
+noise v(p2) V1 lin 3 2.3e9 2.5e9
+setplot previous
+write pad_noise_hot_source.raw
+.endc
+.end

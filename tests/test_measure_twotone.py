@@ -1,0 +1,141 @@
+"""Coherent spectrum and two-tone figures against known answers."""
+import numpy as np
+import pytest
+
+from measure import (MeasureError, available_power_emf, coherent, floor_dbc, iip3,
+                     im3_slope)
+
+F1, F2 = 2.42e9, 2.46e9            # tones; window 10 .. 60 ns gives df = 20 MHz
+T0, T1, N = 10e-9, 60e-9, 4096
+R = 50.0
+
+
+def ngspice_like_grid(t_stop=60e-9, seed=1):
+    """Irregular increasing time points 0 .. t_stop, steps of 1 to 6 ps."""
+    steps = np.random.default_rng(seed).uniform(1e-12, 6e-12, int(t_stop / 3e-12))
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(t[t < t_stop], t_stop)
+
+
+def dbm_of_emf(a):
+    """Available power (dBm) of a peak EMF a in R: P = a^2 / (8 R)."""
+    return 10 * np.log10(a ** 2 / (8 * R) / 1e-3)
+
+
+# y = a1 x + a3 x^3, x = A (cos w1 t + cos w2 t): IM3 = (3/4) a3 A^3 per side,
+# input IP3 amplitude A_ip3 = sqrt(4 |a1| / (3 |a3|)).
+A1, A3 = 10.0, -10.0 * 4 / (3 * 0.5 ** 2)     # A_ip3 = 0.5 V EMF
+A_IP3 = np.sqrt(4 * abs(A1) / (3 * abs(A3)))
+A = A_IP3 / 100                                # 40 dB below the intercept
+
+
+def two_tone_spectrum(extra_side=None):
+    """Spectrum of the cubic; extra_side 'low'/'high' doubles that IM3 product."""
+    t = ngspice_like_grid()
+    x = A * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+    y = A1 * x + A3 * x ** 3
+    if extra_side:
+        f = 2 * F1 - F2 if extra_side == "low" else 2 * F2 - F1
+        y += 0.75 * A3 * A ** 3 * np.cos(2 * np.pi * f * t)
+    return coherent(t, y, T0, T1, N)
+
+
+def test_known_cubic_iip3():
+    r = iip3(two_tone_spectrum(), F1, F2, dbm_of_emf(A))
+    assert A_IP3 == pytest.approx(0.5)
+    assert r.low_dbm == pytest.approx(dbm_of_emf(A_IP3), abs=0.05)
+    assert r.high_dbm == pytest.approx(dbm_of_emf(A_IP3), abs=0.05)
+    assert dbm_of_emf(A) == pytest.approx(dbm_of_emf(A_IP3) - 40)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)])
+def test_worse_side_is_chosen(side, tones):
+    r = iip3(two_tone_spectrum(side), *tones, dbm_of_emf(A))
+    assert r.worst_side == side
+    assert r.worst_dbm == pytest.approx(dbm_of_emf(A_IP3) - 10 * np.log10(2), abs=0.05)
+    other = r.high_dbm if side == "low" else r.low_dbm
+    assert other == pytest.approx(dbm_of_emf(A_IP3), abs=0.05)
+
+
+def test_swapped_tones_same_iip3():
+    spec = two_tone_spectrum("high")
+    assert iip3(spec, F1, F2, -40.0) == iip3(spec, F2, F1, -40.0)
+
+
+def test_spectrum_amplitude_and_coherence():
+    t = ngspice_like_grid()
+    spec = coherent(t, 0.3 + 0.7 * np.sin(2 * np.pi * F1 * t), T0, T1, N)
+    assert spec.df == pytest.approx(20e6)
+    phase = np.exp(2j * np.pi * F1 * T0)       # phase is referred to t_start
+    assert spec.amplitude(F1) == pytest.approx(-0.7j * phase, abs=1e-6)
+    assert spec.amplitude(0.0) == pytest.approx(0.3, abs=1e-6)
+    assert spec.dbv(F1) == pytest.approx(20 * np.log10(0.7), abs=1e-4)
+    with pytest.raises(MeasureError, match="not coherent"):
+        spec.amplitude(F1 + 1e6)
+
+
+def test_spectrum_rejects_bad_input():
+    t = ngspice_like_grid()
+    y = np.cos(2 * np.pi * F1 * t)
+    with pytest.raises(MeasureError, match="does not cover"):
+        coherent(t, y, T0, 61e-9, N)
+    t_bad = t.copy()
+    t_bad[100] = t_bad[99]
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        coherent(t_bad, y, T0, T1, N)
+
+
+def spur_spectrum():
+    """Tones 1 and 0.5, a large IM5 (a mixing product, to be ignored) and a
+    spur of 1e-4 at 2.60 GHz (bin 130, no product of order <= 9 of 121, 123)."""
+    t = ngspice_like_grid()
+    y = (np.cos(2 * np.pi * F1 * t) + 0.5 * np.cos(2 * np.pi * F2 * t)
+         + 1e-2 * np.cos(2 * np.pi * (3 * F1 - 2 * F2) * t)
+         + 1e-4 * np.cos(2 * np.pi * 2.60e9 * t))
+    return coherent(t, y, T0, T1, N)
+
+
+def test_floor_finds_planted_spur():
+    level = floor_dbc(spur_spectrum(), F1, F2, 2.30e9, 2.70e9)
+    assert level == pytest.approx(20 * np.log10(1e-4 / 0.5), abs=0.1)
+
+
+def test_floor_raises_on_band_of_products_only():
+    with pytest.raises(MeasureError, match="no bin"):
+        floor_dbc(spur_spectrum(), F1, F2, 2.38e9, 2.38e9)
+
+
+PINS = np.array([-30.0, -25.0, -20.0])
+LINE = 3 * PINS - 10.0
+
+
+def test_clean_slope_is_three():
+    s = im3_slope(PINS, LINE)
+    assert s.lsq == pytest.approx(3.0) and s.worst == pytest.approx(3.0)
+
+
+def test_null_at_middle_point_is_not_hidden():
+    p3 = LINE + 20 * np.log10([0.060, 0.031, 0.060])
+    s = im3_slope(PINS, p3)
+    assert s.lsq == pytest.approx(3.0)
+    np.testing.assert_allclose(s.local, [1.853, 4.147], atol=1e-3)
+    assert abs(s.worst - 3.0) > 1.1
+
+
+def test_unequal_local_slopes_either_order():
+    p3 = LINE + 20 * np.log10([0.060, 0.045, 0.080])
+    fwd, rev = im3_slope(PINS, p3), im3_slope(PINS[::-1], p3[::-1])
+    assert fwd.worst == rev.worst == pytest.approx(3 + 20 * np.log10(0.080 / 0.045) / 5)
+
+
+@pytest.mark.parametrize("pins, p3", [([-30, -25], [0, 15]), ([-30, -30, -20], [0, 1, 2]),
+                                      ([-30, -25, -20], [0, np.nan, 30])])
+def test_slope_rejects_bad_input(pins, p3):
+    with pytest.raises(MeasureError):
+        im3_slope(pins, p3)
+
+
+def test_available_power_emf():
+    assert available_power_emf(0.0) == pytest.approx(np.sqrt(8 * 50 * 1e-3))
+    assert available_power_emf(-30.0, r=75) == pytest.approx(np.sqrt(8 * 75 * 1e-6))

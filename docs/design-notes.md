@@ -1,0 +1,103 @@
+# rosds design notes
+
+Each design failure met on the way: what failed, its cause, its fix. Figures come from the
+schematic (kind models, no layout yet) unless a note says otherwise; "exploration" means a
+scratch netlist of the LNA core with ideal bias sources, run while sizing, not the product
+netlist, and not kept.
+
+## The plan's port list had no pin for the cascode node
+- What failed: the architecture gives `lna_main` the ports `g s d cas vss`, yet M1's and M3's
+  drains join at M2's source, which then has no pin for lna_aux's drain.
+- Fix: `lna_main g s d cas vss mid`, mid appended so the plan's order stands.
+
+## M3 in weak inversion with k near 0.5 cancelled too little (DR-4)
+- What failed: with M3 of 256 um and k near 0.6 (Cc 0.5 pF), M3's third-order drain current was
+  about a sixth of M1's in exploration two-tone runs at tt: the IIP3 moved by under 1 dB over the
+  whole bias range.
+- Cause: the review's weak-inversion law g3 = I/(6 (n UT)^3) holds in this kit only below about
+  0.2 uA/um; above it g3 peaks near 1e-3 A/V^3 per um of width (moderate inversion). M1's residual,
+  g3 plus the g2 that the degeneration feeds back, is near 0.2 A/V^3, so M3 needs several hundred um
+  driven nearly fully.
+- Fix: M3 650 um (325 fingers of 2 um), Cc 4 pF for k near 0.88. A design sweep (W3 400, 500 and
+  650 um; Cc 4 and 8 pF; L1/(L1+L2) 0.65, 0.75, 0.85; the input retuned each time) kept the
+  650 um, 4 pF, 0.65 set, the only one whose two-tone optimum lay inside the DAC's span at all three
+  corners in exploration. M3's gate capacitance now serves as the plan's Cex, which is left out.
+
+## L1 + L2 near 0.7 nH rotated too little (DR-3)
+- What failed: at L1 + L2 = 0.8 nH, M3's third-order current reached M1's only at the wrong phase:
+  the residual did not drop below half.
+- Fix: L1 = 2.63 nH, L2 = 1.42 nH (w L1 g1_M1 near 1.7), as the MDS paper's own choice of a few nH
+  suggests. The input still matches (S11 under -23 dB at tt) with Lg = 6.66 nH; Lg's loss
+  (12.8 ohm at Q = 8) costs NF, which stays under 3.4 dB at tt (small_signal, schematic).
+
+## M1 at the edge of saturation
+- What failed: with vcas 0.2 V below VDD and M2 the size of M1, M1's drain sat at 0.29 to 0.31 V:
+  M1's in-circuit g3 was -0.36 to -0.39 A/V^3 (trim bench fits), its g2 near zero, and the
+  baseline IIP3 3 dB lower; at ss (1.08 V, -40 C) mid fell to 0.20 V, under M1's saturation
+  voltage. The bias chain could not keep vcas 0.1 V below VDD and mid above saturation there.
+- Fix: M2 256 um (its Vgs 60 mV lower), bias_mirror's M2 replicas at M2's density, RY 1.3 times
+  longer: mid 0.38 V at tt (supply bench), M1's g3 -0.20 A/V^3.
+
+## A Q = 8 drain tank alone moved 2 dB with the capacitor corner
+- Cause: the kit's MIM moves +-10% (cap wcs/bcs), the tank's frequency +-5%, against a tank
+  bandwidth of 300 MHz.
+- Fix: Ld 2 nH with a 590 ohm rppd across it, loaded Q near 5.6; the tank peaks at 2.40 to 2.44 GHz
+  at tt. The first cut's 293 ohm gave 12.0 dB at tt and -40 C (just under the 12 dB row); 590 ohm
+  gave 14.2 to 14.6 dB and lowered the load's noise (NF 3.59 to 2.83 dB at 27 C), but cost
+  output-limited IIP3 (tt: 9.1 dBm at the best code, and the MDS benefit fell to 5.9 dB); 430 ohm
+  aims the plan's 13.5 dB: 13.4 to 13.8 dB at tt, IIP3 11.4 dBm, benefit 7.9 dB.
+
+## The follower is DC-coupled
+- The drain node d sits at VDD in DC; an AC-coupled gate could be biased no higher, so Cs buys
+  nothing and is left out. The follower's output sits at 0.42 V at ss and -40 C (0.6 V at tt):
+  its room at -20 dBm is printed by im3_sweep (DR-2).
+
+## The trim's DC criteria miss the two-tone optimum
+- What failed: on the product netlist at tt the plain balance g3_M1 + |k|^3 g3_M3 picks code 1 and
+  the equation-12 residual |eps| code 0, while the two-tone optimum is code 5 (runs/trim_sweep.csv:
+  code 0 3.53 dBm, code 5 11.40 dBm, schematic).
+- Cause: M3 works on the plateau of its g3, where its g3 hardly moves with the code and what moves
+  the third-order current is M3's g2 and gate charge and M1's drain and body terms. A numerical
+  Volterra of both devices on the .ac network (exploration: drain current in vgs, vds and vbs,
+  gate charge in vgs) still missed the baseline IIP3 by 2 to 3 dB and the trend with the code.
+- Fix for the first cut: the search picks the code whose M3 DC current is nearest 0.47 mA, where
+  the optimum lay at tt and ff_hot; both DC residuals are printed beside it. At ss_cold the rule
+  picks code 11 (3.85 dBm) where code 6 is best (6.19 dBm), 2.3 dB short (runs/trim_sweep.csv).
+  The optimum M3 current rises with temperature (about 0.27, 0.44 and 0.49 mA at -40, 27 and
+  85 C), which a constant target ignores. The model's full
+  residual is to replace the rule (signoff/pending).
+
+## Trim sweeps found no operating point at ss_cold
+- What failed: DC sweeps of the gate sources from -60 mV found no operating point at some codes at
+  ss_cold; ngspice fell back to a transient operating point (the bench refuses it).
+- Fix: each sweep starts at the operating point and runs outwards, from nodesets taken from a
+  first operating-point run.
+
+## ngspice 45 and the source resistor's noise temperature (DR-6)
+- What failed: an instance `temp=16.85` on a resistor gives its noise at TNOM + temp (317 K), not
+  290 K (measure tests pin it). A matched load at 290 K doubles the output noise.
+- Fix: the source resistor is `noisy=0` and NF = 1 + S_in/(4 k T0 Rs), the same as a source at
+  290 K at any corner temperature; the 150 fF load is noiseless.
+- After `ac` then `noise` in one deck, `setplot previous` selected the AC plot: the bench names
+  `noise1`.
+
+## The bias chain (beta_ref, bias_mirror)
+- A plain beta multiplier gave 37 %/V of I_REF against VDD (this kit's NMOS lose 0.15 of their
+  current per volt at L = 2 um): resistor-biased low-voltage cascodes and L = 4 um PMOS give 6.6 %/V.
+- The start-up stayed on and I_REF came out twice too high with a weak sense device: the sense
+  device now sits on MA's gate at MA's density.
+- A one-finger M1 replica (K = 64) gave 4.1 % sigma of M1's current: K = 32 as two instances, 3.2 %.
+- Left open: the constant-gm reference runs 0.64 times at ss_cold and 1.51 times at ff_hot; M1
+  carries 4.4 mA at ss_cold and 10.4 mA at ff_hot (trim bench), since M1 is velocity-saturated and
+  its gm does not follow the constant-gm law. A CTAT share in beta_ref is the candidate fix.
+
+## The DAC (dac4)
+- The on switch (gate at VSS, well at VDD) conducts only a body-affected threshold above ground, so
+  each unit keeps 0.40 V, not 0.48 V, at ss_cold full scale: still saturated (0.16 V to spare).
+- The LSB was doubled to 6.4 uA with the wider M3 (the DAC's span must pass the optimum at every
+  corner); the units became two 3 um fingers so their density, Vgs and Vdsat stay.
+
+## Run time
+- Two tones at a 1 ps step took 75 s at one corner on the product netlist; at 2 ps, 40 s with the
+  numerical floor at -90 dBc (two_tone, tt).
+- The function bench (1.03 us at a 10 ps step limit) takes about 100 s at one corner.
