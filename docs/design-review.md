@@ -15,7 +15,7 @@ each finding with the test or run that answers it and its result. Figures are fr
 | DR-4 | M3's drive, span and order | k from .ac printed by `trim` (0.86 to 0.89); DAC span 0 to 96 uA reaching past the optimum at every corner (`trim_sweep`); `im3_sweep` at ss_cold | the weak-inversion premise fails in this kit (design notes): M3 650 um, k near 0.88; the model with M3's g2 is not built yet |
 | DR-5 | A DC sweep of the input can't see M3 | `trim` builds its own DC decks from the leaves with the bias chain live and a DC source in series with each gate feed; codes per corner in trim/codes.csv | codes differ by corner: tt 5, ss_cold 11, ff_hot 3. The residual does not choose yet (design notes: the rule is an M3-current target) |
 | DR-6 | Gain and NF into the wrong load and source temperature | `small_signal`: 150 fF alone in .ac/.noise, noiseless source and F = 1 + S/(4 k T0 Rs); .sp in its own deck; measure test: an attenuator's NF equals its loss | test passes (6.000 dB pad, within 0.001 dB); ngspice 45's instance temp= found wrong for noise (design notes) |
-| DR-7 | Grounding M3's gate detunes the input | `mds_benefit` at code 0 (dac4 delivers nothing, vaux at VSS through M3r, Cc and M3 kept), prints gain_delta_db; project row mds_gain_delta within 0.5 dB | see README |
+| DR-7 | Grounding M3's gate detunes the input | `mds_benefit` at code 0 (dac4 delivers nothing, vaux at VSS through M3r, Cc and M3 kept), prints gain_delta_db; project row mds_gain_delta within 0.5 dB | signoff run of 2026-12-23, tt, schematic: vaux 5 mV and M3 5.7 nA at code 0; gain 13.82 dB trimmed, 13.35 dB off (delta 0.46 dB, met); IIP3 11.40 against 3.53 dBm |
 | DR-8 | Yield samples miss the bias-chain mismatch | the model bench | not yet: the model is work order 3 (signoff/pending) |
 | DR-9 | function bench too long | 200 ns VDD ramp, delayed tone, DFT over the last 20 periods; project row startup_fast (reference settled within 1 us of a 200 ns ramp); `.ci/run` prints each configuration's minutes | function about 100 s at one corner; startup_fast: README |
 | DR-10 | The staleness check repeats the DC method | `make trim-check` / `make trim-sweep`: two tones at the tabled code and the others (runs/trim_sweep.csv) | the trim sweep covers the neighbours too: tabled code best at tt and ff_hot; at ss_cold code 6 is best, 2.3 dB above the tabled 11 (recorded, schematic) |
