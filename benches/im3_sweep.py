@@ -2,33 +2,36 @@
 code. Prints slope_db_per_db, the local slope (between neighbouring powers) farthest from 3 dB/dB:
 a least-squares slope over three points depends on the end points alone and would hide a null at
 -25 dBm (second review of the plan, case 3); the least-squares slope is printed beside it.
-Also prints the peak two-tone swing at -20 dBm at the drain node d and at RFOUT, as a share of each
+Each power prints its own floor; an IM3 product less than 10 dB above it gives no slope, and the
+bench fails naming it. Also prints the peak two-tone swing at -20 dBm at the drain node d and at RFOUT, as a share of each
 node's room (DR-2): at d, M2's drain-source voltage above its saturation voltage; at RFOUT, the
-sink's drain-source voltage above its saturation voltage; both from the operating point."""
+voltage across the follower's resistive sink, where its current would stop; both from the
+operating point. The three powers run side by side (DR-14)."""
+
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from measure import twotone
+from measure import MeasureError, twotone
 from benches import rf, tones
 
 POWERS = (-30.0, -25.0, -20.0)
 M2 = "@n.xdut.xmain.xm2.nsg13_lv_nmos"
-SINK = "@n.xdut.xbuf.xmsk.nsg13_lv_nmos"
 
 
 def rooms(run, code):
-    """Operating-point room at d and RFOUT: vds - vdsat of M2 and of the follower's sink."""
+    """Operating-point room at d and RFOUT: vds - vdsat of M2, and RFOUT's voltage over the sink."""
     body = f"""
 {rf.dut(code)}
 RS rfin 0 {rf.RS}
 .control
 op
-print {M2}[vds] {M2}[vdss] {SINK}[vds] {SINK}[vdss] v(rfout) v(xdut.d)
+print {M2}[vds] {M2}[vdss] v(rfout) v(xdut.d)
 .endc
 """
     log = run.ngspice("rooms", run.deck("operating point rooms", body))
     room_d = rf.measured(log, f"{M2}[vds]") - rf.measured(log, f"{M2}[vdss]")
-    room_out = rf.measured(log, f"{SINK}[vds]") - rf.measured(log, f"{SINK}[vdss]")
+    room_out = rf.measured(log, "v(rfout)")
     if room_d <= 0 or room_out <= 0:
         raise rf.BenchError(f"no room at the operating point: d {room_d:.3f} V, RFOUT {room_out:.3f} V")
     return room_d, room_out
@@ -45,18 +48,26 @@ def peak_swing(plot, node):
 def bench():
     run = rf.Run()
     code = rf.trim_code(run.corner)
+    def point(pin):
+        nodes = ("v(rfout)", "v(xdut.d)") if pin == max(POWERS) else ("v(rfout)",)
+        return pin, tones.iip3_point(run, code, pin, f"im3_{int(-pin)}", nodes)
+
+    with ThreadPoolExecutor(len(POWERS)) as pool:
+        points = dict(pool.map(point, POWERS))
     p3 = {"low": [], "high": []}
     for pin in POWERS:
-        top = pin == max(POWERS)
-        nodes = ("v(rfout)", "v(xdut.d)") if top else ("v(rfout)",)
-        result, _, spectra, plot = tones.iip3_point(run, code, pin, f"im3_{int(-pin)}", nodes)
-        out = spectra["v(rfout)"]
-        p3["low"].append(out.dbv(2 * tones.F1 - tones.F2))
-        p3["high"].append(out.dbv(2 * tones.F2 - tones.F1))
-        if top:
-            room_d, room_out = rooms(run, code)
-            swing_d, swing_out = peak_swing(plot, "v(xdut.d)"), peak_swing(plot, "v(rfout)")
+        result, floor, spectra, _ = points[pin]
+        rf.emit(f"floor_{int(-pin)}_dbc", floor)
+        try:
+            levels = twotone.im3_above_floor(spectra["v(rfout)"], tones.F1, tones.F2, floor)
+        except MeasureError as error:
+            raise rf.BenchError(f"at {pin:g} dBm: {error}") from None
+        for side in p3:
+            p3[side].append(levels[side])
         rf.emit(f"iip3_at_{int(-pin)}_dbm", result.worst_dbm)
+    plot = points[max(POWERS)][3]
+    room_d, room_out = rooms(run, code)
+    swing_d, swing_out = peak_swing(plot, "v(xdut.d)"), peak_swing(plot, "v(rfout)")
     # Each side's local slopes; the figure is the one farthest from 3 over both sides.
     slopes = {side: twotone.im3_slope(list(POWERS), levels) for side, levels in p3.items()}
     worst = max((slope.worst for slope in slopes.values()), key=lambda value: abs(value - 3.0))

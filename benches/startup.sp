@@ -11,7 +11,7 @@ rosds startup: beta_ref and bias_mirror from a VDD ramp, with the LNA's loads on
 *   iref_vdd_pct_per_v   the reference current's sensitivity to VDD, from a DC sweep of the
 *                   supply over 1.08 to 1.32 V (conducting state), in % of I_REF per volt
 *   ibias_ua        the bias chain's own supply current at the end of the 20 us ramp run: the
-*                   VDD current less the currents delivered at ibuf and idac, in uA
+*                   VDD current less the current delivered at idac, in uA
 * A run fails when the operating point is not conducting, when a measure fails, or when the
 * current is still outside the 2% band near the end of a run (never settled): the deck then
 * prints no settle figure and forces an ngspice error, which voids the run.
@@ -26,9 +26,8 @@ Lsup vl vdd 1n
 * The blocks under test. Vir is an ammeter (0 V) in the reference line, bench side.
 XREF iref vdd 0 beta_ref
 Vir iref irefm 0
-XBIAS irefm vg1 vcas ibufm idacm vdd 0 bias_mirror
-* Ammeters (0 V) in the ibuf and idac lines, to take their delivered currents out of ibias_ua.
-Vib ibufm ibuf 0
+XBIAS irefm vg1 vcas idacm vdd 0 bias_mirror
+* Ammeter (0 V) in the idac line, to take its delivered current out of ibias_ua.
 Vid idac idacm 0
 *
 * Loads as in rosds:
@@ -38,16 +37,14 @@ XRB1 vg1 g1 0 rppd w=0.5u l=19.5u
 XCG1 g1 0 cap_cmim w=12u l=12u
 * vcas onto a 5 pF MIM (M2's gate decoupling).
 XCCAS vcas 0 cap_cmim w=57.7u l=57.7u
-* ibuf into a diode-connected NMOS like sf_buf's (2 fingers of 2 um x 0.26 um).
-XMDB ibuf ibuf 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
-* idac out of a diode-connected PMOS from VDD like dac4's unit reference (node near VDD - 0.5 V).
-XMDD idac idac vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* idac out of dac4's reference unit, diode-connected from VDD (node near VDD - 0.5 V).
+XMDD idac idac vdd vdd sg13_lv_pmos w=6u l=4u ng=2
 *
 * The conducting state of beta_ref's loop: NMOS gate near 0.4 V, PMOS gate near VDD - 0.5 V.
 .nodeset v(xref.ng)=0.4 v(xref.a)=0.55 v(xref.pg)={vdd-0.5} v(xref.x)=0
 *
 .control
-save v(vdd) i(vir) v(vg1) v(vcas) i(vsup) i(vib) i(vid)
+save v(vdd) i(vir) v(vg1) v(vcas) i(vsup) i(vid)
 * --- the conducting operating point ---
 op
 let iop = i(vir)
@@ -79,9 +76,8 @@ let ir = i(vir)
 meas tran vfin avg v(vdd) from=28e-6 to=30e-6
 meas tran ifin avg i(vir) from=28e-6 to=30e-6
 meas tran isup avg i(vsup) from=28e-6 to=30e-6
-meas tran iib avg i(vib) from=28e-6 to=30e-6
 meas tran iid avg i(vid) from=28e-6 to=30e-6
-let ibias_ua = (-isup - iib - iid)/1e-6
+let ibias_ua = (-isup - iid)/1e-6
 echo "ibias_ua = $&ibias_ua"
 let v95 = 0.95*vfin
 meas tran t95 when v(vdd)=$&v95 rise=1

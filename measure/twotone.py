@@ -59,6 +59,23 @@ def floor_dbc(spec, f1, f2, f_low, f_high, max_order=9):
     return 20.0 * np.log10(spur / ref)
 
 
+def im3_above_floor(spec, f1, f2, floor, margin_db=10.0):
+    """Both IM3 products in dB of the waveform's unit (as Spectrum.dbv), each checked to stand at
+    least margin_db above the run's floor (dBc against the weaker tone); a product closer to it is
+    no measurement and raises, naming it."""
+    lo, hi = min(f1, f2), max(f1, f2)
+    ref = min(spec.dbv(lo), spec.dbv(hi))
+    levels = {}
+    for side, f in (("low", 2 * lo - hi), ("high", 2 * hi - lo)):
+        level = 20.0 * np.log10(max(abs(spec.amplitude(f)), 1e-300))
+        if level - ref - floor < margin_db:
+            raise MeasureError(f"the {side} IM3 product at {f / 1e9:.4g} GHz is {level - ref:.1f} dBc, "
+                               f"{level - ref - floor:.1f} dB above the run's floor of {floor:.1f} dBc "
+                               f"(at least {margin_db:g} dB needed)")
+        levels[side] = level
+    return levels
+
+
 @dataclass(frozen=True)
 class Slope:
     lsq: float         # least-squares slope of P3 against Pin, dB/dB

@@ -1,17 +1,16 @@
 * bias_mirror: hands beta_ref's I_REF to the LNA: M1's gate bias, M2's cascode bias, and the
-* bias currents of sf_buf and dac4. Every output follows I_REF over corners.
+* bias current of dac4. Every output follows I_REF over corners.
 * Ports: iref  (in: I_REF = 20 uA at tt from beta_ref, into a cascoded NMOS diode; the node
 *              is also the cascode gate bias of the NMOS mirror, near 0.5 V),
 *        vg1   (out: M1's gate bias, through Rb1 at the top; no DC load),
 *        vcas  (out: M2's gate bias, through Rcas onto a MIM at the top; no DC load),
-*        ibuf  (out: 100 uA at tt SOURCED into sf_buf's NMOS diode, node near 0.6 V),
 *        idac  (out: 6.4 uA at tt SUNK from dac4's PMOS diode, node near VDD - 0.5 V),
 *        vdd, vss.
-* M1 (lna_main) is 64 fingers of 2 um x 0.13 um at 7.0 mA, its source 7.2 ohm above VSS (the
+* M1 (lna_main) is 64 fingers of 2 um x 0.13 um at 7.0 mA, its source 3.6 ohm above VSS (the
 * DC resistance of L1 + L2); M2 is the same size and carries M1 plus M3 (7.4 to 7.9 mA).
 * M1's replica is K = 32 times smaller (two 2 um x 0.13 um fingers); the cascode-bias stack
-* is 64 times smaller than M2 (one finger).
-.subckt bias_mirror iref vg1 vcas ibuf idac vdd vss
+* is 64 times smaller than M2 (two fingers).
+.subckt bias_mirror iref vg1 vcas idac vdd vss
 *
 * --- Input: cascoded NMOS diode, 1 um x 2 um fingers (W/L 12.5 at 20 uA: weak-moderate
 * inversion, Vgs near 0.33 V) ---
@@ -39,8 +38,6 @@ XMCD idac iref xd vss sg13_lv_nmos w=8u l=2u ng=8
 * Vsd at L = 2 um against 10 %/V at 1 um, and every output here sees VDD's swing ---
 * MPD: the diode, 8 fingers at 20 uA.
 XMPD pb pb vdd vdd sg13_lv_pmos w=32u l=2u ng=8
-* MPB: 40 fingers, 100 uA into sf_buf's diode (mirrored 30:1 there into its 3 mA sink).
-XMPB ibuf pb vdd vdd sg13_lv_pmos w=160u l=2u ng=40
 * MPR: 88 fingers, 220 uA = 7.04 mA / 32 into the M1 replica.
 XMPR vg1 pb vdd vdd sg13_lv_pmos w=352u l=2u ng=88
 * MPC: 48 fingers, a 120 uA share (7.68 mA / 64) into the cascode-bias stack. Its drain vcas is
@@ -63,18 +60,18 @@ XM2RD vg1 vcas mr vss sg13_lv_nmos w=2u l=0.13u ng=1
 * cascoded diode that settles where the replica carries MPR's 220 uA.
 XM1RA mr vg1 sr1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM1RB mr vg1 sr1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-* RS1: 32 x 7.2 ohm = 230 ohm, 4 um x 3.3 um rppd (231 ohm): the replica's source at M1's
-* source voltage (a 50 mV drop at 7 mA, 7 % of M1's Vgs).
-XRS1 sr1 vss vss rppd w=4u l=3.3u b=0
+* RS1: 32 x 3.6 ohm = 115 ohm, 8 um x 3.3 um rppd (116 ohm): the replica's source at M1's
+* source voltage (L1 + L2 at their nominal DC resistance, half their 2.44 GHz loss: 25 mV at 7 mA).
+XRS1 sr1 vss vss rppd w=8u l=3.3u b=0
 *
 * --- Cascode bias: vcas = Vgs(M2 at its density) + the wanted Vds of M1 ---
-* M2C: M2's replica, diode-connected, at M2's current density (112 uA at tt, one finger).
-* (two fingers: M2 is 256 um, so 112 uA in 4 um is M2's density at 7.2 mA)
+* M2C: M2's replica, diode-connected, at M2's current density (112 uA at tt in two fingers:
+* M2 is 256 um, so 112 uA in 4 um is M2's density at 7.2 mA).
 XM2C vcas vcas yc vss sg13_lv_nmos w=4u l=0.13u ng=2
 * RY: sets M1's drain: 112 uA x 2.79 kohm = 0.31 V at tt (mid 0.31 V with 0.65 mA of M3's in
 * M2, vcas 1.056 V). I_REF R goes as 1/(mu R) under the constant-gm law, like a square-law
 * saturation voltage: 0.20 V at ss and -40 C (where vcas has least room), 0.41 V at ff and
-* 85 C. 1 um x 10.6 um rppd. The room at ss (0.11 V) sets RY; see the design notes for the
+* 85 C. The room at ss (0.11 V) sets RY; see the design notes for the
 * conflict with M1's saturation at ss.
 * With M2 at 256 um its Vgs is 60 mV lower, so RY is 1.3 times the first cut's (14 um): mid
 * near 0.4 V at tt, about 0.26 V at ss and -40 C, with vcas still 0.1 V below VDD there.

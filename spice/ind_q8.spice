@@ -1,9 +1,17 @@
-* ind_q8: lumped inductor with a quality factor of 8 at 2.44 GHz, for the off-core inductors
-* Lg, L1, L2 and Ld of rosds ("Later" in the specification: drawn on-chip inductors).
-* The kit has no inductor model for ngspice, so each inductor is an ideal L in series with
-* R = 2 pi 2.44 GHz L / 8; R is also the DC resistance (a pessimistic DC drop, kept on purpose
-* so the bias replicas see the same source resistance that the RF path has).
-.subckt ind_q8 a b l=1n
-L1 a m {l}
-R1 m b {2*3.14159265*2.44e9*l/8}
+* ==============================================================================
+* ind_q8.spice: lumped off-core inductor, Q = 8 at 2.44 GHz
+* ==============================================================================
+* ("Later" in the specification: drawn on-chip inductors.)
+* The kit has no inductor model for ngspice.
+* Series loss at 2.44 GHz x/8 (Q = 8), split:
+*   rdc   DC resistance, dcfrac of that loss
+*   rp    the rest, as a resistor across l' (the series-to-parallel transform at 2.44 GHz, so
+*         the impedance there is exactly rdc + x/8 + j x)
+* dcfrac comes from spice/ind_dc.spice (0.5, nominal); a crossing sets 0.1 and 1 (DR-15).
+.subckt ind_q8 a b l=1n dcfrac=ind_dcfrac
+.param x   = {2*3.14159265*2.44e9*l}
+.param rx  = {max(x/8*(1-dcfrac), 1e-6*x)}
+L1 a m {(rx*rx + x*x)/(x/l)/x}
+R2 a m {(rx*rx + x*x)/rx}
+R1 m b {x/8*dcfrac}
 .ends ind_q8

@@ -2,7 +2,7 @@
 * diode-connected replica M3r that turns the DAC current into the gate bias vb.
 * Ports: g (M3 gate, AC-coupled to M1's gate through Cc and fed from vb through Rb3),
 *        s (M3 source, node S between L1 and L2), d (M3 drain, joins M1's drain),
-*        vb (replica gate and drain, fed by dac4), vss (substrate and replica source).
+*        vb (replica gate and drain, fed by dac4), vss (substrate).
 .subckt lna_aux g s d vb vss
 * M3: 325 fingers of 2 um. Near its best trim (about 0.45 mA, 0.7 uA/um) it runs in weak to
 * moderate inversion, where g3 > 0. In this kit a device's g3 peaks near 1e-3 A/V^3 per um of
@@ -10,8 +10,7 @@
 * degeneration) takes several hundred um: 650 um met the two-tone optimum at all three
 * corners in the design runs (design notes), 400 and 500 um only at some.
 XM3 d g s vss sg13_lv_nmos w=650u l=0.13u ng=325
-* M3r: 13 fingers of the same 2 um x 0.13 um, drawn in the centre of M3's fingers: a 25:1
-* mirror in width. M3's source sits on L2's DC drop (about 20 mV above VSS), so M3 carries
-* about 14 times the DAC current, not 25: the trim absorbs it.
-XM3R vb vb vss vss sg13_lv_nmos w=26u l=0.13u ng=13
+* M3r: 46 fingers of the same 2 um x 0.13 um, drawn in the centre of M3's fingers, its source on
+* M3's source s (DR-15): a 325:46 mirror (7.07:1) whatever L2's DC drop; 45 uA of M3 a code at tt.
+XM3R vb vb s vss sg13_lv_nmos w=92u l=0.13u ng=46
 .ends lna_aux

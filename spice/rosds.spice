@@ -35,13 +35,13 @@ XAUX g3 sn mid vaux vss lna_aux
 * of gain (design notes). Rld aims the gain near 13.5 dB: more costs output-limited IIP3 in the
 * follower. The tank MIM (1.7 pF) with M2's drain and the follower's gate resonates Ld at 2.44 GHz.
 XLD vdd d ind_q8 l=2n
-XCT d vdd cap_cmim w=33.8u l=33.8u
+XCT d vdd cap_cmim w=33u l=33u
 XRLD d vdd vss rppd w=2u l=3.2u
-XBUF d rfout ibuf vdd vss sf_buf
+XBUF d rfout vdd vss sf_buf
 *
 * --- Bias chain ---
 XREF iref vdd vss beta_ref
-XBIAS iref vg1 vcasb ibuf idac vdd vss bias_mirror
+XBIAS iref vg1 vcasb idac vdd vss bias_mirror
 * Rcas and Ccas: filter and decouple M2's gate (5 pF: 13 ohm at 2.44 GHz).
 XRCAS vcasb cas vss rppd w=0.5u l=7.5u
 XCCAS cas vss cap_cmim w=57.7u l=57.7u

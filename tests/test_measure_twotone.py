@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, available_power_emf, coherent, floor_dbc, iip3,
-                     im3_slope)
+                     im3_above_floor, im3_slope)
 
 F1, F2 = 2.42e9, 2.46e9            # tones; window 10 .. 60 ns gives df = 20 MHz
 T0, T1, N = 10e-9, 60e-9, 4096
@@ -139,3 +139,35 @@ def test_slope_rejects_bad_input(pins, p3):
 def test_available_power_emf():
     assert available_power_emf(0.0) == pytest.approx(np.sqrt(8 * 50 * 1e-3))
     assert available_power_emf(-30.0, r=75) == pytest.approx(np.sqrt(8 * 75 * 1e-6))
+
+
+
+def floor_case(low_dbc, high_dbc):
+    """Tones 1 and 0.5, IM3 products at the given dBc (against the weaker tone) and one spur of
+    -70 dBc at 2.60 GHz, the run's floor."""
+    t = ngspice_like_grid()
+    ref = 0.5
+    y = (np.cos(2 * np.pi * F1 * t) + ref * np.cos(2 * np.pi * F2 * t)
+         + ref * 10 ** (low_dbc / 20) * np.cos(2 * np.pi * (2 * F1 - F2) * t)
+         + ref * 10 ** (high_dbc / 20) * np.cos(2 * np.pi * (2 * F2 - F1) * t)
+         + ref * 10 ** (-70 / 20) * np.cos(2 * np.pi * 2.60e9 * t))
+    spec = coherent(t, y, T0, T1, N)
+    return spec, floor_dbc(spec, F1, F2, 2.30e9, 2.70e9)
+
+
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)])
+def test_products_clear_of_the_floor_are_read(tones):
+    spec, floor = floor_case(-45.0, -58.0)
+    assert floor == pytest.approx(-70.0, abs=0.1)
+    levels = im3_above_floor(spec, *tones, floor)
+    weaker = 20 * np.log10(0.5)
+    assert levels["low"] == pytest.approx(weaker - 45.0, abs=0.1)
+    assert levels["high"] == pytest.approx(weaker - 58.0, abs=0.1)
+
+
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)])
+@pytest.mark.parametrize("side, low, high", [("low", -63.0, -45.0), ("high", -45.0, -63.0)])
+def test_product_near_the_floor_fails_naming_it(tones, side, low, high):
+    spec, floor = floor_case(low, high)
+    with pytest.raises(MeasureError, match=f"the {side} IM3 product .* 7.0 dB above"):
+        im3_above_floor(spec, *tones, floor)

@@ -14,9 +14,12 @@ and M3's gate feeds and 0 V probes in their source returns. At each code the sea
 Which code it picks (first cut; the design notes give the evidence): neither the plain balance
 nor eps finds the two-tone optimum on this design, because M3 works on the plateau of its g3
 (moderate inversion), where its g2 and gate charge and M1's drain and body terms decide the
-third-order current. The two-tone optimum lay at nearly the same M3 current at every corner, so
-the search picks the code whose M3 DC current is nearest TARGET_M3_A. Both residuals are printed
-beside it at every code. The model's full residual will replace this rule.
+third-order current. The search picks the code whose M3 DC current is nearest a target that
+rises as the square of the absolute temperature, TARGET_M3_A at 27 C (M3's g3 per ampere falls
+with temperature; the exponent and the target come from the recorded code sweeps, runs/trim_slopes.csv:
+the best two-tone code at tt, and at ss_cold and ff_hot the codes whose IM3 slopes stay cubic).
+Both residuals are printed beside it at every code. The model's full residual will replace this
+rule.
 
 Run by signoff as the bench 'trim' (python3 -m trim.search --bench): prints code, table_current
 (1 when trim/codes.csv holds the same code for this corner) and the figures at the chosen code,
@@ -35,7 +38,8 @@ import numpy as np
 
 from benches import rf
 
-TARGET_M3_A = 0.47e-3    # M3's DC current at the two-tone optimum (design notes: trim target)
+TARGET_M3_A = 0.50e-3    # M3's DC current at 27 C (design notes: trim target)
+TARGET_EXPONENT = 2      # the target goes as (T / 300.15 K) ** 2
 SWEEP_V, STEP_V = 0.06, 0.003
 CODES = range(16)
 W0 = 2 * math.pi * rf.F0
@@ -152,6 +156,11 @@ def residuals(curves, phasor, l1, l2):
     return k, rho, plain, eps
 
 
+def target_m3(temp_c):
+    """M3's target DC current at a temperature in C."""
+    return TARGET_M3_A * ((temp_c + 273.15) / 300.15) ** TARGET_EXPONENT
+
+
 def search(run):
     text = rf.TOP.read_text()
     top_text = top_for_search(text)
@@ -161,7 +170,8 @@ def search(run):
         i1, i3, curves, phasor = search_code(run, code, top_text)
         k, rho, plain, eps = residuals(curves, phasor, l1, l2)
         rows.append(dict(code=code, i_m1=i1, i_m3=i3, g=curves, k=k, rho=rho, plain=plain, eps=eps))
-    chosen = min(rows, key=lambda row: abs(row["i_m3"] - TARGET_M3_A))
+    target = target_m3(run.temp)
+    chosen = min(rows, key=lambda row: abs(row["i_m3"] - target))
     return chosen, rows
 
 
@@ -191,6 +201,7 @@ def bench():
     rf.emit("code", chosen["code"])
     rf.emit("table_current", int(tabled == chosen["code"]))
     rf.emit("i_m3_ma", 1e3 * chosen["i_m3"])
+    rf.emit("target_m3_ma", 1e3 * target_m3(run.temp))
     rf.emit("i_m1_ma", 1e3 * chosen["i_m1"])
     rf.emit("plain_balance_a_v3", chosen["plain"])
     rf.emit("eps_abs_a_v3", abs(chosen["eps"]))

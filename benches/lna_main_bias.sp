@@ -1,0 +1,26 @@
+lna_main_bias: M1's drain current at a fixed gate bias
+* ==================================================================================================
+* lna_main_bias.sp: lna_main alone, M1's drain current and mid
+* ==================================================================================================
+* Figures: m1_id_ma (current into d), mid_v (M1's drain).
+
+* ---- supply and bias ---------------------------------------------------------------------------
+Vsup   vsup   0      {vdd}
+Vd     vsup   d      0
+Vcas   vcas   0      {vdd-0.14}
+Vg     vg     0      0.76
+Rb1    vg     g      10k
+Rsrc   s      0      3.6
+
+* ---- the block ---------------------------------------------------------------------------------
+Xdut   g s d vcas 0 mid lna_main
+
+.op
+.control
+run
+let m1_id_ma = 1000*i(vd)
+let mid_v = v(mid)
+echo "m1_id_ma = $&m1_id_ma"
+echo "mid_v = $&mid_v"
+.endc
+.end
