@@ -33,6 +33,8 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	$(KLAYOUT) -r $< -rd out=$@
 
+build/layout/lna_main.gds build/layout/lna_aux.gds: layout/rfcore.py
+
 # Magic's extraction (signoff extract), then the fingers folded: the netlist that rosds.toml's
 # benches simulate (extracted = ...); signoff holds it to the schematic and to Magic's capacitance.
 extract: $(LEAVES:%=build/folded/%.spice)

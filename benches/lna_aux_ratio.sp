@@ -13,7 +13,8 @@ Edrn   vdrn   0      vb     0      1
 Vd     vdrn   d      0
 
 * ---- the block ---------------------------------------------------------------------------------
-Xdut   g 0 d vb 0 lna_aux
+* s and sr both at ground: M3r's source at M3's source's DC level, as at the top
+Xdut   g 0 d vb 0 0 lna_aux
 
 .op
 .control

@@ -1,5 +1,8 @@
 """mds_benefit: what the auxiliary path buys, on the schematic at typical.
 
+It stays on the schematic once the leaves are drawn (the specification's row): its decks include
+the leaves' spice/CELL.spice in place of signoff's netlist of their extraction.
+
 IIP3 at the corner's trim code minus IIP3 with the auxiliary gate grounded at DC only (DR-7):
 code 0, at which dac4 delivers no current, so M3's replica pulls vaux to VSS behind Rb3 while Cc
 and M3 stay in the circuit and the input loop keeps its tuning. Prints iip3_gain_db, the IIP3 of
@@ -33,7 +36,7 @@ write gain{code}.raw v(rfout)
 
 
 def bench():
-    run = rf.Run()
+    run = rf.Run(schematic=True)
     code = rf.trim_code(run.corner)
     if code == 0:
         raise rf.BenchError(f"the trim code at {run.corner} is 0, the auxiliary path's off state: nothing to compare")

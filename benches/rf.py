@@ -15,6 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "rosds.spice"
+LEAVES = ("lna_main", "lna_aux", "bias_mirror", "dac4", "beta_ref", "sf_buf")
 CODES = ROOT / "trim" / "codes.csv"
 F0 = 2.44e9          # the band centre
 RS = 50.0            # the source and port resistance
@@ -32,9 +33,11 @@ class BenchError(RuntimeError):
 
 
 class Run:
-    """The corner and the files that signoff hands to a command bench."""
+    """The corner and the files that signoff hands to a command bench. With schematic=True the
+    decks include the leaves' schematics (spice/CELL.spice) in place of signoff's netlist, which
+    holds the drawn leaves' extraction: for a row that the specification sets on the schematic."""
 
-    def __init__(self):
+    def __init__(self, schematic=False):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not os.environ.get(name)]
         if missing:
@@ -45,14 +48,15 @@ class Run:
         self.dir = Path(os.environ["SIGNOFF_DIR"])
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        for path in (self.header, self.netlist, TOP):
+        self.cells = [ROOT / "spice" / f"{cell}.spice" for cell in LEAVES] if schematic else [self.netlist]
+        for path in (self.header, *self.cells, TOP):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
 
     def deck(self, title, body):
         """A whole deck: the corner's header, the leaf cells, the top cell, then the bench's own lines."""
-        return "\n".join([f"* {title} at {self.corner}", f'.include "{self.header}"', f'.include "{self.netlist}"',
-                          f'.include "{TOP}"', body.strip(), ".end", ""])
+        return "\n".join([f"* {title} at {self.corner}", f'.include "{self.header}"',
+                          *(f'.include "{cell}"' for cell in self.cells), f'.include "{TOP}"', body.strip(), ".end", ""])
 
     def ngspice(self, name, text, minutes=10):
         """Run one deck in the run's folder; return its log. Any error in the log, a non-zero exit or a

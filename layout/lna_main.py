@@ -3,9 +3,11 @@
 #  M1 and cascode M2 of rosds, drawn from SG13_dev PCells.
 # ----------------------------------------------------------------------------------------------
 import os
-import re
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfcore as rf                                         # noqa: E402
+from rfcore import PITCH, SD_OFF, ACT_END                   # noqa: E402
 
 # ---- Sizes -----------------------------------------------------------------------------------
 CELL      = "lna_main"
@@ -23,116 +25,10 @@ LEG_W     = 3.0      # feed legs, Metal4
 BAR_W     = 3.0      # feed bars, Metal5
 TAP_W     = 0.78     # substrate tie strips
 
-# ---- Kit geometry (SG13G2 rules, as the nmos PCell draws) ------------------------------------
-PITCH     = 0.51     # contact 0.16 + 2 x 0.11 + 0.13
-SD_OFF    = 0.15     # first stripe centre from the PCell origin
-PO_OFF    = 0.34     # first poly edge from the PCell origin
-PO_END    = 0.18     # poly past active
-ACT_END   = 0.30     # active past the last stripe's left edge
-CUT       = 0.19     # Via1 to Via4
-CUT_SP    = 0.29     # cut space in an array
-CUT_PITCH = 0.41     # cut pitch in a single column
-CNT       = 0.16     # contact
-
-LY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-      "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-      "Via4": (66, 0), "Metal5": (67, 0)}
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
-
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell(CELL)
-
-
-def g5(v):
-    """um to dbu on the 5 nm grid."""
-    return int(round(v * 200.0)) * 5
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(ly.layer(*LY[layer])).insert(pya.Box(g5(x0), g5(y0), g5(x1), g5(y1)))
-
-
-def place(pcell, x, y, **params):
-    cell = ly.create_cell(pcell, "SG13_dev", {k: str(v) for k, v in params.items()})
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(g5(x), g5(y))))
-    return cell
-
-
-def cuts(cut, x0, y0, x1, y1, margin=0.1):
-    """A cut array filling a box; returns the number of cuts."""
-    step = CUT + CUT_SP
-    nx = int((x1 - x0 - 2 * margin + CUT_SP) / step + 1e-6)
-    ny = int((y1 - y0 - 2 * margin + CUT_SP) / step + 1e-6)
-    if nx < 1 or ny < 1:
-        raise ValueError("no room for %s in %.3f x %.3f" % (cut, x1 - x0, y1 - y0))
-    if nx > 1 and ny > 1:
-        sx = sy = step
-    else:
-        sx = sy = CUT + 0.22 + 0.04
-    ox = x0 + (x1 - x0 - (nx - 1) * sx - CUT) / 2
-    oy = y0 + (y1 - y0 - (ny - 1) * sy - CUT) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x = g5(ox + i * sx) / 1000.0
-            y = g5(oy + j * sy) / 1000.0
-            rect(cut, x, y, x + CUT, y + CUT)
-    return nx * ny
-
-
-def column(xc, y0, y1):
-    """Via1 column on a 0.16 um stripe, Metal1 widened to 0.21 um; returns the cut count."""
-    n = int((y1 - y0 - 2 * 0.05 - CUT) / CUT_PITCH + 1e-6) + 1
-    oy = y0 + (y1 - y0 - (n - 1) * CUT_PITCH - CUT) / 2
-    rect("Metal1", xc - 0.105, oy - 0.05, xc + 0.105, oy + (n - 1) * CUT_PITCH + CUT + 0.05)
-    for j in range(n):
-        y = oy + j * CUT_PITCH
-        rect("Via1", xc - CUT / 2, y, xc + CUT / 2, y + CUT)
-    return n
-
-
-def label(layer, x0, y0, x1, y1, name):
-    top.shapes(ly.layer(*PIN[layer])).insert(pya.Box(g5(x0), g5(y0), g5(x1), g5(y1)))
-    top.shapes(ly.layer(*PIN[layer])).insert(
-        pya.Text(name, pya.Trans(g5((x0 + x1) / 2), g5((y0 + y1) / 2))))
-
-
-def mos(x, y, ng):
-    """nmos PCell of ng fingers; returns stripe centres and poly left edges."""
-    place("nmos", x, y, w="%gu" % (ng * W_F), l="%gu" % L_F, ng=ng)
-    stripes = [x + SD_OFF + k * PITCH for k in range(ng + 1)]
-    polys = [x + PO_OFF + k * PITCH for k in range(ng)]
-    return stripes, polys
-
-
-def gate_bar(polys, ya, below, bus_w, nc=1):
-    """Poly bar, nc contacts a finger, Metal1 bus of bus_w; returns the Metal1 bus box."""
-    s = -1 if below else 1
-    p0, p1 = sorted((ya + s * PO_END, ya + s * (0.60 + (nc - 1) * 0.34)))
-    m0, m1 = sorted((ya + s * 0.27, ya + s * (0.27 + bus_w)))
-    rect("GatPoly", polys[0] - 0.1, p0, polys[-1] + L_F + 0.1, p1)
-    for xp in polys:
-        xc = xp + L_F / 2
-        for i in range(nc):
-            c0, c1 = sorted((ya + s * (0.32 + i * 0.34), ya + s * (0.48 + i * 0.34)))
-            rect("Cont", xc - CNT / 2, c0, xc + CNT / 2, c1)
-    box = (polys[0] - 0.1, m0, polys[-1] + L_F + 0.1, m1)
-    rect("Metal1", *box)
-    return box
-
-
-def dummy(x, ya, below):
-    """End dummy of NF_DUM fingers, gate, source and drain on one Metal1 block."""
-    stripes, polys = mos(x, ya, NF_DUM)
-    gate_bar(polys, ya if below else ya + W_F, below, 0.26)
-    y0, y1 = (ya - 0.53, ya + W_F) if below else (ya, ya + W_F + 0.53)
-    box = (stripes[0] - 0.08, y0, stripes[-1] + 0.08, y1)
-    rect("Metal1", *box)
-    return box
-
+# ---- Cell ------------------------------------------------------------------------------------
+core = rf.Core(CELL, W_F, L_F, NF_DUM)
+rect, place, cuts, column = core.rect, core.place, core.cuts, core.column
+label, mos, gate_bar, dummy = core.label, core.mos, core.gate_bar, core.dummy
 
 # ---- Rows --------------------------------------------------------------------------------------
 #  global stripe index j sits at x = SD_OFF + j * PITCH; M2's PCells skip one index between them,
@@ -215,18 +111,7 @@ RING_X0 = vss[0][0] - TAP_GAP - TAP_W
 RING_X1 = vss[1][2] + TAP_GAP
 RING_Y0 = g_box[1] - TAP_GAP - TAP_W
 RING_Y1 = cas_box[3] + TAP_GAP
-place("ptap1", RING_X0, RING_Y0, w="%gu" % (RING_X1 + TAP_W - RING_X0), l="%gu" % TAP_W)
-place("ptap1", RING_X0, RING_Y1, w="%gu" % (RING_X1 + TAP_W - RING_X0), l="%gu" % TAP_W)
-place("ptap1", RING_X0, RING_Y0 + TAP_W + 0.4, w="%gu" % TAP_W,
-      l="%gu" % (RING_Y1 - RING_Y0 - TAP_W - 0.8))
-place("ptap1", RING_X1, RING_Y0 + TAP_W + 0.4, w="%gu" % TAP_W,
-      l="%gu" % (RING_Y1 - RING_Y0 - TAP_W - 0.8))
-ring_m1 = [(RING_X0 + 0.14, RING_Y0 + 0.14, RING_X1 + TAP_W - 0.14, RING_Y0 + TAP_W - 0.14),
-           (RING_X0 + 0.14, RING_Y1 + 0.14, RING_X1 + TAP_W - 0.14, RING_Y1 + TAP_W - 0.14),
-           (RING_X0 + 0.14, RING_Y0 + 0.14, RING_X0 + TAP_W - 0.14, RING_Y1 + TAP_W - 0.14),
-           (RING_X1 + 0.14, RING_Y0 + 0.14, RING_X1 + TAP_W - 0.14, RING_Y1 + TAP_W - 0.14)]
-for b in ring_m1:
-    rect("Metal1", *b)
+ring_m1 = core.ring(RING_X0, RING_Y0, RING_X1, RING_Y1, TAP_W)
 # dummies to the ring: M2's sideways, M1's down
 rect("Metal1", ring_m1[2][0], vss[0][1], vss[0][2], vss[0][3])
 rect("Metal1", vss[1][0], vss[1][1], ring_m1[3][2], vss[1][3])
@@ -257,31 +142,9 @@ label("Metal2", XC - 1.0, MID[0], XC + 1.0, MID[1], "mid")
 label("Metal1", XC - 1.0, ring_m1[0][1], XC + 1.0, ring_m1[0][3], "vss")
 
 # ---- Strap resistance, label to the farthest finger (DR-15) -----------------------------------------
-ITF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                   "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf")
-RS, RV = {}, {}
-for line in open(ITF):
-    m = re.match(r"\s*(CONDUCTOR|VIA)\s+(\S+).*\b(RPSQ|RPV)=([0-9.eE+-]+)", line)
-    if m:
-        (RS if m.group(1) == "CONDUCTOR" else RV)[m.group(2)] = float(m.group(4))
-
-
-def sheet(*metals):
-    return 1.0 / sum(1.0 / RS[m] for m in metals)
-
-
-def n_cont(w):
-    return int((w - 2 * 0.07 + 0.18) / (CNT + 0.18) + 1e-6)
-
-
 def feed(bar, leg, n4, n3, bus_y):
-    """One feed: bar from the label to a leg, Via4, leg up to the strap, Via3."""
-    lb = XC - (LEG_G[0] + LEG_G[1]) / 2 if leg == LEG_G else XC - (LEG_S[0] + LEG_S[1]) / 2
-    ll = abs(bus_y - (bar[0] + bar[1]) / 2)
-    return [("bar, Metal5, %.1f um x %.1f um" % (lb, BAR_W), RS["Metal5"] * lb / BAR_W),
-            ("Via4, %d cuts" % n4, RV["Via4"] / n4),
-            ("leg, Metal4, %.1f um x %.1f um" % (ll, LEG_W), RS["Metal4"] * ll / LEG_W),
-            ("Via3, %d cuts" % n3, RV["Via3"] / n3)]
+    """One feed, this cell's bar and leg widths."""
+    return rf.feed(XC, bar, leg, n4, n3, bus_y, BAR_W, LEG_W)
 
 
 rows = []
@@ -289,24 +152,16 @@ row_end = m1_po[0] - 0.1                    # where Metal1 joins the gate strap
 lo = row_end - (LEG_G[0] + LEG_G[1]) / 2
 li = XC - row_end
 path = feed(BAR_G, LEG_G, n_leg_g[0][1], n_leg_g[0][0], (g_box[1] + g_box[3]) / 2)
-path += [("strap, Metal2 | Metal3, %.1f um x %.1f um" % (lo, GATE_W),
-          sheet("Metal2", "Metal3") * lo / GATE_W),
-         ("strap, Metal1 | Metal2 | Metal3, %.1f um x %.1f um" % (li, GATE_W),
-          sheet("Metal1", "Metal2", "Metal3") * li / GATE_W)]
-rows.append(("g", path, [("poly contacts, %d cuts" % NC_G, RV["Cont"] / NC_G)],
-             ("poly finger, W / 3L", RS["GatPoly"] * W_F / L_F / 3)))
+path += [rf.strap(lo, GATE_W, ("Metal2", "Metal3")),
+         rf.strap(li, GATE_W, ("Metal1", "Metal2", "Metal3"))]
+rows.append(("g", path, rf.gate_local(NC_G), rf.poly_finger(W_F, L_F)))
 ls = XC - (LEG_S[0] + LEG_S[1]) / 2
 path = feed(BAR_S, LEG_S, n_leg_s[0][1], n_leg_s[0][0], (s_box[1] + s_box[3]) / 2)
-path += [("strap, Metal2 | Metal3, %.1f um x %.2f um" % (ls, s_box[3] - s_box[1]),
-          sheet("Metal2", "Metal3") * ls / (s_box[3] - s_box[1]))]
-nc = n_cont(W_F)
-rows.append(("s", path, [("Via1 column, %d cuts" % n_s1[len(n_s1) // 2], RV["Via1"] / n_s1[len(n_s1) // 2]),
-                         ("Metal1 stripe, W / 3", RS["Metal1"] * W_F / 3 / CNT),
-                         ("diffusion contacts, %d cuts" % nc, RV["ContIntActiv"] / nc)], None))
+path += [rf.strap(ls, s_box[3] - s_box[1], ("Metal2", "Metal3"), 2)]
+rows.append(("s", path, rf.source_local(n_s1[len(n_s1) // 2], W_F), None))
 
-txt = ["# %s: strap resistance from the port label to the farthest finger, ohm" % CELL,
-       "# sheet and via resistance: the kit's typical interconnect table (ITF)",
-       "# each net is fed from both ends: the farthest finger is the centre one, two equal paths"]
+txt = rf.header(CELL)
+txt.append("# each net is fed from both ends: the farthest finger is the centre one, two equal paths")
 for net, path, local, extra in rows:
     one = sum(r for _, r in path)
     txt.append("")
@@ -320,6 +175,4 @@ for net, path, local, extra in rows:
                                      one / 2 + sum(r for _, r in local)))
     if extra:
         txt.append("%-4s %-48s %8.3f" % (net, extra[0] + " (inside the device)", extra[1]))
-open(os.path.join(os.path.dirname(out) or ".", CELL + ".straps.txt"), "w").write("\n".join(txt) + "\n")
-
-top.write(out)
+core.write(out, txt)

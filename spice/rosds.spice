@@ -9,8 +9,8 @@
 * --- Input loop: Cb, Lg, M1's gate and the degeneration L1 + L2, resonant at 2.44 GHz ---
 * Cb: DC block at RFIN (DR-1), 10 pF (6.5 ohm at 2.44 GHz), so Lg stays small.
 XCB rfin a cap_cmim w=81.6u l=81.6u
-* Lg: tunes the input loop to 2.44 GHz on the schematic (retuned on the extracted core later).
-XLG a g1 ind_q8 l=6.66n
+* Lg: tunes the input loop to 2.44 GHz, retuned on the extracted core (S11 over the band).
+XLG a g1 ind_q8 l=7.2n
 * Rb1: feeds vg1 to M1's gate; 10 kohm keeps its noise current small against the source.
 XRB1 vg1 g1 vss rppd w=0.5u l=19.5u
 * M1 and the cascode M2.
@@ -25,9 +25,13 @@ XL2 sn vss ind_q8 l=1.42n
 * Cc: 4 pF against M3's gate capacitance near 0.55 pF gives a drive ratio k near 0.88
 * (in this kit M3 must be driven hard: see the design notes on DR-4).
 XCC g1 g3 cap_cmim w=51.6u l=51.6u
-* Rb3: feeds vaux to M3's gate; 20 kohm with Cc gives an 80 ns corner far below the band.
-XRB3 vaux g3 vss rppd w=0.5u l=39u
-XAUX g3 sn mid vaux vss lna_aux
+* Rb3: feeds vaux to M3's gate; 2 kohm so that M3's gate settles within the two-tone run's first
+* 10 ns (with 20 kohm the gate's drift at 90 ns raised the floor to -75 dBc: design notes).
+XRB3 vaux g3 vss rppd w=0.5u l=3.9u
+* Rsr and Csr: M3r's source at S's DC level, without S's RF (20 ohm, 10 pF: 800 MHz corner).
+XRSR sn sr vss rppd w=10u l=0.5u
+XCSR sr vss cap_cmim w=81.6u l=81.6u
+XAUX g3 sn mid vaux vss sr lna_aux
 *
 * --- Output: drain tank, follower ---
 * Ld: 2 nH (Q=8, 245 ohm parallel loss) with the tank MIM and Rld (430 ohm) sets the load near

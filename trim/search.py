@@ -15,7 +15,7 @@ Which code it picks (first cut; the design notes give the evidence): neither the
 nor eps finds the two-tone optimum on this design, because M3 works on the plateau of its g3
 (moderate inversion), where its g2 and gate charge and M1's drain and body terms decide the
 third-order current. The search picks the code whose M3 DC current is nearest a target that
-rises as the square of the absolute temperature, TARGET_M3_A at 27 C (M3's g3 per ampere falls
+rises as the fourth power of the absolute temperature, TARGET_M3_A at 27 C (M3's g3 per ampere falls
 with temperature; the exponent and the target come from the recorded code sweeps, runs/trim_slopes.csv:
 the best two-tone code at tt, and at ss_cold and ff_hot the codes whose IM3 slopes stay cubic).
 Both residuals are printed beside it at every code. The model's full residual will replace this
@@ -39,7 +39,7 @@ import numpy as np
 from benches import rf
 
 TARGET_M3_A = 0.50e-3    # M3's DC current at 27 C (design notes: trim target)
-TARGET_EXPONENT = 2      # the target goes as (T / 300.15 K) ** 2
+TARGET_EXPONENT = 4      # the target goes as (T / 300.15 K) ** 4
 SWEEP_V, STEP_V = 0.06, 0.003
 CODES = range(16)
 W0 = 2 * math.pi * rf.F0
@@ -59,7 +59,7 @@ def top_for_search(text):
         if name == "XMAIN":      # XMAIN g s d cas vss mid lna_main
             words[1], words[2] = "g1_sw", "s1_pr"
             lines += [" ".join(words), "VSWM g1_sw g1 dc 0", "VPRM s1_pr s1 dc 0"]
-        elif name == "XAUX":     # XAUX g s d vb vss lna_aux
+        elif name == "XAUX":     # XAUX g s d vb vss sr lna_aux
             words[1], words[2] = "g3_sw", "sn_pr"
             lines += [" ".join(words), "VSWA g3_sw g3 dc 0", "VPRA sn_pr sn dc 0"]
         else:

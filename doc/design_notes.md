@@ -101,3 +101,88 @@ netlist, and not kept.
 - Two tones at a 1 ps step took 75 s at one corner on the product netlist; at 2 ps, 40 s with the
   numerical floor at -90 dBc (two_tone, tt).
 - The function bench (1.03 us at a 10 ps step limit) takes about 100 s at one corner.
+
+## Where the fifth order is made (DR-11; im5_nodes)
+- Run: the bench im5_nodes (make im5-nodes), two tones at -20 dBm per tone, schematic at tt,
+  2026-12-24, IM3 and IM5 of each node against its own tone, at the tabled code and at code 0.
+- With M3 off (code 0) the fifth order at d is -84 to -88 dBc; with M3 at its trim it is -72 to
+  -73 dBc, while the gate-source voltages carry -69 to -71 dBc: the fifth order is M3's. M3's g3 (a
+  2 um finger's DC sweep at tt) has a plateau of 0.75 to 0.97 mA/V^3 per um from 0.38 to 0.54 V,
+  about as wide as M3's two-tone swing at -20 dBm (86 mV peak): the swing runs off the plateau into
+  weak inversion, where g3 falls to a quarter. A 13 dB cut of M3's fifth order at a fixed
+  cancellation needs its swing cut by 2.2 and its width raised tenfold (6.5 mm); not done.
+- At RFOUT the first cut's follower added third order of its own (tt: -64.4 dBc at d, -57.7 at
+  RFOUT) and at ss_cold clipped (-43.6 dBc at RFOUT against -65.5 at d): see the follower.
+
+## The follower ran out of current and room at ss_cold (DR-12, R2, R7)
+- What failed: sf_buf's sink mirrored bias_mirror's 100 uA, which the constant-gm reference cuts
+  to 0.64 times at ss_cold: the follower ran at 1.86 mA there. A follower alone at that current
+  (exploration: 190 mV per tone in, 150 fF out) gave IM3 -43.6 dBc and IM5 -62.1 dBc, the figures
+  of the whole LNA; the sink's knee was 0.16 V, not the 0.1 V of its comment.
+- Fix: a resistive sink (rppd, 160 ohm) and a 450 um follower. Alone at ss_cold: IM3 -52.3 dBc,
+  IM5 -79.1 dBc; at tt -60.8 and -85.4 dBc. Its current follows RFOUT's level (2.8 mA at ss_cold,
+  3.9 mA at tt, 4.9 mA at ff_hot) and has no knee; the follower's bias chain (MPB, MD, MSK) and
+  bias_mirror's port ibuf are gone, and their noise with them (R7): NF at tt and 27 C from 3.24 to
+  2.80 dB (small_signal, schematic).
+- The wider follower loads d: the tank MIM went from 33.8 to 33 um square (gain 12.70 to 13.55 dB
+  over corners and temperatures on the schematic, against 12.56 to 13.84).
+
+## im3_slope: three recorded attempts
+- Attempt 1, the first cut (runs/trim_sweep.csv and the first sign-off): worst local slope 6.05
+  at tt, 3.79 at ss_cold, 2.22 at ff_hot.
+- Attempt 2 (runs/im3_attempt2.csv, tt): M3r 46 fingers on S (7.07:1, half the code step). The
+  finer step shows the same picture: the codes that cancel (6 to 10) put the -30 dBm products
+  within 10 dB of the run's floor; above them the upper side's -25 to -20 dBm slope climbs to 4.5.
+- Attempt 3 (runs/im3_attempt3.csv, all corners): the follower with a resistive sink. ss_cold's
+  slopes are now cubic at codes 1 to 12 (3.26 at code 12), ff_hot's at codes 10 to 15 and 0;
+  at tt only codes 0 and 1 (2.94 to 3.17), where the MDS benefit is under 0.3 dB; codes 12 to 15
+  give 3.5 to 5.1 on the upper side, codes 7 to 11 no slope above the floor.
+- Conclusion: DR-11 holds. At tt no code gives both im3_slope and the 6 dB of mds_benefit; the
+  fifth order is M3's own (above). mds_benefit, met before, keeps tt's code; im3_slope stays
+  pending with these records.
+
+## The two-tone floor was the bias settling, not the solver
+- What failed: on the extracted core two_tone's floor read -75 to -78 dBc (row: at most -80).
+- Cause: the largest bins were the tones' neighbours at 2.40, 2.44 and 2.48 GHz: no mixing
+  product lands there; they fall from -78 to -100 dBc over four 50 ns windows of a 260 ns run
+  (exploration, ff_hot): a slow drift of the gain from the operating point. M3's gate drifted
+  -0.22 to -0.49 mV with Rb3 (20 kohm) and Cc + Cgs3 (4.6 pF), 90 ns; and, once Rb3 was cut, vb by
+  1.3 mV at ss_cold: M3r's source sat on S and rectified S's RF.
+- Fix: Rb3 2 kohm (NF +0.3 dB worst, small_signal) and M3r's source on its own pin, fed from S
+  through 20 ohm with 10 pF to ground (800 MHz corner). Exploration on the extracted core: floor
+  -94.4 dBc at ss_cold, -87.5 at tt, -87.9 at ff_hot.
+
+## The replica ratio rides on the drain voltage
+- M3r's drain is vb (0.27 to 0.48 V) and M3's is mid: in the circuit one code moves M3 by 23 uA at
+  ss_cold, 51 uA at tt and 105 uA at ff_hot (trim bench), 5.6 to 10.8 times the DAC's step, not
+  7.07. The trim measures M3's current, so the table absorbs it; lna_aux's own row holds the drain
+  at vb to read the drawn ratio.
+
+## The trim target follows temperature
+- The two-tone optimum and the cubic codes lie at different M3 currents at each corner (attempt 3):
+  the target is now 0.50 mA at 27 C times (T / 300 K)^4 (0.18 mA at ss_cold, 1.01 mA at ff_hot),
+  which picks tt's best code and, at ss_cold and ff_hot, codes whose slopes stay cubic. A rule
+  calibrated on the records, until the model's residual replaces it.
+
+## Extraction: fingers folded (DR-14)
+- Magic lists every finger: with lna_main, lna_aux and dac4 extracted that way one tt two-tone run
+  took 9 min 16 s (with about twelve other ngspice runs on 8 cores); folded back into one device
+  each (extract/fold.py: widths, fingers and junction areas and perimeters add up, Magic's
+  capacitors kept), 1 min 22 s under the same load. rosds.toml signs off on the folded netlists.
+- The extraction moved the input match: S11 worst -14.7 dB with Lg 6.66 nH; Lg 7.2 nH gives -18.1
+  dB (small_signal, extracted).
+
+## Layout
+- lna_main: the Via1 end-cap failed at both ends of the mid bar (M2.c1): the bar runs 0.3 um past
+  the end stripes.
+- lna_aux: a row's drain strap 0.4 um from the next row's gate strap coupled d to g by 54 fF: a 1 um
+  row gap brings it to 31 fF.
+- bias_mirror: the PMOS fingers' own pSD left 0.04 um gaps (pSD.b, 188 errors): one pSD rectangle
+  over each PMOS row. MN0's and MNP's odd 25th fingers at opposite row ends put their centroids
+  3.4 um apart: the middle rows shift by half a row.
+- dac4: only n0a kept its name in the extraction (units of one bit can't be told apart): each unit's
+  drain is labelled with the schematic's name. Bit 0 sits alone in slot 8 beside the reference in
+  slot 9, so its centroid is 5 um off the row's centre; bit 0 and the reference straddle it.
+- The project writes no rule script of its own: signoff's drc runs the kit's deck, main and extra
+  rules, which hold LU.b (latch-up tie distance) and the wide-line spacings (M1.e, M1.f, Mn.e,
+  Mn.f, TM2.bR).
