@@ -66,10 +66,12 @@ signoff: deps layout extract
 
 test: pytest signoff
 
-# The codes of the locked corners and of the crossings, one table.
+# The codes of the locked corners and of the crossings, one table. signoff sim exits non-zero
+# while the table is stale (the row trim_table); a corner whose search failed leaves no
+# trim_choice.csv, and the write step then fails.
 trim: deps layout extract
-	signoff sim signoff/rosds.toml trim --corner $(CORNER_LIST)
-	signoff sim $(CROSSINGS) trim --corner $(CROSSING_LIST)
+	signoff sim signoff/rosds.toml trim --corner $(CORNER_LIST) || true
+	signoff sim $(CROSSINGS) trim --corner $(CROSSING_LIST) || true
 	$(PYTHON) -m trim.search --write build/signoff/rosds.sim.trim/spec/trim/*/trim_choice.csv \
 	  build/signoff/rosds_crossings.sim.trim/spec/trim/*/trim_choice.csv
 

@@ -37,10 +37,10 @@ Rt3 t3s t3 1k
 Xdut t0 t1 t2 t3 iunit iout vdd 0 dac4
 Vprobe iout vb 0
 
-* the load as the LNA has it at DC: M3r at vb; M3's gate fed from vb through Rb3 (2 kohm),
+* the load as the LNA has it at DC: M3r at vb; M3's gate fed from vb through Rb3 (20 kohm),
 * its source at S (DC ground through L2), its drain at a DC level near 0.35 V
 Xaux g3 0 d3 vb 0 0 lna_aux
-Rb3 vb g3 2k
+Rb3 vb g3 20k
 Vd3 d3s 0 0.35
 Rd3 d3s d3 10
 

@@ -25,13 +25,13 @@ XL2 sn vss ind_q8 l=1.42n
 * Cc: 4 pF against M3's gate capacitance near 0.55 pF gives a drive ratio k near 0.88
 * (in this kit M3 must be driven hard: see the design notes on DR-4).
 XCC g1 g3 cap_cmim w=51.6u l=51.6u
-* Rb3: feeds vaux to M3's gate; 2 kohm so that M3's gate settles within the two-tone run's first
-* 10 ns (with 20 kohm the gate's drift at 90 ns raised the floor to -75 dBc: design notes).
-XRB3 vaux g3 vss rppd w=0.5u l=3.9u
-* Rsr and Csr: M3r's source at S's DC level, without S's RF (20 ohm, 10 pF: 800 MHz corner).
-XRSR sn sr vss rppd w=10u l=0.5u
-XCSR sr vss cap_cmim w=81.6u l=81.6u
-XAUX g3 sn mid vaux vss sr lna_aux
+* Rb3: feeds vaux to M3's gate; 20 kohm with Cc gives an 80 ns corner far below the band.
+XRB3 vaux g3 vss rppd w=0.5u l=39u
+* Cbt: 2 pF from vaux to S, ten times vaux's own capacitance: vaux follows S at RF, so the
+* replica M3r (its source on S, DR-15) neither rectifies S's RF nor carries RF (design notes).
+XCBT vaux sn cap_cmim w=36.5u l=36.5u
+* lna_aux's sr (M3r's source) joins S here.
+XAUX g3 sn mid vaux vss sn lna_aux
 *
 * --- Output: drain tank, follower ---
 * Ld: 2 nH (Q=8, 245 ohm parallel loss) with the tank MIM and Rld (430 ohm) sets the load near

@@ -38,7 +38,7 @@ import numpy as np
 
 from benches import rf
 
-TARGET_M3_A = 0.50e-3    # M3's DC current at 27 C (design notes: trim target)
+TARGET_M3_A = 0.45e-3    # M3's DC current at 27 C (design notes: trim target)
 TARGET_EXPONENT = 4      # the target goes as (T / 300.15 K) ** 4
 SWEEP_V, STEP_V = 0.06, 0.003
 CODES = range(16)

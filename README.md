@@ -7,40 +7,49 @@ inversion, driven from the main device's gate, with its own smaller share of the
 degeneration, cancels the third-order current of the main device M1, its g3 and the g2 that its
 degeneration feeds back. A 4-bit current DAC on static trim pins sets M3's bias, one code per
 corner from a DC search. It takes a 50 ohm signal at RFIN and drives a mixer's gm input (150 fF)
-at RFOUT. This is the first cut: every block is transistors and every row has its bench; no leaf
-is drawn yet.
+at RFOUT. Every block is transistors; the core's four leaves (lna_main, lna_aux, bias_mirror,
+dac4) are drawn, signed off on their own (DRC, LVS, extraction), and every RF row is read on their
+extraction.
 
 ```
- RFIN (50 ohm port)
-   |
-   Cb 10 pF (MIM, DC block)                         VDD --+-- Ld 2 nH (Q=8) || tank MIM || Rld 430 ohm
-   |                                                      |
-   Lg 6.66 nH (Q=8)                                       d ------------------- sf_buf ---> RFOUT (150 fF)
-   |                                                      |                    (DC-coupled NMOS follower)
-   g1 ---+--- Rb1 10 k --- vg1 (bias_mirror: M1 replica)  M2 cascode 256 um, gate vcas (Rcas, 5 pF)
-   |     |                                                |
-   |    M1 main 128 um, strong inversion ---------------- mid
-   |     |                                                |
-   |    s1                                                |
-   |     |                                                |
-   |    L1 2.63 nH (Q=8)                                  |
-   |     |                                                |
-   Cc    S ------------------------- s3                   |
-   4 pF  |                           |                    |
-   g3 ---+-- Rb3 20 k --- vaux       M3 aux 650 um -------+
-         |   (dac4 into the replica M3r, 1/25 of M3)
-        L2 1.42 nH (Q=8)
-         |
+ RFIN (50 ohm port)                                  VDD --+-- Ld 2 nH (Q=8) || tank MIM || Rld 430 ohm
+   |                                                       |
+   Cb 10 pF (MIM, DC block)                                d -------------------- sf_buf ---> RFOUT (150 fF)
+   |                                                       |                      (NMOS follower, 160 ohm sink)
+   Lg 7.2 nH (Q=8)                  +====================== drawn core =====================+
+   |                                | lna_main:  M2 cascode 256 um, gate vcas (Rcas, 5 pF)   |
+   g1 ---+--- Rb1 10 k --- vg1 -----|-> bias_mirror (M1 and M2 replicas)                     |
+   |     |                          |            M1 main 128 um ------------ mid ------------|--+
+   |    s1 <------------------------|            source s1                                   |  |
+   |    L1 2.63 nH (Q=8)            | lna_aux:   M3 aux 650 um, drain at mid; M3r 92 um      |  |
+   |     |                          |            in M3's centre, diode at vaux, source on S   |  |
+   Cc    S (sn) --------------------|-> M3's source, M3r's source (sr)                       |  |
+   4 pF  |                          | dac4:      4-bit current DAC into vaux, common-centroid |  |
+   g3 ---+-- Rb3 20 k --- vaux -----|-> (Cbt 2 pF from vaux to S)                            |  |
+         |                          +=======================================================+  |
+        L2 1.42 nH (Q=8)                                                                       |
+         |                                                        mid: M1's and M3's drains ---+
         VSS
- beta_ref (constant-gm, start-up) -> bias_mirror -> vg1, vcas, sf_buf's bias, dac4's unit current
+ beta_ref (constant-gm, start-up) -> bias_mirror -> vg1, vcas, dac4's unit current
+ Outside the drawn core: the lumped inductors, the MIMs (Cb, Cc, Cbt, Ccas, tank, decoupling), the
+ rppd resistors (Rb1, Rb3, Rcas, Rld), beta_ref and sf_buf.
 ```
 
-Blocks, one file each in `spice/` (ports in order): `lna_main g s d cas vss mid`, `lna_aux g s d vb vss`,
-`bias_mirror iref vg1 vcas ibuf idac vdd vss`, `dac4 t0 t1 t2 t3 iunit iout vdd vss`,
-`beta_ref iref vdd vss`, `sf_buf in out ib vdd vss`; the top `rosds rfin rfout t0 t1 t2 t3 vdd vss`
-with the lumped inductors (`spice/ind_q8.spice`), the kit's MIMs and rppd resistors and estimated
-wire loads. The reasons for the sizes are beside the devices; what failed on the way is in
-`docs/design-notes.md`, the review findings and what answers them in `docs/design-review.md`.
+Blocks, one file each in `spice/` (ports in order):
+
+| cell | ports | drawn |
+|---|---|---|
+| `lna_main` | `g s d cas vss mid` | `layout/lna_main.py` (M1 and M2 in rows, straps fed from both ends) |
+| `lna_aux` | `g s d vb vss sr` | `layout/lna_aux.py` (M3r in the centre of M3's fingers) |
+| `bias_mirror` | `iref vg1 vcas idac vdd vss` | `layout/bias_mirror.py` |
+| `dac4` | `t0 t1 t2 t3 iunit iout vdd vss` | `layout/dac4.py` (18-slot common-centroid row) |
+| `beta_ref` | `iref vdd vss` | no |
+| `sf_buf` | `in out vdd vss` | no |
+| `rosds` (top) | `rfin rfout t0 t1 t2 t3 vdd vss` | no: inductor models, MIMs, rppd, wire loads between blocks |
+
+The reasons for the sizes are beside the devices; what failed on the way is in
+`doc/design_notes.md`, the review findings and what answers them in `doc/design_review.rst`.
+Layout pictures: `doc/plots/CELL_layout.png` (`make layout-plots`, from each leaf's GDS).
 
 ## Results
 

@@ -142,15 +142,22 @@ netlist, and not kept.
   pending with these records.
 
 ## The two-tone floor was the bias settling, not the solver
-- What failed: on the extracted core two_tone's floor read -75 to -78 dBc (row: at most -80).
-- Cause: the largest bins were the tones' neighbours at 2.40, 2.44 and 2.48 GHz: no mixing
-  product lands there; they fall from -78 to -100 dBc over four 50 ns windows of a 260 ns run
-  (exploration, ff_hot): a slow drift of the gain from the operating point. M3's gate drifted
-  -0.22 to -0.49 mV with Rb3 (20 kohm) and Cc + Cgs3 (4.6 pF), 90 ns; and, once Rb3 was cut, vb by
-  1.3 mV at ss_cold: M3r's source sat on S and rectified S's RF.
-- Fix: Rb3 2 kohm (NF +0.3 dB worst, small_signal) and M3r's source on its own pin, fed from S
-  through 20 ohm with 10 pF to ground (800 MHz corner). Exploration on the extracted core: floor
-  -94.4 dBc at ss_cold, -87.5 at tt, -87.9 at ff_hot.
+- What failed: on the extracted core two_tone's floor read -75 to -78 dBc (row: at most -80) at
+  the tabled codes.
+- Cause: the largest bins were the tones' neighbours at 2.40, 2.44 and 2.48 GHz, where no mixing
+  product lands; they fall from -78 to -100 dBc over four 50 ns windows of a 260 ns run
+  (exploration, ff_hot): the gain drifts from the operating point. With the tones on, M3r (its
+  source on S since DR-15) rectified S's RF: vb fell by 0.5 mV at ff_hot and 1.3 mV at ss_cold, and
+  M3's gate followed through Rb3 (20 kohm) and Cc + Cgs3 (4.6 pF), 90 ns.
+- Tried: Rb3 2 kohm settled the gate (ff_hot -88.8 dBc) but not vb at ss_cold (-74.4 dBc), cost
+  0.3 dB of NF and turned M3's drive (tt IIP3 at code 10 from 10.95 to 7.85 dBm). M3r's source fed
+  from S through 20 ohm with 10 pF to ground settled everything (-87.5 to -94.4 dBc) but loaded S
+  with about 21 ohm at 2.44 GHz, next to L2's 22 ohm, and took the MDS optimum away (tt, every code
+  within -0.3 to 4.0 dBm; runs of the trim_slopes bench, extracted).
+- Fix: a 2 pF MIM from vb to S (ten times vb's own capacitance), Rb3 back to 20 kohm: vb follows S
+  at RF, so M3r neither rectifies nor carries RF, and S is not loaded. Exploration on the extracted
+  core at the codes of the time (tt 10, ss_cold 8, ff_hot 10): floor -86.0, -87.6 and -85.6 dBc,
+  IIP3 13.3, 2.9 and 5.3 dBm, against -77.4, -75.5 and -78.6 dBc without it.
 
 ## The replica ratio rides on the drain voltage
 - M3r's drain is vb (0.27 to 0.48 V) and M3's is mid: in the circuit one code moves M3 by 23 uA at
