@@ -16,21 +16,21 @@ from measure import MeasureError, twotone
 from benches import rf, tones
 
 POWERS = (-30.0, -25.0, -20.0)
-M2 = "@n.xdut.xmain.xm2.nsg13_lv_nmos"
 
 
 def rooms(run, code):
     """Operating-point room at d and RFOUT: vds - vdsat of M2, and RFOUT's voltage over the sink."""
+    m2 = f"@n.xdut.xmain.{rf.device(run, 'lna_main', 'd', 'cas', 'mid')}"
     body = f"""
 {rf.dut(code)}
 RS rfin 0 {rf.RS}
 .control
 op
-print {M2}[vds] {M2}[vdss] v(rfout) v(xdut.d)
+print {m2}[vds] {m2}[vdss] v(rfout) v(xdut.d)
 .endc
 """
     log = run.ngspice("rooms", run.deck("operating point rooms", body))
-    room_d = rf.measured(log, f"{M2}[vds]") - rf.measured(log, f"{M2}[vdss]")
+    room_d = abs(rf.measured(log, f"{m2}[vds]")) - rf.measured(log, f"{m2}[vdss]")
     room_out = rf.measured(log, "v(rfout)")
     if room_d <= 0 or room_out <= 0:
         raise rf.BenchError(f"no room at the operating point: d {room_d:.3f} V, RFOUT {room_out:.3f} V")

@@ -79,6 +79,26 @@ class Run:
         return output
 
 
+def device(run, cell, drain, gate, source):
+    """The ngspice name of cell's MOS on these nets (drain and source either way round), as the
+    run's netlist writes it: the schematic names it, an extraction numbers it."""
+    text = "\n".join(path.read_text() for path in run.cells)
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", text)
+    if not body:
+        raise BenchError(f"the netlist holds no .subckt {cell}")
+    found = []
+    for line in body[0].splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and words[5].startswith("sg13_"):
+            d, g, s = words[1:4]
+            if g == gate and {d, s} == {drain, source}:
+                found.append((words[0].lower(), words[5]))
+    if len(found) != 1:
+        raise BenchError(f"{cell} has {len(found)} devices on {drain} {gate} {source}")
+    name, model = found[0]
+    return f"{name}.n{model}"
+
+
 def trim_code(corner):
     """The corner's trim code from trim/codes.csv, the product's trim table."""
     if not CODES.is_file():

@@ -1,29 +1,247 @@
-# rosds design review: findings and what answers them
+=================================================
+rosds design review: findings and what answers them
+=================================================
 
-The plan was reviewed twice by reading, before and after the first circuit. This table holds
-each finding with the test or run that answers it and its result. Figures are from the schematic
-(signoff configuration rosds, kind models; no leaf is drawn yet), from the run named in the row.
-"Not yet" says why.
+rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed four times: the plan by reading
+(first and second reviews), the plan as built by the first circuit (third review, DR-11 to
+DR-15), and the first circuit's runs (R1 to R7). Each finding below carries its failing case, its
+severity, the fix or the reason for none, and the test or run that answers it with its result.
+"Sign-off run" is ``signoff run signoff/rosds.toml`` of 2026-12-24 on this tree (README's
+table); its RF rows are read on the drawn leaves' extraction (fingers folded), mds_benefit on the
+schematic. Severity: *high* breaks a binding row, *medium* a project row or a record, *low* a
+document or a margin.
 
-## First review (DR-1 to DR-10)
+1. First review (DR-1 to DR-10)
+===============================
 
-| | finding | answered by | result |
-|---|---|---|---|
-| DR-1 | No DC block at RFIN: M1 off | Cb (10 pF MIM) inside rosds; `supply` prints M1's operating point; `function_tt` | supply at tt: RFIN at 0 V, M1 Vgs 0.735 V and 6.8 mA; function_tt met (see README) |
-| DR-2 | -20 dBm clips at 1.2 V | vcas from a tracking replica 0.1 V or more below VDD, M2 twice M1's width; `im3_sweep` prints the peak swing at d and RFOUT as a share of each node's room and the slope at every corner | see README (im3_slope, swing_d_pct, swing_out_pct); the follower's room at ss_cold is the tightest |
-| DR-3 | L1 + L2 of a few nH vs match and NF | design runs: the rotation needs w L1 g1 near 1.7 (L1 2.63 nH, L2 1.42 nH); nf and s11 at every corner and temperature (`small_signal`) | the review's 0.7 nH gave too little rotation (design notes); NF and S11 rows: README |
-| DR-4 | M3's drive, span and order | k from .ac printed by `trim` (0.86 to 0.89); DAC span 0 to 96 uA reaching past the optimum at every corner (`trim_sweep`); `im3_sweep` at ss_cold | the weak-inversion premise fails in this kit (design notes): M3 650 um, k near 0.88; the model with M3's g2 is not built yet |
-| DR-5 | A DC sweep of the input can't see M3 | `trim` builds its own DC decks from the leaves with the bias chain live and a DC source in series with each gate feed; codes per corner in trim/codes.csv | codes differ by corner: tt 5, ss_cold 11, ff_hot 3. The residual does not choose yet (design notes: the rule is an M3-current target) |
-| DR-6 | Gain and NF into the wrong load and source temperature | `small_signal`: 150 fF alone in .ac/.noise, noiseless source and F = 1 + S/(4 k T0 Rs); .sp in its own deck; measure test: an attenuator's NF equals its loss | test passes (6.000 dB pad, within 0.001 dB); ngspice 45's instance temp= found wrong for noise (design notes) |
-| DR-7 | Grounding M3's gate detunes the input | `mds_benefit` at code 0 (dac4 delivers nothing, vaux at VSS through M3r, Cc and M3 kept), prints gain_delta_db; project row mds_gain_delta within 0.5 dB | signoff run of 2026-12-23, tt, schematic: vaux 5 mV and M3 5.7 nA at code 0; gain 13.82 dB trimmed, 13.35 dB off (delta 0.46 dB, met); IIP3 11.40 against 3.53 dBm |
-| DR-8 | Yield samples miss the bias-chain mismatch | the model bench | not yet: the model is work order 3 (signoff/pending) |
-| DR-9 | function bench too long | 200 ns VDD ramp, delayed tone, DFT over the last 20 periods; project row startup_fast (reference settled within 1 us of a 200 ns ramp); `.ci/run` prints each configuration's minutes | function about 100 s at one corner; startup_fast: README |
-| DR-10 | The staleness check repeats the DC method | `make trim-check` / `make trim-sweep`: two tones at the tabled code and the others (runs/trim_sweep.csv) | the trim sweep covers the neighbours too: tabled code best at tt and ff_hot; at ss_cold code 6 is best, 2.3 dB above the tabled 11 (recorded, schematic) |
+The first review read the plan for ordinary operation, limits and budgets; its ten findings and
+what answers them follow.
 
-## Second review (cases 1 to 3)
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
 
-| case | finding | answered by | result |
-|---|---|---|---|
-| 1 | No row judges the whole LNA with extracted transistors | the rule, for when the four leaves are drawn: small_signal, two_tone and im3_sweep run the extracted netlists of the drawn leaves (each leaf's layout key and parasitics = "c" in rosds.toml, so signoff simulates its extraction, and fails if it is missing); mds_benefit keeps the schematic | not built yet: no leaf is drawn (signoff/pending: extracted_rows) |
-| 2 | The start-up bench passes a reference that never starts | `startup` also prints iref_ratio, the ramp's final reference current over the conducting operating point's (solved with a nodeset); project row startup_conducting, 0.9 to 1.1 | held for the plan; fixed. A scratch run with the start-up circuit removed gave iref_ratio 1.4e-7 at ss_cold and no settle figure (the bench fails): see README for the rows |
-| 3 | A least-squares IM3 slope hides a null at -25 dBm | `im3_sweep` prints as slope_db_per_db the local slope (-30 to -25, -25 to -20 dBm) farthest from 3, over both IM3 sides; the least-squares slope beside it; measure test with the case's factors 0.060, 0.031, 0.060 | held for the plan; fixed (the test gives local slopes 1.85 and 4.15 where least squares gives 3.0) |
+   * - 
+     - finding and failing case
+     - severity
+     - fix; test or run
+     - result
+   * - DR-1
+     - No DC block at RFIN: M1 off (any bench at tt)
+     - high
+     - Cb (10 pF MIM) inside rosds; ``supply`` prints M1's operating point; function_tt
+     - supply at tt: M1 Vgs and current printed; function_tt met in the sign-off run
+   * - DR-2
+     - -20 dBm clips at 1.2 V (im3_sweep at ss_cold)
+     - high
+     - vcas from a tracking replica, M2 twice M1's width; the follower's resistive sink (DR-12);
+       ``im3_sweep`` prints the peak swing at d and RFOUT as a share of each node's room
+     - swing_d_pct and swing_out_pct in the sign-off run (README); dr2_swing pending where above
+       60%
+   * - DR-3
+     - L1 + L2 of a few nH against match and NF
+     - medium
+     - the rotation needs w L1 g1 near 1.7 (L1 2.63 nH, L2 1.42 nH); nf and s11 at every corner
+       and temperature (``small_signal``)
+     - NF and S11 met in the sign-off run, extracted; Lg retuned to 7.2 nH on the extracted core
+       (design notes)
+   * - DR-4
+     - M3's drive, span and order
+     - high
+     - k from .ac printed by ``trim`` (0.87 to 0.89); M3r 46 fingers (7.07:1); code sweeps
+       ``make trim-slopes`` (runs/trim_slopes.csv)
+     - the DAC span passes tt's and ff_hot's optimum, not ss_cold's (IIP3 still rising at code 15);
+       M3's fifth order found (DR-11); the model is not built (issue of the model)
+   * - DR-5
+     - A DC sweep of the input can't see M3
+     - high
+     - ``trim`` builds its own DC decks with a source in series with each gate feed
+     - codes differ by corner and crossing (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10); the rule
+       is a temperature-scaled M3-current target, not yet the model's residual (pending
+       trim_mds_residual)
+   * - DR-6
+     - Gain and NF into the wrong load and source temperature
+     - high
+     - ``small_signal``: 150 fF alone, noiseless source with T0 = 290 K; measure test on a pad
+     - test passes (6.000 dB pad)
+   * - DR-7
+     - Grounding M3's gate detunes the input
+     - high
+     - ``mds_benefit`` at code 0 (vaux at VSS, Cc and M3 kept); project row mds_gain_delta
+     - sign-off run: mds_gain_delta and mds_benefit (README)
+   * - DR-8
+     - Yield samples miss the bias-chain mismatch
+     - medium
+     - the model bench
+     - not yet: the model is not built (signoff/pending model_bench)
+   * - DR-9
+     - function bench too long
+     - medium
+     - 200 ns ramp, delayed tone, last 20 periods; startup_fast; ``.ci/run`` prints minutes
+     - met in the sign-off run; CI's minutes printed
+   * - DR-10
+     - The staleness check repeats the DC method
+     - medium
+     - ``make trim-slopes``: two tones at every code at -30, -25 and -20 dBm (runs/trim_slopes.csv)
+     - the tabled code is the best of the sweep at tt (13.30 dBm, code 10, extracted); at ss_cold
+       and ff_hot it is the cubic code the rule aims at, 3.4 and 3.7 dB under the sweep's best
+
+2. Second review (cases 1 to 3)
+===============================
+
+The second review asked three cases of the plan; each is answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - 
+     - finding and failing case
+     - severity
+     - fix; test or run
+     - result
+   * - 1
+     - No row judges the whole LNA with extracted transistors
+     - high
+     - each drawn leaf has its layout and extraction keys in rosds.toml; every bench but
+       mds_benefit simulates the folded extraction; a missing extraction fails
+     - done: the sign-off run reads gain, NF, S11, mu, IIP3, floor and the slope on the extraction
+   * - 2
+     - The start-up bench passes a reference that never starts
+     - high
+     - ``startup`` prints iref_ratio; project row startup_conducting
+     - met in the sign-off run
+   * - 3
+     - A least-squares IM3 slope hides a null at -25 dBm
+     - high
+     - the local slope farthest from 3, both sides; measure test with the case's factors
+     - test passes (local slopes 1.85 and 4.15)
+
+3. Third review (DR-11 to DR-15, lesser findings)
+=================================================
+
+The third review read the plan as built by the first circuit; its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - 
+     - finding and failing case
+     - severity
+     - fix; test or run
+     - result
+   * - DR-11
+     - At tt no code passes both im3_slope and mds_benefit
+     - high
+     - fifth order located (``make im5-nodes``: M3's, -72 dBc at d with M3 on against -84 to
+       -88 with it off); the follower's distortion removed (DR-12); three recorded attempts
+       (runs/trim_sweep.csv, runs/im3_attempt2.csv, runs/im3_attempt3.csv) and the final sweep
+       (runs/trim_slopes.csv)
+     - holds: at tt only codes 0 and 1 are cubic (2.94 to 3.19), without MDS benefit; codes 9 to
+       12 have no -30 dBm product 10 dB above the floor; 13 to 15 read 3.40 to 3.76. ss_cold and
+       ff_hot are cubic at their codes. im3_slope pending
+   * - DR-12
+     - At ss_cold the follower has no room
+     - high
+     - resistive sink (160 ohm rppd), 450 um follower: no knee, current 2.8 mA at ss_cold instead of
+       the constant-gm reference's 1.86 mA
+     - follower alone at ss_cold: IM3 -52.3 dBc, IM5 -79.1 against -43.6 and -62.1; swing_out_pct
+       in the sign-off run
+   * - DR-13
+     - The model's 2 dB agreement is asked where the model is least reliable
+     - medium
+     - the model shown at code 0 first
+     - not yet: the model is not built
+   * - DR-14
+     - Extraction makes CI exceed 30 minutes
+     - high
+     - one extracted two-tone run timed; fingers folded (extract/fold.py, ``make extract``),
+       ``extracted =`` in rosds.toml; im3_sweep's powers side by side
+     - tt two-tone: 9 min 16 s per finger, 1 min 22 s folded (same load); CI's minutes printed
+   * - DR-15
+     - M3's current and drive hang on resistances no run holds
+     - high
+     - M3r's source on S (pin sr, joined at the top) with a 2 pF MIM from vaux to S; ind_q8 with its
+       own DC resistance (half its RF loss, crossings at a tenth and the whole); straps drawn wide
+       and fed from both ends, their resistance computed (build/layout/CELL.straps.txt)
+     - lna_aux's replica_ratio 7.065 at every corner; label to strap, M3's gate 0.9 to 2.1 ohm and
+       source 1.3 to 2.8 ohm a row, M1's gate 0.85 ohm and source 1.2 ohm (drawn geometry, the
+       kit's typical sheet and via resistances); the trim bench at the crossings (make trim) puts
+       M1 at 8.3 mA with a tenth and 6.0 mA with the whole of the loss as DC resistance, against
+       7.0 mA nominal (bias_mirror replicates the nominal drop)
+   * - lesser
+     - The yield row can't tell a good design from a bad one at ss_cold
+     - low
+     - the datasheet gives the spread
+     - not yet (the model)
+   * - lesser
+     - Nothing checks dac4's common centroid
+     - medium
+     - layout/dac4.py writes each bit's centroid; tests/test_layout_dac4.py holds them at the row's
+       centre and catches two swaps; the planted layout fault (a unit on the wrong bit) fails LVS
+     - test passes; fault caught in signoff/dac4.toml
+   * - lesser
+     - mds_gain_delta has 0.04 dB of margin and moves with the code
+     - low
+     - printed by mds_benefit at the tabled code
+     - sign-off run (README)
+
+4. The first circuit's runs (R1 to R7)
+======================================
+
+A review of the first circuit measured seven points; each is answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - 
+     - finding and failing case
+     - severity
+     - fix; test or run
+     - result
+   * - R1
+     - IM3 not cubic at any corner; a real sideband null and fifth order
+     - high
+     - as DR-11 and DR-12; ``im3_sweep`` now prints each power's floor and fails, naming the
+       product, when one stands less than 10 dB above it (measure test)
+     - ss_cold and ff_hot cubic; tt pending (DR-11)
+   * - R2
+     - sf_buf's sink knee 0.16 to 0.27 V, not 0.1 V
+     - medium
+     - the sink is a resistor: no knee
+     - sf_buf's comment states it
+   * - R3
+     - The IIP3 peak against the code is sharp; per-finger extraction moved IIP3 by 2 dB
+     - high
+     - project row iip3_mismatch: 8 fixed-seed samples at tt, each at least -6 dBm, the spread
+       printed; the finer code step (M3r 7.07:1)
+     - sign-off run (README)
+   * - R4
+     - M3's current rides on L2's modelled DC drop (25:1 reads 14:1)
+     - high
+     - as DR-15
+     - replica ratio 7.065 at every corner (lna_aux alone)
+   * - R5
+     - Crossings and the supply current's spread
+     - medium
+     - ``make crossings`` (crossings/rosds_crossings.toml, runs/crossings.csv)
+     - recorded; the constant-gm reference still spreads M1's current (left open, design notes)
+   * - R6
+     - The review table belongs in doc/design_review.rst
+     - low
+     - docs/ became doc/; this table
+     - done
+   * - R7
+     - The follower's bias chain makes 15% of the output noise
+     - medium
+     - the resistive sink removes that chain
+     - NF at tt and 27 C from 3.24 to 2.80 dB (small_signal, schematic)
+
+5. Not built, and why
+=====================
+
+The architecture asks for a rule script of the project's own (LU.b and the wide-line spacings).
+signoff's drc runs the kit's deck with its main and extra rules, which hold LU.b and M1.e, M1.f,
+Mn.e, Mn.f and TM2.bR; the project writes no check that signoff makes, so no such script exists.

@@ -12,27 +12,27 @@ dac4) are drawn, signed off on their own (DRC, LVS, extraction), and every RF ro
 extraction.
 
 ```
- RFIN (50 ohm port)                                  VDD --+-- Ld 2 nH (Q=8) || tank MIM || Rld 430 ohm
-   |                                                       |
-   Cb 10 pF (MIM, DC block)                                d -------------------- sf_buf ---> RFOUT (150 fF)
-   |                                                       |                      (NMOS follower, 160 ohm sink)
-   Lg 7.2 nH (Q=8)                  +====================== drawn core =====================+
-   |                                | lna_main:  M2 cascode 256 um, gate vcas (Rcas, 5 pF)   |
-   g1 ---+--- Rb1 10 k --- vg1 -----|-> bias_mirror (M1 and M2 replicas)                     |
-   |     |                          |            M1 main 128 um ------------ mid ------------|--+
-   |    s1 <------------------------|            source s1                                   |  |
-   |    L1 2.63 nH (Q=8)            | lna_aux:   M3 aux 650 um, drain at mid; M3r 92 um      |  |
-   |     |                          |            in M3's centre, diode at vaux, source on S   |  |
-   Cc    S (sn) --------------------|-> M3's source, M3r's source (sr)                       |  |
-   4 pF  |                          | dac4:      4-bit current DAC into vaux, common-centroid |  |
-   g3 ---+-- Rb3 20 k --- vaux -----|-> (Cbt 2 pF from vaux to S)                            |  |
-         |                          +=======================================================+  |
-        L2 1.42 nH (Q=8)                                                                       |
-         |                                                        mid: M1's and M3's drains ---+
+ RFIN (50 ohm port)                              VDD --+-- Ld 2 nH (Q=8) || tank MIM || Rld 430 ohm
+   |                                                   |
+   Cb 10 pF (MIM, DC block)                            d ------------------ sf_buf ---> RFOUT (150 fF)
+   |                                                   |             (NMOS follower, 160 ohm sink)
+   Lg 7.2 nH (Q=8)                                     |
+   |                             +==================== | ======= drawn core ==================+
+   g1 ---+-- Rb1 10 k -- vg1 <---| bias_mirror        M2 cascode 256 um, gate vcas (Rcas, 5 pF) |
+   |     |                       |                     |                       lna_main        |
+   |    M1 main 128 um ----------|------------------- mid ---------------------+               |
+   |    s1                       |                                             |               |
+   |    L1 2.63 nH (Q=8)         |                                             |               |
+   Cc    S (sn) -----------------|--- M3 aux 650 um source, M3r source (sr) -- M3 drain         |
+   4 pF  |                       |    M3r 92 um in M3's centre, diode at vaux     lna_aux       |
+   g3 ---+-- Rb3 20 k -- vaux <--| dac4: 4-bit current DAC, common-centroid row                 |
+         |     Cbt 2 pF vaux-S   +==============================================================+
+        L2 1.42 nH (Q=8)
+         |
         VSS
  beta_ref (constant-gm, start-up) -> bias_mirror -> vg1, vcas, dac4's unit current
- Outside the drawn core: the lumped inductors, the MIMs (Cb, Cc, Cbt, Ccas, tank, decoupling), the
- rppd resistors (Rb1, Rb3, Rcas, Rld), beta_ref and sf_buf.
+ Outside the drawn core: the lumped inductors, the MIMs (Cb, Cc, Cbt, Ccas, tank, decoupling),
+ the rppd resistors (Rb1, Rb3, Rcas, Rld), beta_ref and sf_buf.
 ```
 
 Blocks, one file each in `spice/` (ports in order):
@@ -53,55 +53,79 @@ Layout pictures: `doc/plots/CELL_layout.png` (`make layout-plots`, from each lea
 
 ## Results
 
-From `signoff run signoff/rosds.toml` of 2026-12-23 on this tree (configuration rosds, kind
-models): every figure is from the **schematic** (the leaves are not drawn, so nothing is
-extracted yet). Each row is the worst over its corners (tt; ss_cold = ss, 1.08 V, -40 C, wcs
-passives; ff_hot = ff, 1.32 V, 85 C, bcs passives) and, for the small-signal rows, over -40, 27 and
-85 C at each corner; every RF row is taken after trim (trim/codes.csv: tt 5, ss_cold 11, ff_hot 3).
+From `signoff run signoff/rosds.toml` of 2026-12-24 on this tree (configuration rosds, kind
+models). Every RF row and every whole-circuit row is read on the drawn leaves' **extraction**
+(Magic's, capacitance only, fingers folded by `make extract`); beta_ref and sf_buf, which are not
+drawn, are their schematics in every run; mds_benefit and mds_gain_delta are on the **schematic**,
+as the specification sets them. signoff's own table (spec/table.md) marks the whole-circuit rows
+"on the schematic", since the top cell, beta_ref and sf_buf are not drawn; "extracted" below
+means the four leaves' extraction inside that circuit. Each row is the worst over its corners (tt; ss_cold = ss, 1.08 V,
+-40 C, wcs passives; ff_hot = ff, 1.32 V, 85 C, bcs passives) and, for the small-signal rows,
+over -40, 27 and 85 C at each corner; every RF row is taken after trim (trim/codes.csv: tt 10,
+ss_cold 9, ff_hot 10).
 
-| row | limit | worst | where | status |
+| row | limit | worst (range) | where | status |
 |---|---|---|---|---|
-| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 12.56 dB (12.56 to 13.84) | ff_hot, -40 C | met, schematic |
-| noise figure, 2.44 GHz | <= 4.5 dB | 3.74 dB (2.87 to 3.74) | ss_cold, 85 C | met, schematic |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -18.8 dB | ff_hot, 85 C | met, schematic |
-| stability mu, 0.1 to 10 GHz | > 1 | 1.65 | ff_hot, 85 C | met, schematic |
-| IIP3, -25 dBm tones, worse side | >= -6 dBm | 3.85 dBm (3.85 to 11.40) | ss_cold | met, schematic |
-| two-tone numerical floor | <= -80 dBc | -85.2 dBc | ss_cold | met, schematic |
-| IM3 slope, -30/-25/-20 dBm (worst local slope) | 2.7 to 3.3 dB/dB | 6.05 (2.22 to 6.05) | tt | **missed**, pending |
-| MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.87 dB | tt | met, schematic |
-| supply current (code 15, the most any code draws) | <= 14 mA | 11.80 mA | tt | met, schematic |
-| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 13.83 dB | tt | met, schematic |
-| function, same at every corner | >= 12 dB | 13.32 dB | ff_hot | met, schematic |
-| start-up, 20 us ramp | <= 5 us | 0 us (settled before VDD reached 95%) | all | met, schematic |
-| DAC DNL, 20 mismatch samples | <= 0.5 LSB | 0.020 LSB | tt | met, schematic |
-| stretch: IIP3 at typical | >= 2 dBm | 11.40 dBm | tt | met, schematic |
+| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.32 dB (13.32 to 14.34) | ss_cold, 85 C | met, extracted |
+| noise figure, 2.44 GHz | <= 4.5 dB | 3.36 dB (2.32 to 3.36) | ss_cold, 85 C | met, extracted |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -18.6 dB (-21.6 to -18.6) | ff_hot, 27 C | met, extracted |
+| stability mu, 0.1 to 10 GHz | > 1 | 1.39 (1.39 to 1.82) | ff_hot, -40 C | met, extracted |
+| IIP3, -25 dBm tones, worse side | >= -6 dBm | 3.39 dBm (3.39 to 13.30) | ss_cold | met, extracted |
+| two-tone numerical floor | <= -80 dBc | -85.6 dBc (-86.7 to -85.6) | ff_hot | met, extracted |
+| IM3 slope, -30/-25/-20 dBm (worst local slope) | 2.7 to 3.3 dB/dB | no slope at tt (product 9.7 dB above the floor at -30 dBm); 2.84 at ss_cold, 3.25 at ff_hot | tt | **missed**, pending |
+| MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.42 dB, the bench's own figure (11.84 against 4.42 dBm) | tt | pending: 'tool:' (signoff refuses the schematic bench), schematic |
+| supply current (code 15, the most any code draws) | <= 14 mA | 11.91 mA | tt | met, extracted |
+| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.26 dB | tt | met, extracted |
+| function, same at every corner | >= 12 dB | 13.12 dB (13.12 to 14.30) | ss_cold | met, extracted |
+| start-up, 20 us ramp | <= 5 us | 0 us (settled before VDD reached 95%) | all | met, extracted |
+| DAC DNL, 20 mismatch samples | <= 0.5 LSB | 0.043 LSB | tt | met, extracted |
+| stretch: IIP3 at typical | >= 2 dBm | 13.30 dBm | tt | met, extracted |
 | stretch: model IIP3, yield | | not measured | | model not built |
-| project: trim table current | = 1 | 1 | all | met |
-| project: gain delta, trimmed vs aux off | within 0.5 dB | 0.46 dB | tt | met, schematic |
-| project: start-up reaches the conducting point | 0.9 to 1.1 | 1.00 | all | met, schematic |
-| project: start-up after a 200 ns ramp | <= 1 us | 0.22 us | ss_cold | met, schematic |
+| project: trim table current | = 1 | 1 | all | met, extracted |
+| project: gain delta, trimmed vs aux off | within 0.5 dB | 0.38 dB, the bench's own figure | tt | pending: 'tool:', schematic |
+| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 9.82 dBm (9.82 to 13.47) | tt | met, extracted |
+| project: start-up reaches the conducting point | 0.9 to 1.1 | 1.00 | all | met, extracted |
+| project: start-up after a 200 ns ramp | <= 1 us | 0.22 us | ss_cold | met, extracted |
 | goal: model IIP3 within 2 dB of two_tone at tt | <= 2 dB | not measured | | model not built |
 
-The planted fault (two of dac4's bit weights swapped) makes dac_mismatch fail, as it must. What is
-not met or not built yet is in `signoff/pending`, printed by CI. The trim sweep of every code at
-every corner is recorded in `runs/trim_sweep.csv` (`make trim-sweep`).
+Each drawn leaf is signed off in its own configuration (kind analog): zero DRC errors in the kit's
+deck (main and extra rules), an LVS match, and one row on the block alone, on its extraction at the
+three corners (same run):
+
+| leaf | row | limit | figures | area |
+|---|---|---|---|---|
+| lna_main | M1's current, gate at 0.76 V | 3.5 to 12.5 mA | 3.91 to 11.11 mA | 1470 um2 |
+| lna_aux | M3's current over M3r's | 6.92 to 7.21 | 7.065 | 3032 um2 |
+| bias_mirror | replica current over I_REF | 10 to 12 | 10.67 to 11.52 | 15614 um2 |
+| dac4 | worst DNL, 20 samples a corner | <= 0.5 LSB | 0.038 LSB | 3941 um2 |
+
+The planted faults are caught: two of dac4's bit weights swapped (in its schematic and layout
+alike) fail dac_mismatch; one dac4 unit wired to the wrong bit in the layout fails dac4's LVS. What
+is not met or not built yet is in `signoff/pending`, printed by CI. Recorded runs are in `runs/`
+(README there): the code sweeps with the IM3 slopes (`make trim-slopes`), the attempts at
+im3_slope, the crossings (`make crossings`).
 
 ## Commands
 
     make signoff    # the main job: installs the Python packages, then the whole sign-off
-    make test       # the tests: the measurement and trim tests (pytest), then the whole sign-off
+    make test       # the tests: the measurement, trim and layout tests (pytest), then the whole sign-off
 
-`.ci/run` installs what it uses and runs `make test`. Both commands need the tools of this
-machine's image: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the project's
-sign-off tool (`signoff help`). signoff's last line decides: only `SIGNOFF PASS` is signed off;
+`.ci/run` installs what it uses and runs `make test`. Both commands draw the leaves (`make layout`)
+and fold their extraction (`make extract`) first. They need the tools of this machine's image:
+ngspice 45, KLayout 0.30, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the
+project's sign-off tool (`signoff help`). signoff's last line decides: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 While designing: `signoff sim signoff/rosds.toml BENCH --corner tt` runs one bench at one corner;
-`make trim` regenerates `trim/codes.csv` from the trim bench's DC search at each corner.
+`make trim` regenerates `trim/codes.csv` from the trim bench's DC search at each corner and
+crossing; `make layout-plots` redraws the layout pictures.
 
 ## Files
 
-`spice/` cells, `benches/` decks and command benches, `measure/` (raw files, coherent spectra,
-IIP3, floor, IM3 slope, S-parameters, noise figure), `trim/` (the DC search and the trim table),
-`signoff/` (rosds.toml, the copied lock, pending), `tests/` (cases/, faults/), `docs/`,
-`runs/` (recorded sweeps), `Makefile`, `.ci/run`.
+`spice/` cells, `layout/` (one KLayout script a drawn leaf, `rfcore.py` shared by lna_main and
+lna_aux), `extract/` (the finger folding), `benches/` decks and command benches, `measure/` (raw
+files, coherent spectra, IIP3, floor, IM3 slope, S-parameters, noise figure), `trim/` (the DC
+search and the trim table), `signoff/` (rosds.toml, the copied lock, one configuration a drawn
+leaf, leaf.limits.toml with their corners, pending), `crossings/` (the crossings configuration and
+its record), `plots/` (the layout pictures' script), `tests/` (cases/, faults/), `doc/` (design
+notes, review table, plots), `runs/` (recorded sweeps), `Makefile`, `.ci/run`.

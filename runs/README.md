@@ -1,9 +1,21 @@
 # Recorded runs
 
-Made by make targets, each from signoff's own benches on the schematic (no leaf drawn yet);
-committed with their generator named here. Failures are recorded too.
+Made by make targets from signoff's own benches, committed with their generator named here;
+failures are recorded too. Each says whether it ran on the schematic or on the drawn leaves'
+extraction (fingers folded, make extract).
 
-- `trim_sweep.csv`, `trim_sweep.log`: `make trim-sweep` (bench trim_sweep, `python3 -m trim.check --all`):
-  two tones at -25 dBm at every trim code at tt, ss_cold and ff_hot; the column tabled marks
-  trim/codes.csv's code. It covers what `make trim-check` (the tabled code and its neighbours,
-  DR-10) records, and more. Run of 2026-12-23.
+- `trim_sweep.csv`, `trim_sweep.log`: `make trim-sweep` (bench trim_sweep, `python3 -m trim.check
+  --all`), two tones at -25 dBm at every code at tt, ss_cold and ff_hot; schematic, first circuit,
+  2026-12-23. It is also im3_slope's first attempt (the first circuit).
+- `im3_attempt2.csv`: bench trim_slopes at tt (`python3 -m trim.check --all --slopes`), schematic,
+  2026-12-24: M3r 46 fingers on S, the first follower. Its slope columns are IM3 against the tone
+  (a cubic product reads 2), as the file's header says.
+- `im3_attempt3.csv`: the same bench at the three corners, schematic, 2026-12-24: the follower with
+  its resistive sink.
+- `trim_slopes.csv`, `trim_slopes.log`: `make trim-slopes` on the final circuit, extracted,
+  2026-12-24: IIP3 at -25 dBm and each side's local IM3 slopes at every code and corner ('floor'
+  where a product stands within 10 dB of its run's floor). The trim target is calibrated on it.
+- `crossings.csv`, `crossings.log`: `make crossings` (crossings/rosds_crossings.toml, recorded by
+  `python3 -m crossings.record`), extracted, 2026-12-24.
+- `im5_nodes.csv`, `im5_nodes.log`: `make im5-nodes`, IM3 and IM5 of the core's nodes at -20 dBm
+  per tone, at the tabled code and at code 0; extracted, 2026-12-24.
