@@ -38,7 +38,7 @@ def main(argv):
         raise SystemExit(f"crossings: {values} holds no figure")
     with open(out, "w", newline="") as stream:
         stream.write(HEADER)
-        table = csv.writer(stream)
+        table = csv.writer(stream, lineterminator="\n")
         table.writerow(["row", "crossing", "value", "unit", "netlist", "limit", "status"])
         for line in found:
             if line["row"] not in bounds:

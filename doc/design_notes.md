@@ -138,8 +138,10 @@ netlist, and not kept.
   at tt only codes 0 and 1 (2.94 to 3.17), where the MDS benefit is under 0.3 dB; codes 12 to 15
   give 3.5 to 5.1 on the upper side, codes 7 to 11 no slope above the floor.
 - Conclusion: DR-11 holds. At tt no code gives both im3_slope and the 6 dB of mds_benefit; the
-  fifth order is M3's own (above). mds_benefit, met before, keeps tt's code; im3_slope stays
-  pending with these records.
+  fifth order is M3's own (above). The final circuit's sweep (runs/trim_slopes.csv, extracted)
+  agrees: tt is cubic only at codes 0 and 1 (2.94 to 3.19, IIP3 3.8 to 3.9 dBm), has no slope
+  above the floor at codes 9 to 12, and reads 3.40 to 3.76 at 13 to 15. mds_benefit keeps tt's
+  code; im3_slope stays pending with these records; ss_cold and ff_hot are cubic at their codes.
 
 ## The two-tone floor was the bias settling, not the solver
 - What failed: on the extracted core two_tone's floor read -75 to -78 dBc (row: at most -80) at
@@ -166,10 +168,34 @@ netlist, and not kept.
   at vb to read the drawn ratio.
 
 ## The trim target follows temperature
-- The two-tone optimum and the cubic codes lie at different M3 currents at each corner (attempt 3):
-  the target is now 0.50 mA at 27 C times (T / 300 K)^4 (0.18 mA at ss_cold, 1.01 mA at ff_hot),
-  which picks tt's best code and, at ss_cold and ff_hot, codes whose slopes stay cubic. A rule
-  calibrated on the records, until the model's residual replaces it.
+- The two-tone optimum and the cubic codes lie at different M3 currents at each corner
+  (runs/trim_slopes.csv, extracted): the target is now 0.45 mA at 27 C times (T / 300 K)^4
+  (0.16 mA at ss_cold, 0.91 mA at ff_hot). It picks tt's best code (10, 13.30 dBm) and, at ss_cold
+  and ff_hot, codes whose slopes stay cubic (9: 2.84, 3.39 dBm; 10: 3.25, 5.30 dBm). A rule
+  calibrated on the record, until the model's residual replaces it (pending trim_mds_residual).
+- The trim bench's probe in S's return now carries M3's current alone: M3r's source reaches S
+  through its own pin, outside the probe.
+
+## The crossings (make crossings)
+- Every limit of the specification met at the six crossings (runs/crossings.csv, extracted); the
+  supply current, bounded at typical only, reads 15.7 mA at ff, 1.08 V, 85 C and 14.1 mA at ff with
+  wcs passives (code 15: the constant-gm reference and M1's velocity saturation). The trim bench
+  there shows
+  M1's current following the inductors' DC resistance: 8.3 mA with a tenth and 6.0 mA with the
+  whole of the 2.44 GHz loss, against 7.0 mA nominal, since bias_mirror's RS1 replicates the nominal
+  drop. Left open: a replica of L1 + L2's DC resistance is not to be had on chip.
+
+## signoff refuses the schematic bench
+- What failed: mds_benefit, whose row the specification sets on the schematic, includes the
+  leaves' schematics in place of $SIGNOFF_NETLIST; signoff now refuses its figures ("never read
+  $SIGNOFF_NETLIST, so its figures are not this circuit's"). The rows mds_benefit and
+  mds_gain_delta stand pending with a 'tool:' reason and the bench's own figures (7.42 dB and
+  0.38 dB in the sign-off run).
+
+## The planted DAC fault with the DAC drawn
+- What failed: the patch that swaps two of dac4's bit weights in its netlist made the folded
+  extraction no longer dac4's (signoff: a crash, no catch). Fix: the patch swaps the gates in the
+  layout script too, and the fault rebuilds the extraction (build = "make extract").
 
 ## Extraction: fingers folded (DR-14)
 - Magic lists every finger: with lna_main, lna_aux and dac4 extracted that way one tt two-tone run
