@@ -42,6 +42,8 @@ extract: $(LEAVES:%=build/folded/%.spice)
 build/extracted/%.spice: build/layout/%.gds signoff/%.toml spice/%.spice
 	signoff extract signoff/$*.toml $*
 
+.SECONDARY: $(LEAVES:%=build/extracted/%.spice)
+
 build/folded/%.spice: build/extracted/%.spice extract/fold.py
 	@mkdir -p build/folded
 	$(PYTHON) -m extract.fold $< $@

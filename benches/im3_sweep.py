@@ -70,7 +70,7 @@ def bench():
     swing_d, swing_out = peak_swing(plot, "v(xdut.d)"), peak_swing(plot, "v(rfout)")
     # Each side's local slopes; the figure is the one farthest from 3 over both sides.
     slopes = {side: twotone.im3_slope(list(POWERS), levels) for side, levels in p3.items()}
-    worst = max((slope.worst for slope in slopes.values()), key=lambda value: abs(value - 3.0))
+    worst = twotone.worst_slope(slopes.values())
     rf.emit("slope_db_per_db", worst)
     for side, slope in slopes.items():
         rf.emit(f"slope_ls_{side}_db_per_db", slope.lsq)

@@ -99,6 +99,11 @@ def im3_slope(pins_dbm, p3_dbm):
     return Slope(float(lsq), local, float(local[np.argmax(np.abs(local - 3.0))]))
 
 
+def worst_slope(slopes):
+    """Of several sides' Slopes, the local slope farthest from 3 (the judged figure)."""
+    return max((slope.worst for slope in slopes), key=lambda value: abs(value - 3.0))
+
+
 def available_power_emf(pin_dbm, r=50.0):
     """Peak EMF V of a source of resistance r with available power
     P = V^2 / (8 r), P = 1 mW * 10^(pin_dbm / 10)."""

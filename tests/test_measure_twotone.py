@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from measure import (MeasureError, available_power_emf, coherent, floor_dbc, iip3,
-                     im3_above_floor, im3_slope)
+                     im3_above_floor, im3_slope, worst_slope)
 
 F1, F2 = 2.42e9, 2.46e9            # tones; window 10 .. 60 ns gives df = 20 MHz
 T0, T1, N = 10e-9, 60e-9, 4096
@@ -171,3 +171,8 @@ def test_product_near_the_floor_fails_naming_it(tones, side, low, high):
     spec, floor = floor_case(low, high)
     with pytest.raises(MeasureError, match=f"the {side} IM3 product .* 7.0 dB above"):
         im3_above_floor(spec, *tones, floor)
+
+
+def test_worst_slope_over_sides_either_order():
+    low, high = im3_slope(PINS, LINE + [0, 1, 2]), im3_slope(PINS, LINE + [0, -2, -1])
+    assert worst_slope([low, high]) == worst_slope([high, low]) == pytest.approx(2.6)

@@ -3,9 +3,10 @@
   --neighbours  the tabled code and its two neighbours (make trim-check): the tabled code must be
                 the best of the three, or the difference is recorded.
   --all         every code (make trim-sweep): the two-tone optimum that the search's rule is held to.
-Run by signoff as the benches trim_check and trim_sweep (no row uses them; they are records).
   --slopes      also -30 and -20 dBm at each code, with each side's local IM3 slopes (the
                 im3_slope row's figure at every code: make trim-slopes).
+Run by signoff as the benches trim_check, trim_sweep and trim_slopes (no row uses them; they are
+records).
 Prints iip3_code<N>_dbm for each code, best_code, and for --neighbours tabled_is_best and the
 shortfall of the tabled code against the best of those run."""
 
@@ -74,7 +75,7 @@ def main(all_codes, with_slopes):
             if with_slopes and local[code] is None:
                 more = ["floor"] * 5
             elif with_slopes:
-                worst = max((local[code][side].worst for side in ("low", "high")), key=lambda value: abs(value - 3.0))
+                worst = twotone.worst_slope(local[code].values())
                 more = [f"{worst:.3f}", *(f"{value:.3f}" for side in ("low", "high") for value in local[code][side].local)]
             table.writerow([run.corner, code, int(code == tabled), f"{result.worst_dbm:.3f}", f"{result.low_dbm:.3f}", f"{result.high_dbm:.3f}", f"{floor:.1f}", *more])
     rf.emit("tabled_code", tabled)
