@@ -14,7 +14,6 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt ss_cold ff_hot
 CORNER_LIST := tt,ss_cold,ff_hot
 LEAVES := lna_main lna_aux bias_mirror dac4
 CROSSINGS := crossings/rosds_crossings.toml
@@ -85,7 +84,6 @@ trim-check: deps layout extract
 trim-sweep: deps layout extract
 	signoff sim signoff/rosds.toml trim_sweep --corner $(CORNER_LIST) | tee runs/trim_sweep.log
 	cat build/signoff/rosds.sim.trim_sweep/spec/trim_sweep/*/trim_check.csv | awk 'NR==1 || !/^corner/' > runs/trim_sweep.csv
-
 
 trim-slopes: deps layout extract
 	signoff sim signoff/rosds.toml trim_slopes --corner $(CORNER_LIST) | tee runs/trim_slopes.log
