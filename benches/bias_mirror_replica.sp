@@ -1,36 +1,28 @@
 bias_mirror replica: MPR's current into the M1 replica over I_REF
-* ==============================================================================================
-* bias_mirror_replica.sp: replica current of bias_mirror, rosds's loads
-* ==============================================================================================
+* ----------------------------------------------------------------------------
+* bias_mirror_replica.sp    replica current over I_REF, rosds's loads
+* ----------------------------------------------------------------------------
 
-* ---------------------------------------------------------------------------------------------
-* Reference and cell
-* ---------------------------------------------------------------------------------------------
+* --- Reference and cell ---
 IREF  vdd    iref   dc 20u
-XDUT  iref   vg1    vcas  idac  vdd  0  bias_mirror
+XDUT  iref   vg1    vcas   idac   vdd    0      bias_mirror
 VDD   vdd    0      dc {vdd}
 
-* ---------------------------------------------------------------------------------------------
-* Loads as in rosds
-* ---------------------------------------------------------------------------------------------
+* --- Loads as in rosds ---
 * vg1: Rb1, M1's gate
-XRB1  vg1    g1     0      rppd  w=0.5u  l=19.5u
-XCG1  g1     0      cap_cmim    w=12u   l=12u
+XRB1  vg1    g1     0      rppd         w=0.5u   l=19.5u
+XCG1  g1     0      cap_cmim            w=12u    l=12u
 * vcas: M2's gate MIM
-XCCAS vcas   0      cap_cmim    w=57.7u l=57.7u
+XCCAS vcas   0      cap_cmim            w=57.7u  l=57.7u
 * idac: dac4's reference unit
 VID   idacl  idac   0
-XMDD  idacl  idacl  vdd    vdd   sg13_lv_pmos w=6u l=4u ng=2
+XMDD  idacl  idacl  vdd    vdd   sg13_lv_pmos  w=6u  l=4u  ng=2
 
-* ---------------------------------------------------------------------------------------------
-* RS1's twin: its resistance here (keep RS1's size)
-* ---------------------------------------------------------------------------------------------
+* --- RS1's twin: its resistance here (keep RS1's size) ---
 VRT   rt     0      dc 25m
-XRT   rt     0      0      rppd  w=8u    l=3.3u  b=0
+XRT   rt     0      0      rppd         w=8u     l=3.3u   b=0
 
-* ---------------------------------------------------------------------------------------------
-* Replica current: RS1's, v(sr1) over the twin's resistance
-* ---------------------------------------------------------------------------------------------
+* --- Replica current: v(sr1) over the twin's resistance ---
 .control
 op
 let rs1     = v(rt)/abs(i(vrt))

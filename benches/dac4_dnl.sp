@@ -1,14 +1,14 @@
 dac4_dnl: dac4 alone into the replica load, DNL over the 16 codes
-* ==================================================================================================
-* dac4_dnl.sp: dac4's worst DNL, unit reference sink and replica load
-* ==================================================================================================
+* ----------------------------------------------------------------------------
+* dac4_dnl.sp    worst DNL, unit reference sink, replica load
+* ----------------------------------------------------------------------------
 
-* ---- supply and reference ----------------------------------------------------------------------
+* --- Supply and reference ---
 Vsup   vsup   0      {vdd}
 Rsup   vsup   vdd    1
 Iu     iunit  0      6.4u
 
-* ---- trim pins from one code level, each through 1 kohm --------------------------------------
+* --- Trim pins from one code level, each through 1 kohm ---
 Vcode  code   0      0
 Bt0    t0s    0      v = v(vsup)*(floor(v(code))   - 2*floor(v(code)/2))
 Bt1    t1s    0      v = v(vsup)*(floor(v(code)/2) - 2*floor(v(code)/4))
@@ -19,14 +19,14 @@ Rt1    t1s    t1     1k
 Rt2    t2s    t2     1k
 Rt3    t3s    t3     1k
 
-* ---- the block and its load --------------------------------------------------------------------
+* --- Block and load ---
 Xdut   t0 t1 t2 t3 iunit iout vdd 0 dac4
 Vprobe iout   vb     0
-* replica M3r of lna_aux: 46 fingers of 2 um x 0.13 um, diode at vb
+* lna_aux's replica M3r, 46 fingers of 2 um x 0.13 um, diode at vb
 XM3R   vb vb 0 0 sg13_lv_nmos w=92u l=0.13u ng=46
 
 .control
-* ---- codes 0 to 15, levels made by floor() -----------------------------------------------------
+* --- Codes 0 to 15, levels made by floor() ---
 dc vcode 0.25 15.25 1
 * a sweep cut short prints no figure
 if length(v(vb)) = 16

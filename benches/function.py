@@ -1,11 +1,6 @@
-"""function: the whole of rosds from power-up (DR-9).
-
-VDD ramps from 0 V in 200 ns through 1 ohm and 1 nH (the trim pins follow it through 1 kohm, as
-static CMOS levels do); the bias chain starts by itself; a -40 dBm 2.44 GHz tone from the 50 ohm
-port starts at TONE_S (a SIN with delay); the gain is the tone's amplitude at RFOUT over half the
-source EMF, from a DFT over the last 20 periods. Prints gain_db, the supply current just before
-the tone (idd_ma, for the record) and how far RFOUT's DC had settled by then."""
-
+# ----------------------------------------------------------------------------
+# function.py    gain of a -40 dBm tone from power-up (DR-9)
+# ----------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -13,13 +8,16 @@ import numpy as np
 from measure import raw, spectrum, twotone
 from benches import rf
 
-RAMP_S = 200e-9
-TONE_S = 1.0e-6        # the bias chain has settled well before (settle_us of the startup row)
-PERIODS = 20
-RUN_PERIODS = 60       # tone periods simulated; the DFT takes the last 20
-PIN_DBM = -40.0
+# --- Power-up and tone ---
+RAMP_S      = 200e-9     # VDD ramp from 0 V; trim pins follow it through 1 kohm
+TONE_S      = 1.0e-6     # tone start, bias settled long before (startup row)
+PERIODS     = 20         # DFT over the last 20 periods
+RUN_PERIODS = 60         # tone periods simulated
+PIN_DBM     = -40.0
 
 
+# --- Bench ---
+# gain: the tone at RFOUT over half the source EMF
 def bench():
     run = rf.Run()
     code = rf.trim_code(run.corner)
@@ -47,6 +45,7 @@ write function.raw v(rfout) i(vsup)
     gain = abs(tone.amplitude(rf.F0)) / (emf / 2)
     if not gain > 0:
         raise rf.BenchError("no tone at RFOUT")
+    # supply current and RFOUT's settling, the last 50 ns before the tone
     before = (time > TONE_S - 50e-9) & (time < TONE_S)
     drift = np.ptp(out[before])
     rf.emit("gain_db", 20 * math.log10(gain))

@@ -1,13 +1,6 @@
-"""im3_sweep: third-order products of rosds at -30, -25 and -20 dBm per tone, at its corner's trim
-code. Prints slope_db_per_db, the local slope (between neighbouring powers) farthest from 3 dB/dB:
-a least-squares slope over three points depends on the end points alone and would hide a null at
--25 dBm (second review of the plan, case 3); the least-squares slope is printed beside it.
-Each power prints its own floor; an IM3 product less than 10 dB above it gives no slope, and the
-bench fails naming it. Also prints the peak two-tone swing at -20 dBm at the drain node d and at RFOUT, as a share of each
-node's room (DR-2): at d, M2's drain-source voltage above its saturation voltage; at RFOUT, the
-voltage across the follower's resistive sink, where its current would stop; both from the
-operating point. The three powers run side by side (DR-14)."""
-
+# ----------------------------------------------------------------------------
+# im3_sweep.py    IM3 slope at -30, -25, -20 dBm; swing room
+# ----------------------------------------------------------------------------
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -15,9 +8,10 @@ import numpy as np
 from measure import MeasureError, twotone
 from benches import rf, tones
 
-POWERS = (-30.0, -25.0, -20.0)
+POWERS = (-30.0, -25.0, -20.0)     # dBm a tone, run side by side (DR-14)
 
 
+# --- Room at d and RFOUT (DR-2) ---
 def rooms(run, code):
     """Operating-point room at d and RFOUT: vds - vdsat of M2, and RFOUT's voltage over the sink."""
     m2 = f"@n.xdut.xmain.{rf.device(run, 'lna_main', 'd', 'cas', 'mid')}"
@@ -45,6 +39,7 @@ def peak_swing(plot, node):
     return float(np.max(np.abs(part - part.mean())))
 
 
+# --- Bench ---
 def bench():
     run = rf.Run()
     code = rf.trim_code(run.corner)
@@ -54,6 +49,7 @@ def bench():
 
     with ThreadPoolExecutor(len(POWERS)) as pool:
         points = dict(pool.map(point, POWERS))
+    # a product under 10 dB above its power's floor gives no slope: the bench fails
     p3 = {"low": [], "high": []}
     for pin in POWERS:
         result, floor, spectra, _ = points[pin]
@@ -68,7 +64,8 @@ def bench():
     plot = points[max(POWERS)][3]
     room_d, room_out = rooms(run, code)
     swing_d, swing_out = peak_swing(plot, "v(xdut.d)"), peak_swing(plot, "v(rfout)")
-    # Each side's local slopes; the figure is the one farthest from 3 over both sides.
+    # judged: the local slope farthest from 3, both sides; a least-squares slope over
+    # three points would hide a null at -25 dBm (second review of the plan, case 3)
     slopes = {side: twotone.im3_slope(list(POWERS), levels) for side, levels in p3.items()}
     worst = twotone.worst_slope(slopes.values())
     rf.emit("slope_db_per_db", worst)

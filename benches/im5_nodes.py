@@ -1,9 +1,6 @@
-# ==============================================================================
-# im5_nodes.py: where the third and fifth orders are made
-# ==============================================================================
-"""Record bench (make im5-nodes): two tones at -20 dBm per tone, at the corner's trim code and at
-code 0 (auxiliary path off); IM3 and IM5 of each node against its own tone, both sides."""
-
+# ----------------------------------------------------------------------------
+# im5_nodes.py    IM3 and IM5 at each node (record, DR-11)
+# ----------------------------------------------------------------------------
 import csv
 from concurrent.futures import ThreadPoolExecutor
 
@@ -12,20 +9,19 @@ import numpy as np
 from measure import spectrum
 from benches import rf, tones
 
-PIN_DBM = -20.0
+PIN_DBM = -20.0     # a tone
 
-# ------------------------------------------------------------------------------
-# Nodes: name, plus and minus (None: ground)
-# ------------------------------------------------------------------------------
-NODES = (("vgs1", "v(xdut.g1)", "v(xdut.s1)"),
-         ("vgs3", "v(xdut.g3)", "v(xdut.sn)"),
-         ("g3",   "v(xdut.g3)", None),
-         ("sn",   "v(xdut.sn)", None),
-         ("mid",  "v(xdut.mid)", None),
-         ("d",    "v(xdut.d)", None),
-         ("rfout", "v(rfout)", None))
+# --- Nodes: name, plus, minus (None: ground) ---
+NODES = (("vgs1",  "v(xdut.g1)",  "v(xdut.s1)"),
+         ("vgs3",  "v(xdut.g3)",  "v(xdut.sn)"),
+         ("g3",    "v(xdut.g3)",  None),
+         ("sn",    "v(xdut.sn)",  None),
+         ("mid",   "v(xdut.mid)", None),
+         ("d",     "v(xdut.d)",   None),
+         ("rfout", "v(rfout)",    None))
 
 
+# --- Products against the node's own tone ---
 def products(spec):
     f1, f2 = tones.F1, tones.F2
     tone = min(abs(spec.amplitude(f1)), abs(spec.amplitude(f2)))
@@ -36,6 +32,7 @@ def products(spec):
     return tone, level
 
 
+# --- Bench ---
 def bench():
     run = rf.Run()
     tabled = rf.trim_code(run.corner)
@@ -45,6 +42,7 @@ def bench():
     def one(code):
         return code, tones.run_tones(run, code, PIN_DBM, f"im5_nodes_{code}", saved)[1]
 
+    # the tabled code and code 0 (aux off)
     with ThreadPoolExecutor(2) as pool:
         plots = dict(pool.map(one, (tabled, 0)))
     rows = []

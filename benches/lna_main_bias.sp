@@ -1,20 +1,21 @@
 lna_main_bias: M1's drain current at a fixed gate bias
-* ==================================================================================================
-* lna_main_bias.sp: lna_main alone, M1's drain current and mid
-* ==================================================================================================
-* Figures: m1_id_ma (current into d), mid_v (M1's drain).
+* ----------------------------------------------------------------------------
+* lna_main_bias.sp    M1's drain current and mid, fixed gate bias
+* ----------------------------------------------------------------------------
 
-* ---- supply and bias ---------------------------------------------------------------------------
+* --- Supply and bias ---
 Vsup   vsup   0      {vdd}
 Vd     vsup   d      0
 Vcas   vcas   0      {vdd-0.14}
 Vg     vg     0      0.76
 Rb1    vg     g      10k
+* L1 + L2's DC resistance
 Rsrc   s      0      3.6
 
-* ---- the block ---------------------------------------------------------------------------------
+* --- Block ---
 Xdut   g s d vcas 0 mid lna_main
 
+* --- Current into d, M1's drain ---
 .op
 .control
 run

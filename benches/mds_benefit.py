@@ -1,23 +1,18 @@
-"""mds_benefit: what the auxiliary path buys, on the schematic at typical.
-
-It stays on the schematic once the leaves are drawn (the specification's row): its decks include
-the leaves' spice/CELL.spice in place of signoff's netlist of their extraction.
-
-IIP3 at the corner's trim code minus IIP3 with the auxiliary gate grounded at DC only (DR-7):
-code 0, at which dac4 delivers no current, so M3's replica pulls vaux to VSS behind Rb3 while Cc
-and M3 stay in the circuit and the input loop keeps its tuning. Prints iip3_gain_db, the IIP3 of
-both states, the gain at 2.44 GHz in both (gain_delta_db, the difference, trimmed minus off), and
-vaux and M3's current at code 0 to show that the gate is at ground."""
-
+# ----------------------------------------------------------------------------
+# mds_benefit.py    IIP3 gained by the auxiliary path, schematic, tt
+# ----------------------------------------------------------------------------
+# on the schematic once the leaves are drawn (the specification's row):
+# its decks include spice/CELL.spice in place of signoff's netlist
 import math
 
 from measure import raw
 from benches import rf, tones
 
 PIN_DBM = -25.0
-M3 = "@n.xdut.xaux.xm3.nsg13_lv_nmos"
+M3      = "@n.xdut.xaux.xm3.nsg13_lv_nmos"
 
 
+# --- Gain at 2.44 GHz, vaux and M3's current ---
 def gain_db(run, code):
     body = f"""
 {rf.dut(code)}
@@ -35,6 +30,9 @@ write gain{code}.raw v(rfout)
     return 20 * math.log10(gain), rf.measured(log, "v(xdut.vaux)"), rf.measured(log, f"{M3}[ids]")
 
 
+# --- Bench ---
+# aux off, gate grounded at DC only (DR-7): code 0, dac4 delivers nothing, M3r pulls
+# vaux to VSS behind Rb3; Cc and M3 stay, the input loop keeps its tuning
 def bench():
     run = rf.Run(schematic=True)
     code = rf.trim_code(run.corner)

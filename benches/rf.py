@@ -1,11 +1,6 @@
-"""The parts that rosds's command benches share: the run's corner, the trim code, the deck around
-the top cell, and ngspice runs that fail loudly.
-
-signoff runs each command bench once a corner (and a sample) from the project's root, with
-SIGNOFF_HEADER (models, temperature, vdd), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (the
-run's folder) set. The benches include spice/rosds.spice, the level above the leaves.
-"""
-
+# ----------------------------------------------------------------------------
+# rf.py    shared by the command benches: corner, code, deck, ngspice
+# ----------------------------------------------------------------------------
 import csv
 import os
 import re
@@ -13,30 +8,40 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "spice" / "rosds.spice"
+# --- Files ---
+ROOT   = Path(__file__).resolve().parent.parent
+TOP    = ROOT / "spice" / "rosds.spice"
 LEAVES = ("lna_main", "lna_aux", "bias_mirror", "dac4", "beta_ref", "sf_buf")
-CODES = ROOT / "trim" / "codes.csv"
-F0 = 2.44e9          # the band centre
-RS = 50.0            # the source and port resistance
-CLOAD = "150f"       # the mixer's gm input
-T0_C = 16.85         # 290 K, the noise figure's reference temperature
+CODES  = ROOT / "trim" / "codes.csv"
 
-# ngspice lines that void a run. A failed measure is caught where it is read.
+# --- Bench constants ---
+F0     = 2.44e9      # band centre
+RS     = 50.0        # source and port resistance
+CLOAD  = "150f"      # the mixer's gm input
+T0_C   = 16.85       # 290 K, the noise figure's reference
+
+# --- ngspice log ---
+# lines that void a run; a failed measure is caught where it is read
 FATAL = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*"
                    r"|.*transient op.*|.*gmin stepping failed.*|.*source stepping failed.*|.*no such vector.*"
                    r"|.*unable to open.*|.*could not find.*|.*unknown subckt.*|.*too (few|many) parameters.*)$")
 
 
+# a failed step that the next may still rescue (ngspice's order: dynamic gmin,
+# true gmin, source stepping, then the transient operating point)
+STEPPED = re.compile(r"(?i)^warning: (dynamic|true) gmin stepping failed$")
+
+
 class BenchError(RuntimeError):
-    """The bench could not measure: the run, not the circuit, is at fault, or the circuit never did what is measured."""
+    """The run, not the circuit, is at fault, or the circuit never did what is measured."""
 
 
+# --- Run ---
 class Run:
-    """The corner and the files that signoff hands to a command bench. With schematic=True the
-    decks include the leaves' schematics (spice/CELL.spice) in place of signoff's netlist, which
-    holds the drawn leaves' extraction: for a row that the specification sets on the schematic."""
+    """The corner and the files that signoff hands to a command bench."""
 
+    # schematic=True: spice/CELL.spice in place of signoff's netlist (the extraction),
+    # for a row that the specification sets on the schematic
     def __init__(self, schematic=False):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not os.environ.get(name)]
@@ -54,13 +59,14 @@ class Run:
                 raise BenchError(f"{path} is missing")
 
     def deck(self, title, body):
-        """A whole deck: the corner's header, the leaf cells, the top cell, then the bench's own lines."""
+        """The corner's header, the leaf cells, the top cell, then the bench's lines."""
         return "\n".join([f"* {title} at {self.corner}", f'.include "{self.header}"',
                           *(f'.include "{cell}"' for cell in self.cells), f'.include "{TOP}"', body.strip(), ".end", ""])
 
-    def ngspice(self, name, text, minutes=10):
-        """Run one deck in the run's folder; return its log. Any error in the log, a non-zero exit or a
-        time-out raises BenchError, so no figure is printed from a broken run."""
+    # stepping=True: an operating point that needed gmin or source stepping stands
+    # (the model's decks); the transient fallback still fails
+    def ngspice(self, name, text, minutes=10, stepping=False):
+        """Run one deck in the run's folder; its log, or BenchError on any error or time-out."""
         deck, log = self.dir / f"{name}.sp", self.dir / f"{name}.log"
         deck.write_text(text)
         try:
@@ -74,14 +80,17 @@ class Run:
         log.write_text(output)
         if done.returncode != 0:
             raise BenchError(f"ngspice {name} exited with {done.returncode}; see {log}")
-        if bad := FATAL.search(output):
+        for bad in FATAL.finditer(output):
+            if stepping and STEPPED.match(bad[1].strip()):
+                continue
             raise BenchError(f"ngspice {name}: {bad[1].strip()[:160]}; see {log}")
         return output
 
 
+# --- Netlist and trim table ---
 def device(run, cell, drain, gate, source):
-    """The ngspice name of cell's MOS on these nets (drain and source either way round), as the
-    run's netlist writes it: the schematic names it, an extraction numbers it."""
+    """ngspice name of cell's MOS on these nets (drain, source either way) in the run's netlist."""
+    # the schematic names it, an extraction numbers it
     text = "\n".join(path.read_text() for path in run.cells)
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", text)
     if not body:
@@ -100,7 +109,7 @@ def device(run, cell, drain, gate, source):
 
 
 def trim_code(corner):
-    """The corner's trim code from trim/codes.csv, the product's trim table."""
+    """The corner's code in trim/codes.csv, the product's trim table."""
     if not CODES.is_file():
         raise BenchError(f"{CODES} is missing: run 'make trim'")
     rows = [row for row in csv.DictReader(line for line in CODES.read_text().splitlines() if not line.startswith("#"))]
@@ -113,9 +122,11 @@ def trim_code(corner):
     return code
 
 
+# --- Device under test ---
+# VDD through 1 ohm and 1 nH, trim pins through 1 kohm from supply or ground,
+# RFOUT loaded by the mixer's 150 fF; RFIN is left for the bench's source
 def dut(code, supply="{vdd}", load=CLOAD):
-    """rosds as the benches see it: VDD through 1 ohm and 1 nH, trim pins through 1 kohm from the
-    supply or ground, RFOUT loaded by the mixer's 150 fF. RFIN is left for the bench's source."""
+    """rosds as the benches see it."""
     lines = [f"VSUP vsup 0 {supply}", "RSUP vsup vsup1 1", "LSUP vsup1 vdd 1n",
              "XDUT rfin rfout t0 t1 t2 t3 vdd 0 rosds"]
     for bit in range(4):
@@ -125,8 +136,16 @@ def dut(code, supply="{vdd}", load=CLOAD):
     return "\n".join(lines)
 
 
+# --- Figures ---
+def ports():
+    """50 ohm ports for .sp: RFIN DC-coupled (Cb is inside rosds), RFOUT AC-coupled so the port
+    does not load the follower's bias; the 150 fF stays inside the two-port."""
+    return "\n".join([f"VP1 rfin 0 dc 0 ac 1 portnum 1 z0 {RS}", "CK2 rfout p2 1u",
+                      f"VP2 p2 0 dc 0 ac 0 portnum 2 z0 {RS}"])
+
+
 def measured(log, name):
-    """The value of a measure or print line 'name = number' in an ngspice log; a failed or missing one raises."""
+    """Value of 'name = number' in an ngspice log; a failed or missing one raises."""
     found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
     if not found or re.search(rf"(?im)^\s*\.?meas\w*\s+\w+\s+{re.escape(name)}\b.*failed", log):
         raise BenchError(f"ngspice gave no value for {name}")
@@ -145,7 +164,7 @@ def emit(name, value, note=""):
 
 
 def main(body):
-    """Run a bench's body; turn a BenchError into a message and a non-zero exit, as signoff wants."""
+    """Run a bench's body; a BenchError becomes a message and a non-zero exit."""
     try:
         body()
     except BenchError as error:

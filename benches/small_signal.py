@@ -1,20 +1,14 @@
-"""small_signal: gain, noise figure, S11 and stability of rosds at its corner's trim code.
-
-Gain and NF come from .ac and .noise with RFOUT loaded by the mixer's 150 fF alone (DR-6). The
-source resistor is noiseless and NF = 1 + S_in / (4 k T0 Rs) with T0 = 290 K: the same as a source
-at 290 K, whatever the corner's temperature (ngspice 45 takes a resistor's instance temp= as
-TNOM + temp for noise, design notes); S11 and mu from .sp in a deck of its own, with AC-coupled 50 ohm
-ports at RFIN and RFOUT and the 150 fF kept inside the two-port.
-Prints gain_db (2.44 GHz, half the source EMF to RFOUT), nf_db (2.44 GHz), s11_max_db
-(2.40 to 2.48 GHz) and mu_min (0.1 to 10 GHz).
-"""
-
+# ----------------------------------------------------------------------------
+# small_signal.py    gain, noise figure, S11 and stability
+# ----------------------------------------------------------------------------
 import math
 
 from measure import noise, raw, sparams
 from benches import rf
 
 
+# --- Gain and noise figure, 150 fF load alone (DR-6) ---
+# source resistor noiseless: NF = 1 + S_in / (4 k T0 Rs), T0 = 290 K at any corner
 def ac_and_noise(run, code):
     body = f"""
 {rf.dut(code)}
@@ -36,14 +30,11 @@ write noise.raw
     return 20 * math.log10(gain), noise.nf_db_at(raw.last_plot(run.dir / "noise.raw", "Noise Spectral"), rf.F0, rs=rf.RS, noiseless_source=True)
 
 
+# --- S11 and mu, 50 ohm ports, 150 fF inside the two-port ---
 def s_parameters(run, code):
     body = f"""
 {rf.dut(code)}
-* 50 ohm ports; RFIN is DC-coupled (Cb is inside rosds), RFOUT AC-coupled so the port does not
-* load the follower's bias. 150 fF stays at RFOUT inside the two-port.
-VP1 rfin 0 dc 0 ac 1 portnum 1 z0 {rf.RS}
-CK2 rfout p2 1u
-VP2 p2 0 dc 0 ac 0 portnum 2 z0 {rf.RS}
+{rf.ports()}
 .control
 sp lin 991 0.1g 10g
 write sp.raw s_1_1 s_1_2 s_2_1 s_2_2
@@ -57,6 +48,7 @@ write sp_band.raw s_1_1 s_1_2 s_2_1 s_2_2
     return sparams.s11_max_db(band, 2.40e9, 2.48e9), sparams.mu_min(wide, 0.1e9, 10e9)
 
 
+# --- Bench ---
 def bench():
     run = rf.Run()
     code = rf.trim_code(run.corner)

@@ -1,20 +1,19 @@
-"""The two-tone run that two_tone, im3_sweep and mds_benefit share.
-
-Tones at 2.42 and 2.46 GHz, equal available power from the 50 ohm port, a transient from the
-operating point with a 2 ps step limit, then a coherent 50 ns window after 10 ns of settling:
-the window holds 121 and 123 periods, and the third-order products fall on bins 119 and 125.
-"""
-
+# ----------------------------------------------------------------------------
+# tones.py    the shared two-tone run at RFOUT
+# ----------------------------------------------------------------------------
 from measure import raw, spectrum, twotone
 from benches import rf
 
-F1, F2 = 2.42e9, 2.46e9
-SETTLE, WINDOW, STEP = 10e-9, 50e-9, 2e-12
-# The floor is read between half the lower tone and one and a half times the upper one,
-# outside every mixing product up to the ninth order.
-FLOOR_BAND = (0.5 * F1, 1.5 * F2)
+# --- Tones and window ---
+# equal available power from the 50 ohm port; the 50 ns window holds 121 and 123
+# periods, the IM3 products fall on bins 119 and 125
+F1, F2               = 2.42e9, 2.46e9
+SETTLE, WINDOW, STEP = 10e-9, 50e-9, 2e-12      # settling, coherent window, step limit
+# floor: half the lower tone to 1.5 times the upper, no mixing product to order 9
+FLOOR_BAND           = (0.5 * F1, 1.5 * F2)
 
 
+# --- Runs ---
 def run_tones(run, code, pin_dbm, name, nodes=("v(rfout)",), extra=""):
     """Simulate one two-tone point; return {node: coherent spectrum} and the raw plot."""
     emf = twotone.available_power_emf(pin_dbm, rf.RS)

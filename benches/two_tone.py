@@ -1,16 +1,19 @@
-"""two_tone: input IP3 of rosds at its corner's trim code, tones at 2.42 and 2.46 GHz at -25 dBm
-each from the 50 ohm port. Prints iip3_dbm (the worse side), floor_dbc (the largest bin of the
-RFOUT spectrum between 1.21 and 3.69 GHz that is no mixing product up to the ninth order, against
-the weaker tone), and both sides for the record."""
+# ----------------------------------------------------------------------------
+# two_tone.py    input IP3 at -25 dBm per tone
+# ----------------------------------------------------------------------------
+# benches two_tone (the tabled code) and two_tone_code0 (--code 0, aux off),
+# where the model is first held to the transistors
+import argparse
 
 from benches import rf, tones
 
-PIN_DBM = -25.0
+PIN_DBM = -25.0     # a tone
 
 
-def bench():
+# --- Bench ---
+def bench(code=None):
     run = rf.Run()
-    code = rf.trim_code(run.corner)
+    code = rf.trim_code(run.corner) if code is None else code
     result, floor, _, _ = tones.iip3_point(run, code, PIN_DBM, "two_tone")
     rf.emit("iip3_dbm", result.worst_dbm)
     rf.emit("floor_dbc", floor)
@@ -20,4 +23,7 @@ def bench():
 
 
 if __name__ == "__main__":
-    rf.main(bench)
+    parser = argparse.ArgumentParser(description="two tones at -25 dBm")
+    parser.add_argument("--code", type=int, choices=range(16), help="a fixed code in place of the tabled one")
+    args = parser.parse_args()
+    rf.main(lambda: bench(args.code))

@@ -1,6 +1,6 @@
-=================================================
+===================================================
 rosds design review: findings and what answers them
-=================================================
+===================================================
 
 rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed four times: the plan by reading
 (first and second reviews), the plan as built by the first circuit (third review, DR-11 to
@@ -48,14 +48,17 @@ what answers them follow.
    * - DR-4
      - M3's drive, span and order
      - high
-     - k from .ac printed by ``trim`` (0.87 to 0.89); M3r 46 fingers (7.07:1); code sweeps
-       ``make trim-slopes`` (runs/trim_slopes.csv)
+     - M3r 46 fingers (7.07:1); code sweeps ``make trim-slopes`` (runs/trim_slopes.csv); the
+       model keeps M3's g2 and its fits span the real swing to the fifth order (M3 in vgs and vbs,
+       +-60 mV), ``model`` bench and ``make trim`` (runs/model_codes.csv)
      - the DAC span passes tt's and ff_hot's optimum, not ss_cold's (IIP3 still rising at code 15);
-       M3's fifth order found (DR-11); the model is not built (issue of the model)
+       M3's fifth order found (DR-11); the model meets its 2 dB goal (DR-13) but not the slope
+       (design notes: the model's predicted IM3 slope)
    * - DR-5
      - A DC sweep of the input can't see M3
      - high
-     - ``trim`` builds its own DC decks with a source in series with each gate feed
+     - ``trim`` runs the model's block simulations: a DC source in series with each gate feed
+       and a probe in each source return, the bias chain live
      - codes differ by corner and crossing (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10); the rule
        is a temperature-scaled M3-current target, not yet the model's residual (pending
        trim_mds_residual)
@@ -72,8 +75,11 @@ what answers them follow.
    * - DR-8
      - Yield samples miss the bias-chain mismatch
      - medium
-     - the model bench
-     - not yet: the model is not built (signoff/pending model_bench)
+     - the ``model`` bench takes its g's in each sample's own whole bias chain (M3r, the DAC's
+       units, the reference) at the corner's tabled code; row iip3_yield, 40 samples at ss_cold
+     - sign-off run: the samples' model IIP3 differ, 2.45 to 3.98 dBm (sigma 0.40), all above
+       -8 dBm (yield 1.0, model); the recorded run with a smaller replica is not made (a half replica can't be
+       drawn, design notes)
    * - DR-9
      - function bench too long
      - medium
@@ -140,7 +146,9 @@ The third review read the plan as built by the first circuit; its findings follo
        (runs/trim_slopes.csv)
      - holds: at tt only codes 0 and 1 are cubic (2.94 to 3.19), without MDS benefit; codes 9 to
        12 have no -30 dBm product 10 dB above the floor; 13 to 15 read 3.40 to 3.76. ss_cold and
-       ff_hot are cubic at their codes. im3_slope pending
+       ff_hot are cubic at their codes. im3_slope pending. The model's rule (its best IIP3 among
+       codes it predicts cubic) is printed by ``trim`` (model_code) and not tabled: its predicted
+       slopes don't follow the transistors' (pending trim_mds_residual)
    * - DR-12
      - At ss_cold the follower has no room
      - high
@@ -151,8 +159,12 @@ The third review read the plan as built by the first circuit; its findings follo
    * - DR-13
      - The model's 2 dB agreement is asked where the model is least reliable
      - medium
-     - the model shown at code 0 first
-     - not yet: the model is not built
+     - the model held at code 0 first (rows model_iip3_code0 and iip3_code0, goal
+       model_code0_error_db at most 1 dB), then at the tabled code (goal model_iip3_error_db)
+     - sign-off run, tt: code 0 4.75 dBm (model) against 3.79 (extracted), 0.95 dB; code 10 11.49
+       against 13.30, 1.80 dB; both goals met, with little margin: weighting the sweeps' axes twice
+       moved code 10 to 10.80 dBm (design notes). The transistors' 13.30 dBm comes from products 8 to
+       10 dB above the run's floor (runs/curves_im3_tt.csv), about +-1.5 dB
    * - DR-14
      - Extraction makes CI exceed 30 minutes
      - high

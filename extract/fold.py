@@ -1,12 +1,7 @@
-# ==================================================================================================
-# fold.py: a drawn leaf's extraction, fingers folded
-# ==================================================================================================
-"""python3 -m extract.fold MAGIC.spice OUT.spice
-
-Magic lists every finger as a device. Fingers of one model, length and finger width on the same
-gate, bulk and pair of diffusion nets fold into one device: w and ng add up, and so do the
-junction areas and perimeters, each finger's taken the way round of the first. Every other line
-(capacitors, resistors, MIMs) stays as Magic wrote it."""
+# ----------------------------------------------------------------------------
+# fold.py    a drawn leaf's extraction, fingers folded
+# ----------------------------------------------------------------------------
+"""python3 -m extract.fold MAGIC.spice OUT.spice"""
 
 import re
 import sys
@@ -14,6 +9,11 @@ from collections import OrderedDict
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_(?:nmos|pmos))\s+(.*)$", re.I)
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+# --- Folding ---
+# one model, length, finger width, gate, bulk and diffusion pair: one device
+# w, ng, areas and perimeters add up, the first finger's way round
+# every other line as Magic wrote it
 
 
 class FoldError(RuntimeError):
@@ -73,6 +73,7 @@ def fold(text):
     return "\n".join(out) + "\n", before, len(groups)
 
 
+# --- Command ---
 def main(argv):
     if len(argv) != 2:
         raise SystemExit(__doc__.split("\n")[0])

@@ -1,11 +1,9 @@
-# ==============================================================================================
-# bias_mirror.py: bias mirror layout from the kit's PCells
-# ==============================================================================================
+# ----------------------------------------------------------------------------
+# bias_mirror.py    bias mirror from the kit's PCells
+# ----------------------------------------------------------------------------
 import pya
 
-# ---------------------------------------------------------------------------------------------
-# Sizes: one finger a PCell; finger counts as in the netlist
-# ---------------------------------------------------------------------------------------------
+# --- Sizes, one finger a PCell ---
 #  device    fingers   role
 PMOS_MIRROR = {
     "MPD":    8,       # diode, 20 uA
@@ -35,9 +33,7 @@ R_Y           = (1.0,     14.0)
 # replica row, left to right (D: dummy)
 REPLICA_ROW   = ["D", "M2RA", "M1RA", "M2RB", "M2CA", "M2CB", "M2RC", "M1RB", "M2RD", "D"]
 
-# ---------------------------------------------------------------------------------------------
-# Terminals: source, drain, gate
-# ---------------------------------------------------------------------------------------------
+# --- Terminals: source, drain, gate ---
 NETS = {
     "MPD":  ("vdd", "pb",   "pb"),    "MPR":  ("vdd", "vg1",  "pb"),
     "MPC":  ("vdd", "vcas", "pb"),
@@ -51,9 +47,7 @@ NETS = {
 }
 PORTS = ["iref", "vg1", "vcas", "idac", "vdd", "vss"]
 
-# ---------------------------------------------------------------------------------------------
-# Drawing rules used (um)
-# ---------------------------------------------------------------------------------------------
+# --- Drawing rules, um ---
 STRAP       = 0.16     # M1 on a source or drain
 PAD         = 0.29     # M1 pad under Via1
 VIA         = 0.19     # Via1, Via2
@@ -69,6 +63,7 @@ UGAP        = 0.40     # Activ space between fingers
 EDGE        = 1.00     # channel to first finger
 CGAP        = 3.00     # between columns
 
+# --- Layout, layers and helpers ---
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
@@ -104,9 +99,7 @@ def via2(x, y):
     box("v2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
-# ---------------------------------------------------------------------------------------------
-# Interleaving: even spread, mirrored about the centre
-# ---------------------------------------------------------------------------------------------
+# --- Interleaving, mirrored about the centre ---
 def spread(counts):
     slots = [((i + 0.5) / n, name) for name, n in counts.items() for i in range(n)]
     return [name for _, name in sorted(slots)]
@@ -125,9 +118,7 @@ def array(counts, rows):
     return out
 
 
-# ---------------------------------------------------------------------------------------------
-# Stack items: bands of M2 tracks, rows of fingers, resistor rows, ties
-# ---------------------------------------------------------------------------------------------
+# --- Stack items: bands, rows, ties ---
 class Band:
     def __init__(self, nets, tie=None, rail=RAIL):
         self.nets, self.tie = nets, tie
@@ -160,7 +151,7 @@ class Band:
 
 
 class Row:
-    # one PCell a finger; gates down to the band below, sources and drains up
+    # gates down, sources and drains up
     def __init__(self, units, finger, pitch=None):
         self.units = units
         self.model, self.w, self.l = finger
@@ -201,7 +192,7 @@ class Row:
 
 
 class ResRow:
-    # rppd along x; both heads up to the band above
+    # rppd along x, both heads up
     def __init__(self, resistors):
         self.resistors = resistors                      # (w, l, net_a, net_b)
         self.height = max(w for w, _, _, _ in self.resistors) + 1.6
@@ -226,9 +217,7 @@ class ResRow:
             x += l + 1.22 + 2.0
 
 
-# ---------------------------------------------------------------------------------------------
-# Units of each row
-# ---------------------------------------------------------------------------------------------
+# --- Units of each row ---
 def units(names, rail):
     return [NETS.get(n, (rail,) * 3) for n in ["D"] + names + ["D"]]
 
@@ -264,9 +253,7 @@ for i, names in enumerate(p_rows):
         pmos_column += [Band(["vdd"], tie="ntap")]
 
 
-# ---------------------------------------------------------------------------------------------
-# Placement
-# ---------------------------------------------------------------------------------------------
+# --- Placement ---
 def width(column):
     return max(item.length() for item in column if not isinstance(item, Band)) + 2 * (EDGE + CH)
 
@@ -294,9 +281,7 @@ y_nw = y_g + glob.height + 2.0
 y_top = place(pmos_column, 0.0, w_all, y_nw)
 box("nwell", -0.5, y_nw - 0.5, w_all + 0.5, y_top + 0.5)
 
-# ---------------------------------------------------------------------------------------------
-# M3 risers: one a net in the channel at each column end, onto every track of that net
-# ---------------------------------------------------------------------------------------------
+# --- M3 risers, one a net at each column end ---
 risers = []
 
 
@@ -325,9 +310,7 @@ for column in (nmos_column, right_column, pmos_column):
             riser(x0 + 0.3, x0 + CH, ys, net)
             riser(x1 - CH, x1 - 0.3, ys, net)
 
-# ---------------------------------------------------------------------------------------------
-# Ports: on the global band's tracks, at its left end
-# ---------------------------------------------------------------------------------------------
+# --- Ports, at the global band's left end ---
 for net in PORTS:
     y = glob.track[net]
     box("m2pin", 0.0, y - TRACK / 2, 1.0, y + TRACK / 2)

@@ -1,13 +1,12 @@
-# ==================================================================================================
-# dac4.py: 4-bit current DAC, common-centroid row from the kit's PCells
-# ==================================================================================================
-# klayout -zz -r layout/dac4.py -rd out=build/layout/dac4.gds (KLAYOUT_PATH: the kit's klayout)
+# ----------------------------------------------------------------------------
+# dac4.py    4-bit current DAC, common-centroid row
+# ----------------------------------------------------------------------------
 import pya
 
-# ---- slot table: spice/dac4.spice's common-centroid plan, slot -> bit -------------------------
+# --- Slot table: common-centroid plan, slot -> bit ---
 SLOTS = "D 3 2 3 1 3 2 3 0 R 3 2 3 1 3 2 3 D".split()
 
-# ---- devices (spice/dac4.spice) -----------------------------------------------------------------
+# --- Devices, as in the schematic ---
 UNIT     = {'w': '6u',   'l': '4u',    'ng': 2}   # unit source, two 3 um fingers
 PAIR     = {'w': '2u',   'l': '0.13u', 'ng': 2}   # steering pair: o and d switch, 1 um each
 INV_P    = {'w': '0.6u', 'l': '0.13u', 'ng': 1}   # pin inverter
@@ -15,7 +14,7 @@ INV_N    = {'w': '0.3u', 'l': '0.13u', 'ng': 1}
 NTAP_W   = '1u'                                   # NBL.a: an ntap1 1 um wide
 TAP      = {'w': '1u',   'l': '1u'}               # inverter ties, ntap1 and ptap1
 
-# ---- floor plan, um -----------------------------------------------------------------------------
+# --- Floor plan, um ---
 PITCH    = 10.0     # slot pitch
 Y_STRAP  = 3.18     # unit gate strap, poly, bottom
 H_STRAP  = 0.40
@@ -41,7 +40,7 @@ X_VDD    = -1.70    # vdd strap, Metal1
 X_VSS    = -3.10    # vss strap, Metal1
 W_LINE   = 0.30     # Metal1 line, Metal2 bus
 
-# ---- layout and layers --------------------------------------------------------------------------
+# --- Layout and layers ---
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = 'sg13g2'
@@ -101,7 +100,7 @@ def bus_y(name):
     return Y_BUS - BUS_STEP * BUSES.index(name)
 
 
-# ---- PCells and their geometry ------------------------------------------------------------------
+# --- PCells and their geometry ---
 unit = pcell('pmos', UNIT)
 pair = pcell('pmos', PAIR)
 invp = pcell('pmos', INV_P)
@@ -122,7 +121,7 @@ PAIR_DX = u_col[1][0] - p_col[1][0]           # pair's n column under the unit's
 X_END = PITCH * (len(SLOTS) - 1) + u_act.right
 g_cx = (u_gate[0].left + u_gate[0].right) / 2  # unit gate contact over finger 1
 
-# ---- unit row and steering pairs ----------------------------------------------------------------
+# --- Unit row and steering pairs ---
 iunit_x, iout_x, vss_x, bus_x, centres = [], [], [X_VSS], [], []
 for slot, bit in enumerate(SLOTS):
     ux = PITCH * slot
@@ -166,7 +165,7 @@ for slot, bit in enumerate(SLOTS):
         place(via1, gx, bus_y(net))
         bus_x.append(gx)
 
-# ---- pin inverters: tkb = not tk ----------------------------------------------------------------
+# --- Pin inverters: tkb = not tk ---
 x_ties = []
 for k, slot in enumerate(INV_SLOT):
     ix = PITCH * slot + INV_DX
@@ -192,7 +191,7 @@ for k, slot in enumerate(INV_SLOT):
     bus_x += [ix + INV_GX, ix + dx]
     x_ties.append(ix + INV_TAP + 1.3)
 
-# ---- supplies, buses and well -------------------------------------------------------------------
+# --- Supplies, buses and well ---
 place(pcell('ntap1', {'w': NTAP_W, 'l': '%gu' % (X_END + 2.0 - (X_VDD - 0.3))}),
       X_END + 2.0, Y_NTAP, 90)
 vline(X_VDD, Y_IVDD - 0.2, Y_NTAP + 0.5, 0.6)
@@ -208,7 +207,7 @@ for name in BUSES:
     hbus(bus_y(name), min(bus_x) - 0.5, max(bus_x) + 0.5)
 rect('NWell', X_VDD - 0.6, Y_PAIR - 0.35, X_END + 2.3, Y_NTAP + 1.3)
 
-# ---- port labels, on metal ----------------------------------------------------------------------
+# --- Port labels, on metal ---
 for k in range(4):
     label('M2text', 't%d' % k, min(bus_x) - 0.3, bus_y('t%d' % k))
 label('M2text', 'iunit', min(iunit_x), Y_IUNIT)
@@ -216,7 +215,7 @@ label('M2text', 'iout', min(iout_x), Y_IOUT)
 label('M1text', 'vdd', X_VDD, Y_NTAP + 0.5)
 label('M2text', 'vss', X_VSS + 1.0, Y_VSS)
 
-# ---- bit centroids from the drawn units ---------------------------------------------------------
+# --- Bit centroids from the drawn units ---
 rows = []
 for name in ['0', '1', '2', '3', 'R']:
     mine = [(x, y) for bit, x, y in centres if bit == name]

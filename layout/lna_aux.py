@@ -1,7 +1,6 @@
-# ----------------------------------------------------------------------------------------------
-#  lna_aux.py
-#  M3 and its centred replica M3r of rosds, from SG13_dev PCells.
-# ----------------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# lna_aux.py    M3 and its centred replica M3r
+# ----------------------------------------------------------------------------
 import os
 import sys
 
@@ -9,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfcore as rf                                         # noqa: E402
 from rfcore import PITCH, SD_OFF, ACT_END                   # noqa: E402
 
-# ---- Sizes -----------------------------------------------------------------------------------
+# --- Sizes ---
 CELL      = "lna_aux"
 W_F       = 2.0      # finger width, um
 L_F       = 0.13     # finger length, um
@@ -17,7 +16,7 @@ NF_M3     = 325      # M3 fingers in all
 NF_M3R    = 46       # M3r fingers in all
 NF_SIDE   = 35       # M3 fingers each side of M3r in the middle rows
 NF_DUM    = 2        # end dummy fingers
-#           device and fingers, left to right; M3r in the middle rows' centre
+#           (device, fingers) left to right
 ROWS      = [[("M3", 93)],
              [("M3", NF_SIDE), ("M3R", NF_M3R // 2), ("M3", NF_SIDE)],
              [("M3", NF_SIDE), ("M3R", NF_M3R // 2), ("M3", NF_SIDE)],
@@ -39,14 +38,13 @@ SR_GAP    = 0.5      # sr to vb, Metal4
 assert sum(n for r in ROWS for d, n in r if d == "M3") == NF_M3
 assert sum(n for r in ROWS for d, n in r if d == "M3R") == NF_M3R
 
-# ---- Cell ------------------------------------------------------------------------------------
+# --- Cell ---
 core = rf.Core(CELL, W_F, L_F, NF_DUM)
 rect, place, cuts, column = core.rect, core.place, core.cuts, core.column
 label, mos, gate_bar, dummy = core.label, core.mos, core.gate_bar, core.dummy
 
-# ---- Rows --------------------------------------------------------------------------------------
-#  Every row: gate strap below, source strap over the active, drains up into the drain strap.
-#  Segments of one row stand one stripe index apart; rows are centred on one line.
+# --- Rows ---
+# gate strap below, source over the active, drain strap above
 ROW_PITCH = W_F + 0.25 + DBUS_W + ROW_GAP + GATE_W + 0.27
 SPAN = [sum(n for _, n in r) + 2 * (len(r) - 1) for r in ROWS]
 rows = []
@@ -70,14 +68,13 @@ def mirror(x0, x1):
     return 2 * XC - x1, 2 * XC - x0
 
 
-# ---- Feed legs, inner to outer: g, s, d --------------------------------------------------------
+# --- Feed legs, inner to outer: g, s, d ---
 LEG_G = (X_LO - 2 * PITCH - 1.0 - LEG_W, X_LO - 2 * PITCH - 1.0)
 LEG_S = (LEG_G[0] - 1.0 - LEG_W, LEG_G[0] - 1.0)
 LEG_D = (LEG_S[0] - 1.0 - LEG_WD, LEG_S[0] - 1.0)
 
-# ---- Straps ------------------------------------------------------------------------------------
-#  s runs leg to leg over a whole row; a row split by M3r has s from each leg to its side
-#  segment and M3r's own source strap sr between them.
+# --- Straps ---
+# split rows: s from each leg, M3r's sr between
 n_s1 = []
 for row in rows:
     ya = row["ya"]
@@ -115,7 +112,7 @@ for row in rows:
             rect("Metal3", *b)
             cuts("Via2", *b)
 
-# ---- Dummies and substrate ties ------------------------------------------------------------------
+# --- Dummies and substrate ties ---
 DUM_W = NF_DUM * PITCH + ACT_END
 TAP_GAP = 0.8
 dums = []
@@ -134,7 +131,7 @@ for k, b in enumerate(dums):
     else:
         rect("Metal1", b[0], b[1], ring_m1[3][2], b[3])
 
-# ---- Feeds: g and s bars below, d bar above, legs at both ends ---------------------------------
+# --- Feeds: g and s bars below, d bar above, legs at both ends ---
 BAR_G = (RING_Y0 - 1.0 - BAR_W, RING_Y0 - 1.0)
 BAR_S = (BAR_G[0] - 1.0 - BAR_W, BAR_G[0] - 1.0)
 BAR_D = (RING_Y1 + TAP_W + 1.0, RING_Y1 + TAP_W + 1.0 + BAR_WD)
@@ -158,7 +155,7 @@ rect("Metal5", LEG_G[0], BAR_G[0], mirror(*LEG_G)[1], BAR_G[1])
 rect("Metal5", LEG_S[0], BAR_S[0], mirror(*LEG_S)[1], BAR_S[1])
 rect("Metal5", LEG_D[0], BAR_D[0], mirror(*LEG_D)[1], BAR_D[1])
 
-# ---- vb and sr over M3r, Metal4: vb legs at M3r's ends, sr's spine between them ------------------
+# --- vb and sr over M3r, Metal4 ---
 rep = [seg for row in rows for seg in row["segs"] if seg["dev"] == "M3R"]
 srs = [row["sr"] for row in rows if "sr" in row]
 VB = (max(s["gate"][0] for s in rep), min(s["gate"][1] for s in rep),
@@ -178,7 +175,7 @@ for b in srs:
 SR = (XC - SR_W / 2, srs[0][1], XC + SR_W / 2, srs[-1][3])
 rect("Metal4", *SR)
 
-# ---- Ports ---------------------------------------------------------------------------------------
+# --- Ports ---
 label("Metal5", XC - 1.0, BAR_G[0], XC + 1.0, BAR_G[1], "g")
 label("Metal5", XC - 1.0, BAR_S[0], XC + 1.0, BAR_S[1], "s")
 label("Metal5", XC - 1.0, BAR_D[0], XC + 1.0, BAR_D[1], "d")
@@ -186,7 +183,7 @@ label("Metal4", *VB_L, "vb")
 label("Metal4", *SR, "sr")
 label("Metal1", XC - 1.0, ring_m1[0][1], XC + 1.0, ring_m1[0][3], "vss")
 
-# ---- Strap resistance, label to the farthest finger (DR-15) -----------------------------------------
+# --- Strap resistance (DR-15) ---
 def mid(b, i):
     return (b[i] + b[i + 2]) / 2
 
@@ -197,8 +194,7 @@ def feed(bar, leg, n4, n3, bus_y, bar_w, leg_w):
 
 
 def gate_path(r):
-    """Row r's farthest finger: the centre of a whole row (two feeds), or the inner end of
-    the side segment of a row split by M3r (one feed)."""
+    """Row r's farthest finger: a whole row's centre (two feeds), a split row's inner end."""
     seg = rows[r]["segs"][0]
     gb = seg["gate"]
     path = feed(BAR_G, LEG_G, n_g4, n_g3[r], mid(gb, 1), BAR_W, LEG_W)

@@ -1,7 +1,6 @@
-# ----------------------------------------------------------------------------------------------
-#  lna_main.py
-#  M1 and cascode M2 of rosds, drawn from SG13_dev PCells.
-# ----------------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# lna_main.py    M1 and cascode M2 from SG13_dev PCells
+# ----------------------------------------------------------------------------
 import os
 import sys
 
@@ -9,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfcore as rf                                         # noqa: E402
 from rfcore import PITCH, SD_OFF, ACT_END                   # noqa: E402
 
-# ---- Sizes -----------------------------------------------------------------------------------
+# --- Sizes ---
 CELL      = "lna_main"
 W_F       = 2.0      # finger width, um
 L_F       = 0.13     # finger length, um
@@ -25,14 +24,13 @@ LEG_W     = 3.0      # feed legs, Metal4
 BAR_W     = 3.0      # feed bars, Metal5
 TAP_W     = 0.78     # substrate tie strips
 
-# ---- Cell ------------------------------------------------------------------------------------
+# --- Cell ---
 core = rf.Core(CELL, W_F, L_F, NF_DUM)
 rect, place, cuts, column = core.rect, core.place, core.cuts, core.column
 label, mos, gate_bar, dummy = core.label, core.mos, core.gate_bar, core.dummy
 
-# ---- Rows --------------------------------------------------------------------------------------
-#  global stripe index j sits at x = SD_OFF + j * PITCH; M2's PCells skip one index between them,
-#  and M1 starts at an odd index so that its drains stand under M2's sources (mid stripes).
+# --- Rows ---
+# M1 at an odd stripe index: its drains under M2's sources
 Y1 = 0.0                                   # M1 active bottom
 Y2 = Y1 + W_F + GAP                        # M2 active bottom
 M2_X = [k * (NF_M2 + 2) * PITCH for k in range(N_M2)]
@@ -48,7 +46,7 @@ for x in M2_X:
     m2_st.append(st)
     m2_po.append(po)
 
-# ---- M1: gate strap below, source strap over the active, drains up to mid --------------------
+# --- M1: gate strap below, source over the active ---
 XL = m2_st[0][0] - 0.3                  # mid bar and drain strap ends
 XR = m2_st[-1][-1] + 0.3
 g_m1 = gate_bar(m1_po, Y1, True, GATE_W, NC_G)
@@ -73,7 +71,7 @@ rect("Metal2", *s_box)
 rect("Metal3", *s_box)
 cuts("Via2", *s_box)
 
-# mid: M1's drains and M2's sources, Metal1 stripes and one Metal2 bar in the gap
+# mid: Metal1 stripes, one Metal2 bar in the gap
 MID = (Y1 + W_F + 0.25, Y2 - 0.25)
 for x in m1_st[1::2]:
     rect("Metal1", x - 0.08, Y1 + W_F, x + 0.08, Y2)
@@ -82,7 +80,7 @@ for x in [x for st in m2_st for x in st[0::2]]:
     column(x, MID[0], MID[1])
 rect("Metal2", XL, MID[0], XR, MID[1])
 
-# ---- M2: drain strap over the active, cascode gate strap above --------------------------------
+# --- M2: drain over the active, cascode gate above ---
 d_box = (XL, Y2 + 0.15, XR, Y2 + W_F - 0.15)
 for x in [x for st in m2_st for x in st[1::2]]:
     column(x, Y2 + 0.15, Y2 + W_F - 0.15)
@@ -98,7 +96,7 @@ for m in ("Metal1", "Metal2", "Metal3"):
 cuts("Via1", cas_box[0], cas_box[1] + 0.35, cas_box[2], cas_box[3])
 cuts("Via2", *cas_box)
 
-# ---- Dummies and substrate ties ------------------------------------------------------------------
+# --- Dummies and substrate ties ---
 DUM_W = NF_DUM * PITCH + ACT_END
 TAP_GAP = 0.8
 vss = []
@@ -118,7 +116,7 @@ rect("Metal1", vss[1][0], vss[1][1], ring_m1[3][2], vss[1][3])
 for b in vss[2:]:
     rect("Metal1", b[0], ring_m1[0][1], b[2], b[3])
 
-# ---- Feeds: g and s from both ends, legs in Metal4, bars in Metal5 -------------------------------
+# --- Feeds: g and s from both ends ---
 BAR_G = (RING_Y0 - 1.0 - BAR_W, RING_Y0 - 1.0)
 BAR_S = (BAR_G[0] - 1.0 - BAR_W, BAR_G[0] - 1.0)
 n_leg_g = []
@@ -133,7 +131,7 @@ for lg, ls in ((LEG_G, LEG_S), (mirror(*LEG_G), mirror(*LEG_S))):
 rect("Metal5", LEG_G[0], BAR_G[0], mirror(*LEG_G)[1], BAR_G[1])
 rect("Metal5", LEG_S[0], BAR_S[0], mirror(*LEG_S)[1], BAR_S[1])
 
-# ---- Ports ---------------------------------------------------------------------------------------
+# --- Ports ---
 label("Metal5", XC - 1.0, BAR_G[0], XC + 1.0, BAR_G[1], "g")
 label("Metal5", XC - 1.0, BAR_S[0], XC + 1.0, BAR_S[1], "s")
 label("Metal3", XC - 1.0, d_box[1], XC + 1.0, d_box[3], "d")
@@ -141,7 +139,7 @@ label("Metal3", XC - 1.0, cas_box[1], XC + 1.0, cas_box[3], "cas")
 label("Metal2", XC - 1.0, MID[0], XC + 1.0, MID[1], "mid")
 label("Metal1", XC - 1.0, ring_m1[0][1], XC + 1.0, ring_m1[0][3], "vss")
 
-# ---- Strap resistance, label to the farthest finger (DR-15) -----------------------------------------
+# --- Strap resistance (DR-15) ---
 def feed(bar, leg, n4, n3, bus_y):
     """One feed, this cell's bar and leg widths."""
     return rf.feed(XC, bar, leg, n4, n3, bus_y, BAR_W, LEG_W)

@@ -1,13 +1,12 @@
-# ----------------------------------------------------------------------------------------------
-#  rfcore.py
-#  Drawing and strap helpers shared by lna_main and lna_aux.
-# ----------------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# rfcore.py    drawing and strap helpers of lna_main, lna_aux
+# ----------------------------------------------------------------------------
 import os
 import re
 
 import pya
 
-# ---- Kit geometry (SG13G2 rules, as the nmos PCell draws) ------------------------------------
+# --- Kit geometry, as the nmos PCell draws ---
 PITCH     = 0.51     # contact 0.16 + 2 x 0.11 + 0.13
 SD_OFF    = 0.15     # first stripe centre from the PCell origin
 PO_OFF    = 0.34     # first poly edge from the PCell origin
@@ -31,7 +30,7 @@ def g5(v):
     return int(round(v * 200.0)) * 5
 
 
-# ---- Drawing ---------------------------------------------------------------------------------
+# --- Drawing ---
 class Core:
     """One RF-core cell: its layout, top cell and finger size."""
 
@@ -141,7 +140,7 @@ class Core:
         self.top.write(out)
 
 
-# ---- Strap resistance (DR-15): the kit's typical interconnect table ---------------------------
+# --- Strap resistance, the kit's typical ITF (DR-15) ---
 ITF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf")
 RS, RV = {}, {}

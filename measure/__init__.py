@@ -1,4 +1,6 @@
-"""rosds measurement code: ngspice raw files to LNA figures of merit."""
+# ----------------------------------------------------------------------------
+# measure/__init__.py    ngspice raw files to LNA figures of merit
+# ----------------------------------------------------------------------------
 from .errors import MeasureError
 from .raw import Plot, read_raw, last_plot
 from .spectrum import Spectrum, coherent

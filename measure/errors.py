@@ -1,6 +1,7 @@
-"""The one error type of the measurement package."""
+# ----------------------------------------------------------------------------
+# errors.py    the measurement package's one error type
+# ----------------------------------------------------------------------------
 
 
 class MeasureError(ValueError):
-    """A measurement that cannot be decided: missing or bad input, or a
-    result outside what the data can support. Never a pass."""
+    """A measurement that can't be decided; never a pass."""

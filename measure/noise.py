@@ -1,21 +1,20 @@
-"""Noise figure from an ngspice `.noise` run.
-
-ngspice's inoise_spectrum is the output noise referred to the input source
-(for `.noise v(out) Vsrc` the source EMF), in V/sqrt(Hz). With the source
-resistor Rs at T0 = 290 K in the deck, its own noise 4 k T0 Rs is included:
-    F = S_in / (4 k T0 Rs),   S_in = inoise_spectrum^2   [V^2/Hz]
-If the deck makes the source resistor noiseless (noisy=0) instead:
-    F = 1 + S_in / (4 k T0 Rs)
-The load must be noiseless too (noisy=0), or its noise is counted.
-"""
+# ----------------------------------------------------------------------------
+# noise.py    noise figure from an ngspice .noise run
+# ----------------------------------------------------------------------------
 import numpy as np
 from scipy.constants import k as BOLTZMANN
 
 from .errors import MeasureError
 
+# --- Noise figure ---
+# S_in = inoise_spectrum^2, V^2/Hz at the source EMF
+# Rs noisy at T0:     F = S_in / (4 k T0 Rs)
+# Rs noiseless:       F = 1 + S_in / (4 k T0 Rs)
+# the load noiseless (noisy=0), or its noise counts
+
 
 def nf_db(inoise_v2_per_hz, rs=50.0, t0=290.0, noiseless_source=False):
-    """NF = 10 log10 F (formulas above) from the input-referred PSD S_in."""
+    """NF = 10 log10 F from the input-referred PSD S_in."""
     s = np.asarray(inoise_v2_per_hz, float)
     if not np.all(np.isfinite(s)) or np.any(s <= 0):
         raise MeasureError("input-referred noise PSD must be finite and positive")
@@ -24,8 +23,7 @@ def nf_db(inoise_v2_per_hz, rs=50.0, t0=290.0, noiseless_source=False):
 
 
 def nf_db_at(plot, f, rs=50.0, t0=290.0, noiseless_source=False):
-    """NF at frequency f from a 'Noise Spectral Density Curves' plot,
-    S_in interpolated linearly between sweep points; no extrapolation."""
+    """NF at f from a noise spectrum plot, S_in interpolated, never extrapolated."""
     if not plot.plotname.lower().startswith("noise spectral"):
         raise MeasureError(f"{plot.path}: '{plot.plotname}' is not a noise spectrum plot")
     freq, vn = np.real(plot["frequency"]), np.real(plot["inoise_spectrum"])

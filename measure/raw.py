@@ -1,28 +1,22 @@
-"""Reader for ngspice raw files (binary and ASCII, one or several plots).
-
-Layout written by ngspice `write`: per plot a text header
-    Title: / Date: / Command: / Plotname: / Flags: / No. Variables: /
-    No. Points: / [Dimensions:] / Variables: (one line per variable:
-    index, name, type) and then either `Binary:` followed by
-    points * variables * 8 bytes (real, little-endian doubles) or
-    * 16 bytes (complex: re, im), or `Values:` followed per point by
-    `index<TAB>value` and one `<TAB>value` line per further variable
-    (complex values written `re,im`). Plots follow one another.
-"""
+# ----------------------------------------------------------------------------
+# raw.py    ngspice raw files, binary and ASCII
+# ----------------------------------------------------------------------------
 from pathlib import Path
 
 import numpy as np
 
 from .errors import MeasureError
 
+# --- Raw file format ---
+# per plot: a text header, then Binary: (points x variables doubles, re im pairs
+# if complex, little-endian) or Values: (per point "index value", then one line
+# per further variable, complex as re,im); plots follow one another
 _KEYS = ("Title", "Date", "Command", "Plotname", "Flags", "No. Variables",
          "No. Points", "Dimensions", "Option", "Variables", "Binary", "Values")
 
 
 class Plot:
-    """One plot: .title .plotname .flags ('real'/'complex'), .names (lower
-    case, file order), .data {name: numpy array, complex in a complex plot
-    except its real 'frequency'}; plot[name] -> array (name case blind)."""
+    """One plot; plot[name] is a vector by name, case blind."""
 
     def __init__(self, path, header, names, data):
         self.path = str(path)
@@ -182,8 +176,7 @@ def read_raw(path):
 
 
 def last_plot(path, plotname_prefix):
-    """The last plot whose Plotname starts with plotname_prefix (case blind),
-    e.g. 'Transient', 'AC', 'SP', 'Noise Spectral'."""
+    """The last plot whose Plotname starts with plotname_prefix, case blind."""
     plots = [p for p in read_raw(path)
              if p.plotname.lower().startswith(plotname_prefix.lower())]
     if not plots:

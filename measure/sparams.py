@@ -1,15 +1,16 @@
-"""Two-port S-parameter figures from an ngspice `.sp` plot.
-
-Edwards-Sinsky stability factor (unconditionally stable iff mu > 1):
-    mu  = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
-    mu' = (1 - |S22|^2) / (|S11 - Delta conj(S22)| + |S12 S21|)
-    Delta = S11 S22 - S12 S21
-"""
+# ----------------------------------------------------------------------------
+# sparams.py    two-port figures from an ngspice .sp plot
+# ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import numpy as np
 
 from .errors import MeasureError
+
+# --- Edwards-Sinsky stability factor, stable iff mu > 1 ---
+# mu    = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
+# mu'   = (1 - |S22|^2) / (|S11 - Delta conj(S22)| + |S12 S21|)
+# Delta = S11 S22 - S12 S21
 
 
 def s_matrix(plot):

@@ -1,17 +1,16 @@
-"""Coherent spectrum of a transient waveform.
-
-ngspice time points are irregular: the waveform is resampled by a cubic
-spline onto N uniform samples t_i = t_start + i T / N, T = t_stop - t_start,
-and transformed with a rectangular window. A tone is coherent when it has a
-whole number of periods in T, i.e. f = k df with df = 1/T; its peak amplitude
-is then A = 2 X_k / N (A = X_0 / N at DC and X_{N/2} / N at Nyquist),
-A cos(2 pi f (t - t_start) + phi) having amplitude A exp(j phi).
-"""
+# ----------------------------------------------------------------------------
+# spectrum.py    coherent spectrum of a transient waveform
+# ----------------------------------------------------------------------------
 import numpy as np
 from scipy.interpolate import CubicSpline
 
 from .errors import MeasureError
 
+# --- Coherent spectrum ---
+# cubic spline onto N uniform samples t_i = t_start + i T / N, rectangular window
+# coherent tone: f = k df, df = 1 / T
+# peak amplitude A = 2 X_k / N (X_0 / N at DC, X_N/2 / N at Nyquist)
+# A cos(2 pi f (t - t_start) + phi) reads as A exp(j phi)
 BIN_TOLERANCE = 1e-6  # in bins: how far f / df may be from an integer
 
 
@@ -51,8 +50,7 @@ class Spectrum:
 
 
 def coherent(t, y, t_start, t_stop, n_points):
-    """Spectrum of y(t) over [t_start, t_stop) from n_points uniform samples;
-    n_points / (2 T) must exceed the highest significant harmonic (no aliasing)."""
+    """Spectrum of y(t) over [t_start, t_stop); n_points / (2 T) above every harmonic."""
     t, y = np.asarray(t, float), np.asarray(y)
     if t.shape != y.shape or t.ndim != 1 or len(t) < 4:
         raise MeasureError(f"time and waveform must be equal 1-D vectors (>= 4 points), "

@@ -1,17 +1,16 @@
-"""Two-tone linearity: IIP3, spur floor, IM3 slope, source EMF.
-
-With tones f_lo < f_hi of equal input power Pin (dBm, each tone) and output
-levels P in dB of one output quantity, the third-order intercept referred to
-the input, per side, is
-    IIP3_low  = Pin + (P(f_lo) - P(2 f_lo - f_hi)) / 2
-    IIP3_high = Pin + (P(f_hi) - P(2 f_hi - f_lo)) / 2
-and the judged figure is the lower of the two.
-"""
+# ----------------------------------------------------------------------------
+# twotone.py    two-tone IIP3, spur floor, IM3 slope
+# ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
 import numpy as np
 
 from .errors import MeasureError
+
+# --- IIP3, tones f_lo < f_hi at Pin each, dBm ---
+# IIP3_low  = Pin + (P(f_lo) - P(2 f_lo - f_hi)) / 2
+# IIP3_high = Pin + (P(f_hi) - P(2 f_hi - f_lo)) / 2
+# judged: the lower of the two
 
 
 @dataclass(frozen=True)
@@ -60,9 +59,7 @@ def floor_dbc(spec, f1, f2, f_low, f_high, max_order=9):
 
 
 def im3_above_floor(spec, f1, f2, floor, margin_db=10.0):
-    """Both IM3 products in dB of the waveform's unit (as Spectrum.dbv), each checked to stand at
-    least margin_db above the run's floor (dBc against the weaker tone); a product closer to it is
-    no measurement and raises, naming it."""
+    """Both IM3 products in dB, each at least margin_db above the run's floor, or raises."""
     lo, hi = min(f1, f2), max(f1, f2)
     ref = min(spec.dbv(lo), spec.dbv(hi))
     levels = {}
@@ -105,6 +102,5 @@ def worst_slope(slopes):
 
 
 def available_power_emf(pin_dbm, r=50.0):
-    """Peak EMF V of a source of resistance r with available power
-    P = V^2 / (8 r), P = 1 mW * 10^(pin_dbm / 10)."""
+    """Peak EMF V of a source r of available power pin_dbm: P = V^2 / (8 r)."""
     return np.sqrt(8.0 * r * 1e-3 * 10.0 ** (pin_dbm / 10.0))

@@ -1,11 +1,10 @@
-# ==================================================================================================
-# layout_png.py: PNG picture of one drawn leaf
-# ==================================================================================================
-# klayout -zz -r plots/layout_png.py -rd gds=build/layout/CELL.gds -rd out=doc/plots/CELL_layout.png
+# ----------------------------------------------------------------------------
+# layout_png.py    PNG picture of one drawn leaf
+# ----------------------------------------------------------------------------
 import os
 import pya
 
-# ---- picture -------------------------------------------------------------------------------------
+# --- Picture ---
 LONG_PX  = 800          # longer side, px
 PAD_PX   = 12           # frame around the cell, px
 TOP_PX   = 28           # band for the size arrow, px
@@ -18,7 +17,7 @@ BG       = "#ffffff"    # background
 FG       = "#000000"    # labels, size, scale bar
 LYP      = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# ---- inputs (pya globals from -rd) ---------------------------------------------------------------
+# --- Inputs (pya globals from -rd) ---
 gds = globals().get("gds")
 out = globals().get("out")
 if not gds or not out:
@@ -28,7 +27,7 @@ for path in (gds, lyp):
     if not os.path.isfile(path):
         raise RuntimeError("layout_png.py: no file %s" % path)
 
-# ---- view ----------------------------------------------------------------------------------------
+# --- View ---
 view = pya.LayoutView()
 for key, value in (("background-color", BG),
                    ("grid-visible",     "true"),   # for its scale bar only
@@ -45,7 +44,7 @@ view.load_layout(gds, False)
 view.load_layer_props(lyp)
 view.max_hier()
 
-# ---- cell and frame ------------------------------------------------------------------------------
+# --- Cell and frame ---
 ly = view.cellview(0).layout()
 tops = ly.top_cells()
 if len(tops) != 1:
@@ -63,7 +62,7 @@ w_px = int(round(frame.width() * scale))
 h_px = int(round(frame.height() * scale))
 view.zoom_box(frame)
 
-# ---- top cell's labels, over every layer; close ones moved apart on a leader ---------------------
+# --- Labels, close ones moved apart on leaders ---
 labels = set()                                    # one per name and place (pin and text layers)
 for li in ly.layer_indexes():
     for shape in top.shapes(li).each(pya.Shapes.STexts):
@@ -89,7 +88,7 @@ for negy, x, name in sorted(labels):              # top down
     tag.main_xalign, tag.main_yalign = pya.Annotation.AlignLeft, pya.Annotation.AlignCenter
     view.insert_annotation(tag)
 
-# ---- size, arrow over the top edge ---------------------------------------------------------------
+# --- Size, arrow over the top edge ---
 ant = pya.Annotation()
 ant.fmt = "%s  %.2f x %.2f um" % (top.name, box.width(), box.height())
 ant.p1 = pya.DPoint(box.left, box.top + (PAD_PX + 4) / scale)
@@ -99,7 +98,7 @@ ant.outline = pya.Annotation.OutlineDiag
 ant.main_position = pya.Annotation.PositionCenter
 view.insert_annotation(ant)
 
-# ---- write ---------------------------------------------------------------------------------------
+# --- Write ---
 if os.path.dirname(out):
     os.makedirs(os.path.dirname(out), exist_ok=True)
 view.save_image_with_options(out, w_px, h_px, 0, 1, 0, frame, False)

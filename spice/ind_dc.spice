@@ -1,5 +1,5 @@
-* ==============================================================================
-* ind_dc.spice: the inductors' DC resistance, nominal
-* ==============================================================================
-* Share of the 2.44 GHz loss that is DC resistance (skin effect makes the rest).
+* ----------------------------------------------------------------------------
+* ind_dc.spice    inductors' DC resistance share, nominal
+* ----------------------------------------------------------------------------
+* DC share of the 2.44 GHz loss (skin effect the rest)
 .param ind_dcfrac = 0.5

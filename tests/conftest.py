@@ -1,5 +1,6 @@
-"""Shared test helpers: run a deck of tests/cases with `ngspice -b` in tmp_path;
-closed form of the 6 dB pi pad of the pad_*.cir decks."""
+# ----------------------------------------------------------------------------
+# conftest.py    ngspice deck runner, the 6 dB pi pad
+# ----------------------------------------------------------------------------
 import re
 import shutil
 import subprocess
@@ -11,11 +12,10 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 
 
+# --- Decks of tests/cases, ngspice -b in tmp_path ---
 @pytest.fixture
 def run_deck(tmp_path):
-    """run_deck(name, ascii=False) -> path of the raw file <stem>.raw the deck writes.
-    ASCII output is asked for by `set filetype=ascii` after `.control`.
-    A missing ngspice, a failed run or a missing raw file fails the test."""
+    """run_deck(name, ascii=False): the deck's raw file; no ngspice or no raw file fails."""
     def run(name, ascii=False):
         if shutil.which("ngspice") is None:
             pytest.fail("ngspice is not on PATH: the raw-file tests cannot run")
@@ -35,6 +35,7 @@ def run_deck(tmp_path):
     return run
 
 
+# --- The 6 dB pi pad of the pad_*.cir decks ---
 Z0 = 50.0
 
 
@@ -47,8 +48,8 @@ def pad_resistors(deck="pad_sp.cir"):
 
 
 def pad_s():
-    """S of the pi pad from its ABCD matrix [1 0; Y 1][1 Rs; 0 1][1 0; Y 1]:
-    S11 = (A + B/Z0 - C Z0 - D) / d, S21 = 2 / d, d = A + B/Z0 + C Z0 + D."""
+    """S of the pi pad from its ABCD matrix [1 0; Y 1][1 Rs; 0 1][1 0; Y 1]."""
+    # S11 = (A + B/Z0 - C Z0 - D) / d, S21 = 2 / d, d = A + B/Z0 + C Z0 + D
     rp, rs = pad_resistors()
     y = 1 / rp
     a, b, c, d = 1 + rs * y, rs, 2 * y + rs * y * y, 1 + rs * y

@@ -1,6 +1,6 @@
-# ==================================================================================================
-# test_layout_dac4.py: dac4's bit centroids at the row's centre
-# ==================================================================================================
+# ----------------------------------------------------------------------------
+# test_layout_dac4.py    dac4's bit centroids at the row's centre
+# ----------------------------------------------------------------------------
 import csv
 import os
 import re
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-# ---- the drawn row and its limits ---------------------------------------------------------------
+# --- The drawn row and its limits ---
 ROOT    = Path(__file__).resolve().parents[1]
 SCRIPT  = ROOT / "layout" / "dac4.py"
 TOL_UM  = 0.01                                  # centroid off the row's centre
@@ -61,7 +61,7 @@ def centroid_faults(rows):
     return faults
 
 
-# ---- the row as drawn ---------------------------------------------------------------------------
+# --- The row as drawn ---
 def test_drawn_row_holds_each_bit_at_the_centre(tmp_path):
     rows = draw(tmp_path)
     assert int(rows["row"]["units"]) == 18      # 15 units, R and two dummies
@@ -69,7 +69,7 @@ def test_drawn_row_holds_each_bit_at_the_centre(tmp_path):
     assert centroid_faults(rows) == []
 
 
-# ---- two units of different bits swapped: LVS can't see it, the centroids do -------------------
+# --- Two units of different bits swapped: LVS misses it ---
 @pytest.mark.parametrize("swap", SWAPS, ids=[f"slots_{a}_{b}" for a, b in SWAPS])
 def test_swapped_units_move_a_centroid(tmp_path, swap):
     rows = draw(tmp_path, swap)

@@ -1,5 +1,6 @@
-"""Noise figure of a 6 dB pi pad at 290 K (DR-6: NF = loss), and why the
-temperatures must come from the deck."""
+# ----------------------------------------------------------------------------
+# test_measure_noise.py    a 6 dB pad's NF equals its loss (DR-6)
+# ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 from scipy.constants import k
@@ -54,9 +55,7 @@ def test_noisy_load_is_counted(run_deck):
 
 
 def test_ngspice45_instance_temp_is_not_the_noise_temperature(run_deck):
-    """ngspice 45 takes a resistor's thermal noise at TNOM + temp (300.15 + 16.85
-    = 317 K), not at temp = 16.85 C: the benches must use dtemp (or .temp).
-    If this fails after an ngspice upgrade, the benches' source form can be revisited."""
+    """ngspice 45: a resistor's noise at TNOM + temp = 317 K; the benches use dtemp."""
     got = nf(run_deck, "pad_noise_instance_temp.cir")
     assert got == pytest.approx(LOSS_DB + 10 * np.log10(317.0 / T0), abs=1e-3)
 

@@ -1,4 +1,6 @@
-"""ngspice raw reader: values against hand calculation, and bad files."""
+# ----------------------------------------------------------------------------
+# test_measure_raw.py    raw reader against hand values, bad files
+# ----------------------------------------------------------------------------
 import re
 
 import numpy as np
@@ -40,6 +42,7 @@ def test_unknown_plot_or_vector(run_deck):
         last_plot(raw, "Transient")["v(nowhere)"]
 
 
+# --- Bad files ---
 def flip(buf, word, mask=0xFF):
     """buf with the bytes of the first `word` XORed with mask (a garbled header)."""
     i = buf.index(word)

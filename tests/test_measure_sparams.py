@@ -1,4 +1,6 @@
-"""S-parameters of a 6 dB pi pad (tests/cases/pad_sp.cir) against the closed form."""
+# ----------------------------------------------------------------------------
+# test_measure_sparams.py    a 6 dB pi pad's S-parameters, closed form
+# ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -22,8 +24,8 @@ def test_pad_against_closed_form(run_deck, ascii):
 
 
 def test_mu_by_hand():
-    """S = [[0.5, 0.1], [2, 0.3]]: Delta = -0.05,
-    mu = 0.75 / (0.325 + 0.2), mu' = 0.91 / (0.515 + 0.2); |S11| > 1 gives mu < 0."""
+    """mu and mu' of a hand-worked S; |S11| > 1 gives mu < 0."""
+    # Delta = -0.05, mu = 0.75 / (0.325 + 0.2), mu' = 0.91 / (0.515 + 0.2)
     m1, m2 = mu(np.array([[0.5, 0.1], [2.0, 0.3]]))
     assert m1 == pytest.approx(0.75 / 0.525) and m2 == pytest.approx(0.91 / 0.715)
     assert mu(np.array([[1.2, 0.1], [2.0, 0.3]]))[0] < 0

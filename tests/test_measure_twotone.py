@@ -1,4 +1,6 @@
-"""Coherent spectrum and two-tone figures against known answers."""
+# ----------------------------------------------------------------------------
+# test_measure_twotone.py    spectrum and two-tone figures, known answers
+# ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -10,6 +12,7 @@ T0, T1, N = 10e-9, 60e-9, 4096
 R = 50.0
 
 
+# --- A known cubic ---
 def ngspice_like_grid(t_stop=60e-9, seed=1):
     """Irregular increasing time points 0 .. t_stop, steps of 1 to 6 ps."""
     steps = np.random.default_rng(seed).uniform(1e-12, 6e-12, int(t_stop / 3e-12))
@@ -86,9 +89,9 @@ def test_spectrum_rejects_bad_input():
         coherent(t_bad, y, T0, T1, N)
 
 
+# --- Floor ---
 def spur_spectrum():
-    """Tones 1 and 0.5, a large IM5 (a mixing product, to be ignored) and a
-    spur of 1e-4 at 2.60 GHz (bin 130, no product of order <= 9 of 121, 123)."""
+    """Tones 1 and 0.5, a large IM5 (ignored) and a 1e-4 spur at 2.60 GHz, bin 130."""
     t = ngspice_like_grid()
     y = (np.cos(2 * np.pi * F1 * t) + 0.5 * np.cos(2 * np.pi * F2 * t)
          + 1e-2 * np.cos(2 * np.pi * (3 * F1 - 2 * F2) * t)
@@ -106,6 +109,7 @@ def test_floor_raises_on_band_of_products_only():
         floor_dbc(spur_spectrum(), F1, F2, 2.38e9, 2.38e9)
 
 
+# --- IM3 slope ---
 PINS = np.array([-30.0, -25.0, -20.0])
 LINE = 3 * PINS - 10.0
 
@@ -141,10 +145,9 @@ def test_available_power_emf():
     assert available_power_emf(-30.0, r=75) == pytest.approx(np.sqrt(8 * 75 * 1e-6))
 
 
-
+# --- IM3 products against the floor ---
 def floor_case(low_dbc, high_dbc):
-    """Tones 1 and 0.5, IM3 products at the given dBc (against the weaker tone) and one spur of
-    -70 dBc at 2.60 GHz, the run's floor."""
+    """Tones 1 and 0.5, IM3 products at the given dBc, a -70 dBc spur as the floor."""
     t = ngspice_like_grid()
     ref = 0.5
     y = (np.cos(2 * np.pi * F1 * t) + ref * np.cos(2 * np.pi * F2 * t)

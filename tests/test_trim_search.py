@@ -1,55 +1,40 @@
-"""Short known-answer tests of the trim search's own code (its ngspice runs are the trim bench's)."""
-
+# ----------------------------------------------------------------------------
+# test_trim_search.py    the trim search's own code, known answers
+# ----------------------------------------------------------------------------
 import csv
 
-import numpy as np
 import pytest
 
 from benches import rf
+from measure.twotone import IIP3
 from trim import search
 
 
-def test_fit_returns_the_coefficients_of_a_known_polynomial():
-    # i = 7e-3 + 0.045 v + 0.05 v^2 - 0.2 v^3 + 0.4 v^4 - 1.5 v^5 about the middle point
-    vgs = np.linspace(0.66, 0.78, 41)
-    x = vgs - vgs[20]
-    current = 7e-3 + 0.045 * x + 0.05 * x ** 2 - 0.2 * x ** 3 + 0.4 * x ** 4 - 1.5 * x ** 5
-    g = search.fit(vgs, current)
-    assert g == pytest.approx([0.045, 0.05, -0.2, 0.4, -1.5], rel=1e-6, abs=1e-9)
-    # a sign slip (a negated g3) or a factor of 2 would show
-    assert g[2] < 0 and abs(g[2] / -0.2 - 1) < 1e-6
+def test_target_rises_as_the_fourth_power_of_temperature():
+    assert search.target_m3(27.0) == pytest.approx(0.45e-3)
+    assert search.target_m3(-40.0) == pytest.approx(0.45e-3 * (233.15 / 300.15) ** 4)
+    assert search.target_m3(85.0) > search.target_m3(27.0) > search.target_m3(-40.0)
 
 
-def test_search_top_has_its_gate_sources_and_probes():
-    text = search.top_for_search(rf.TOP.read_text())
-    assert ".subckt rosds_trim" in text
-    for line in ("VSWM g1_sw g1 dc 0", "VPRM s1_pr s1 dc 0", "VSWA g3_sw g3 dc 0", "VPRA sn_pr sn dc 0"):
-        assert line in text
-    main = next(line for line in text.split("\n") if line.upper().startswith("XMAIN"))
-    assert main.split()[1:3] == ["g1_sw", "s1_pr"]
+def row(code, iip3, slope):
+    return dict(code=code, iip3=IIP3(iip3, iip3 + 1, iip3, "low"), slope=slope)
 
 
-def test_search_top_fails_without_the_auxiliary_device():
-    text = "\n".join(line for line in rf.TOP.read_text().split("\n") if not line.upper().startswith("XAUX"))
-    with pytest.raises(rf.BenchError, match="XAUX"):
-        search.top_for_search(text)
+def test_model_rule_takes_the_best_cubic_code_in_either_order():
+    rows = [row(3, 5.0, 3.1), row(7, 9.0, 3.5), row(9, 7.0, 2.8), row(11, 8.0, None)]
+    assert search.model_choice(rows)["code"] == 9
+    assert search.model_choice(rows[::-1])["code"] == 9
+    # the band's edges hold, just outside them does not
+    assert search.model_choice([row(1, 1.0, 2.7), row(2, 2.0, 3.31)])["code"] == 1
 
 
-def test_residuals_of_a_balanced_pair():
-    # M3's g3 times |k|^3 equals -g3 of M1: the plain balance is zero; a real rotation keeps eps
-    # at the feedback term alone.
-    g3m = -0.2
-    curves = [(0.04, 0.0, g3m, 0, 0), (0.01, 0.1, -g3m / 0.8 ** 3, 0, 0)]
-    phasor = {"g1": 1.0, "g3": 0.8, "s1": 0.0, "sn": 0.0}
-    k, rho, plain, eps = search.residuals(curves, phasor, 2.6e-9, 1.4e-9)
-    assert abs(k) == pytest.approx(0.8)
-    assert plain == pytest.approx(0.0, abs=1e-12)
-    assert abs(eps) == pytest.approx(0.0, abs=1e-12)   # g2 = 0: no feedback term
+def test_model_rule_gives_none_without_a_cubic_code():
+    assert search.model_choice([row(0, 4.0, 2.5), row(1, 6.0, None)]) is None
 
 
 def test_write_table_refuses_two_choices_for_one_corner(tmp_path):
     choice = tmp_path / "a.csv"
-    choice.write_text("corner,code,i_m3_ma,plain_a_v3,eps_abs_a_v3\ntt,5,0.44,0.1,2.9\n")
+    choice.write_text("corner,code,i_m3_ma,model_iip3_dbm,model_code\ntt,5,0.44,10.1,6\n")
     with pytest.raises(SystemExit):
         search.write_table([choice, choice], tmp_path / "codes.csv")
 
@@ -58,7 +43,7 @@ def test_write_table_writes_a_generated_header(tmp_path):
     paths = []
     for corner, code in (("tt", 5), ("ss_cold", 11)):
         path = tmp_path / f"{corner}.csv"
-        path.write_text(f"corner,code,i_m3_ma,plain_a_v3,eps_abs_a_v3\n{corner},{code},0.45,0.1,2.9\n")
+        path.write_text(f"corner,code,i_m3_ma,model_iip3_dbm,model_code\n{corner},{code},0.45,10.1,6\n")
         paths.append(path)
     out = tmp_path / "codes.csv"
     search.write_table(paths, out)

@@ -1,14 +1,7 @@
-"""Recorded runs of the trim (DR-10): two tones at -25 dBm at several trim codes at one corner.
-
-  --neighbours  the tabled code and its two neighbours (make trim-check): the tabled code must be
-                the best of the three, or the difference is recorded.
-  --all         every code (make trim-sweep): the two-tone optimum that the search's rule is held to.
-  --slopes      also -30 and -20 dBm at each code, with each side's local IM3 slopes (the
-                im3_slope row's figure at every code: make trim-slopes).
-Run by signoff as the benches trim_check, trim_sweep and trim_slopes (no row uses them; they are
-records).
-Prints iip3_code<N>_dbm for each code, best_code, and for --neighbours tabled_is_best and the
-shortfall of the tabled code against the best of those run."""
+# ----------------------------------------------------------------------------
+# check.py    recorded two-tone runs of the trim over codes
+# ----------------------------------------------------------------------------
+"""Recorded runs of the trim (DR-10): two tones at -25 dBm at several trim codes at one corner."""
 
 import argparse
 import csv
@@ -17,14 +10,16 @@ from concurrent.futures import ThreadPoolExecutor
 from measure import MeasureError, twotone
 from benches import rf, tones
 
-PIN_DBM = -25.0
-SLOPE_DBM = (-30.0, -25.0, -20.0)
-WORKERS = 4     # ngspice runs side by side, one thread each
+# benches trim_check, trim_sweep and trim_slopes: records, no row
+PIN_DBM   = -25.0                    # a tone
+SLOPE_DBM = (-30.0, -25.0, -20.0)    # the im3_slope row's powers
+WORKERS   = 4                        # ngspice runs side by side, one thread each
 
 
+# --- IM3 slopes ---
+# None: the record says 'floor' for that code's slopes, as im3_sweep would fail there
 def near_floor(spec, floor):
-    """IM3 levels of both sides, or None where a product is within 10 dB of the run's floor (the
-    record then says 'floor' for that code's slopes, as im3_sweep would fail there)."""
+    """IM3 levels of both sides, or None where a product is within 10 dB of the run's floor."""
     try:
         return twotone.im3_above_floor(spec, tones.F1, tones.F2, floor)
     except MeasureError:
@@ -51,6 +46,7 @@ def slopes(run, codes, results):
     return rows
 
 
+# --- Runs and record ---
 def main(all_codes, with_slopes):
     run = rf.Run()
     tabled = rf.trim_code(run.corner)
@@ -87,8 +83,11 @@ def main(all_codes, with_slopes):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     group = parser.add_mutually_exclusive_group(required=True)
+    # the tabled code and its two neighbours (make trim-check), any shortfall recorded
     group.add_argument("--neighbours", action="store_true")
+    # every code (make trim-sweep): the optimum the search's rule is held to
     group.add_argument("--all", action="store_true")
+    # also -30 and -20 dBm, each side's local IM3 slopes (make trim-slopes)
     parser.add_argument("--slopes", action="store_true")
     args = parser.parse_args()
     rf.main(lambda: main(args.all, args.slopes))

@@ -1,0 +1,404 @@
+# ----------------------------------------------------------------------------
+# model/decks.py    block simulations that feed the model
+# ----------------------------------------------------------------------------
+"""One code at one corner from one netlist (one mismatch draw), the bias chain live."""
+
+import itertools
+import sys
+import math
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from benches import rf
+from measure import MeasureError, noise, raw
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# --- Frequencies of the Volterra terms (tones 2.42 and 2.46 GHz) ---
+F1, F2  = 2.42e9, 2.46e9
+DF      = F2 - F1
+F0      = 0.5 * (F1 + F2)
+AC_STEP = 20e6           # one .ac a excitation: every term's frequency on this grid
+AC_STOP = 2 * F2         # up to the sum frequency 2 f2
+
+
+# --- The devices in the signal path ---
+@dataclass(frozen=True)
+class Device:
+    name:     str
+    drain:    str        # top-cell nets, as renamed for the model
+    source:   str
+    controls: tuple      # (name, plus, minus): the voltages its current is fitted in
+    sweeps:   tuple      # (source, half range V, step V): one to three nested
+    degree:   int        # of the fitted polynomial
+    charge:   str        # gate charge fitted too, returned to "source" or "bulk"; "" none
+
+
+# Each instance line of spice/rosds.spice gets DC sources in its gate and a 0 V probe in its
+# current's path; `pins` renames the instance's nets: (position, new net, source line).
+INSERTS = {
+    "XMAIN": ((1, "g1_sw", "VSWM1 g1_sw g1 dc 0 ac 0"),          # XMAIN g s d cas vss mid
+              (2, "s1_pr", "VPRM1 s1_pr s1 dc 0 ac 0"),
+              (3, "d_pr",  "VPRM2 d d_pr dc 0"),
+              (4, "cas_sw", "VSWM2 cas_sw cas dc 0 ac 0")),
+    "XAUX":  ((1, "g3_sw", "VSWM3 g3_sw g3 dc 0 ac 0"),          # XAUX g s d vb vss sr
+              (2, "sn_pr", "VPRM3 sn_pr sn dc 0 ac 0")),
+    "XBUF":  ((1, "d_sw",  "VSWMSF d_sw d dc 0 ac 0"),           # XBUF in out vdd vss
+              (3, "vdd_pr", "VPRMSF vdd vdd_pr dc 0")),
+}
+M1 = Device("M1", "mid", "s1_pr", (("vgs", "g1_sw", "s1_pr"), ("vds", "mid", "s1_pr"), ("vbs", "gnd", "s1_pr")),
+            (("vswm1", 0.06, 0.01), ("vprm1", 0.04, 0.02), ("vswm2", 0.06, 0.02)), 4, "source")
+M2 = Device("M2", "d_pr", "mid", (("vgs", "cas_sw", "mid"), ("vds", "d_pr", "mid")),
+            (("vswm1", 0.06, 0.01), ("vprm2", 0.15, 0.025)), 4, "")
+M3 = Device("M3", "mid", "sn_pr", (("vgs", "g3_sw", "sn_pr"), ("vbs", "gnd", "sn_pr")),
+            (("vswm3", 0.06, 0.006), ("vprm3", 0.04, 0.01)), 5, "bulk")
+MSF = Device("MSF", "vdd_pr", "rfout_n", (("vgs", "d_sw", "rfout_n"),),
+             (("vswmsf", 0.12, 0.006),), 5, "")
+DEVICES = (M1, M2, M3, MSF)
+
+
+def probe(device):
+    return f"vpr{device.name.lower()}"
+
+
+def gate_source(device):
+    return f"vsw{device.name.lower()}"
+
+
+# The model's own nets at AC: the source-side names (a 0 V source's two ends are one node).
+AC_NODE = {"gnd": "gnd", "g1_sw": "g1", "s1_pr": "s1", "d_pr": "d", "cas_sw": "cas", "g3_sw": "g3", "sn_pr": "sn",
+           "d_sw": "d", "vdd_pr": "vdd", "rfout_n": "rfout", "mid": "mid", "s1": "s1", "sn": "sn"}
+
+
+def top_for_model(text):
+    """The top cell with the model's sources, probes and one injection source an element;
+    renamed rosds_model. Fails if a line it needs is missing."""
+    body = re.search(r"(?ims)^\.subckt\s+rosds\b.*?^\.ends\b[^\n]*", text)
+    if not body:
+        raise rf.BenchError("spice/rosds.spice holds no .subckt rosds")
+    lines, found = [], set()
+    for line in body[0].split("\n"):
+        words = line.split()
+        name = words[0].upper() if words else ""
+        if name not in INSERTS:
+            lines.append(line)
+            continue
+        added = []
+        for position, net, source in INSERTS[name]:
+            words[position] = net
+            added.append(source)
+        lines += [" ".join(words), *added]
+        found.add(name)
+    missing = set(INSERTS) - found
+    if missing:
+        raise rf.BenchError(f"spice/rosds.spice lacks {sorted(missing)}")
+    for device in DEVICES:
+        tag = device.name.lower()
+        source = "rfout" if device.source == "rfout_n" else device.source
+        lines.insert(-1, f"IINJ{tag} {device.drain} {source} dc 0 ac 0")
+        if device.charge:
+            gate = device.controls[0][1]
+            back = source if device.charge == "source" else "vss"
+            lines.insert(-1, f"IINJ{tag}g {gate} {back} dc 0 ac 0")
+    for name, _, (plus, minus) in PASSIVES:
+        lines.insert(-1, f"IINJn{name.lower()} {plus} {minus} dc 0 ac 0")
+    return re.sub(r"(?im)^\.subckt\s+rosds\b", ".subckt rosds_model", "\n".join(lines))
+
+
+# --- Passives whose loss is a noise source: (instance, file, nets in the top cell) ---
+PASSIVES = (("XLG", "rosds", ("a", "g1")), ("XL1", "rosds", ("s1", "sn")), ("XL2", "rosds", ("sn", "vss")),
+            ("XLD", "rosds", ("vdd", "d")), ("XRB1", "rosds", ("vg1", "g1")), ("XRB3", "rosds", ("vaux", "g3")),
+            ("XRLD", "rosds", ("d", "vdd")), ("XRSK", "sf_buf", ("rfout", "vss")))
+
+
+def passive_line(name, cell):
+    """The passive's instance line as the cell's netlist writes it."""
+    text = (rf.ROOT / "spice" / f"{cell}.spice").read_text()
+    found = re.findall(rf"(?im)^{name}\s+.*$", text)
+    if len(found) != 1:
+        raise rf.BenchError(f"spice/{cell}.spice has {len(found)} lines for {name}")
+    return found[0]
+
+
+def passives_deck(code):
+    """Each passive alone, 1 V of AC across its two ends at F0: its impedance in place of the
+    netlist's figures."""
+    lines = []
+    for name, cell, _ in PASSIVES:
+        words = passive_line(name, cell).split()
+        tag = name.lower()
+        words[0], words[1], words[2] = f"XP{tag}", f"p{tag}", "0"
+        if words[3].lower() == "vss":            # an rppd's substrate pin
+            words[3] = "0"
+        lines += [f"VP{tag} p{tag} 0 dc 0 ac 1", " ".join(words)]
+    saved = " ".join(f"i(vp{name.lower()})" for name, _, _ in PASSIVES)
+    return "\n".join(lines) + f"\n.control\nac lin 1 {F0:.6g} {F0:.6g}\nwrite passives_{code}.raw {saved}\n.endc"
+
+
+def noise_sources():
+    return [f"n{name.lower()}" for name, _, _ in PASSIVES]
+
+
+def excitations():
+    """The source EMF, or 1 A into an element: a device's channel, or its gate charge."""
+    names = ["in"]
+    for device in DEVICES:
+        names.append(device.name)
+        if device.charge:
+            names.append(device.name + "g")
+    return names
+
+
+def circuit(code, top_text):
+    dut = rf.dut(code).replace(" rosds", " rosds_model")
+    return f"{top_text}\n{dut}\nVS src 0 dc 0 ac 0\nRS src rfin {rf.RS} noisy=0"
+
+
+def net(name):
+    return "v(rfout)" if name == "rfout_n" else f"v(xdut.{name})"
+
+
+# --- DC sweeps ---
+def printed(device):
+    """The nets a sweep writes: every control's ends but ground."""
+    return sorted({n for _, plus, minus in device.controls for n in (plus, minus) if n != "gnd"})
+
+
+def grid(sweep):
+    source, span, step = sweep
+    return [n * step for n in range(-int(round(span / step)), int(round(span / step)) + 1)]
+
+
+def half_sweeps(device):
+    """Each nested pair swept from the operating point outwards, a quadrant a dc command: a sweep
+    that starts at a corner of its grid must solve a cold operating point there, which failed at
+    ss_cold (design notes). Returns (file suffix, dc words, outer value) for each."""
+    pairs = device.sweeps[:2]
+    quadrants = list(itertools.product((1, -1), repeat=len(pairs)))
+    outer = grid(device.sweeps[2]) if len(device.sweeps) > 2 else [None]
+    outer = sorted(outer, key=lambda value: (abs(value), value)) if outer != [None] else outer
+    runs = []
+    for n, value in enumerate(outer):
+        for q, signs in enumerate(quadrants):
+            words = " ".join(f"v.xdut.{source} 0 {sign * span:.4f} {sign * step:.4f}"
+                             for (source, span, step), sign in zip(pairs, signs))
+            runs.append((f"{n}_{q}", words, value))
+    return runs
+
+
+def sweep_lines(code, device):
+    tag = device.name.lower()
+    probes = " ".join(net(n) for n in printed(device)) + f" i(v.xdut.{probe(device)})"
+    lines = []
+    for suffix, words, value in half_sweeps(device):
+        if value is not None:
+            lines.append(f"alter v.xdut.{device.sweeps[2][0]} dc={value:.4f}")
+        lines.append(f"dc {words}\nwrdata dc_{code}_{tag}_{suffix}.txt {probes}")
+    if len(device.sweeps) > 2:
+        lines.append(f"alter v.xdut.{device.sweeps[2][0]} dc=0")
+    return "\n".join(lines)
+
+
+def points(device):
+    """Points of one quadrant's sweep."""
+    return math.prod(len(grid(sweep)) // 2 + 1 for sweep in device.sweeps[:2])
+
+
+def exponents(n_controls, degree):
+    """Monomials of degree 1..degree as tuples of control indices (with repeats)."""
+    return [combo for order in range(1, degree + 1)
+            for combo in itertools.combinations_with_replacement(range(n_controls), order)]
+
+
+def fit_polynomial(x, current, degree, center=None):
+    """Least-squares polynomial of the current in the controls about center (by default the
+    middle point)."""
+    x = x - (x[len(x) // 2] if center is None else center)
+    terms = exponents(x.shape[1], degree)
+    basis = np.column_stack([np.ones(len(x))] + [np.prod(x[:, list(term)], axis=1) for term in terms])
+    scale = np.max(np.abs(basis), axis=0)
+    solution, *_ = np.linalg.lstsq(basis / scale, current, rcond=None)
+    return dict(zip(terms, solution[1:] / scale[1:]))
+
+
+def read_sweep(run, code, device):
+    """The controls and the current at every point of the device's sweeps, and the controls at
+    the operating point (every sweep's first point)."""
+    names = printed(device)
+    blocks = []
+    for suffix, _, _ in half_sweeps(device):
+        path = run.dir / f"dc_{code}_{device.name.lower()}_{suffix}.txt"
+        data = np.loadtxt(path, ndmin=2) if path.is_file() else np.empty((0, 0))
+        if data.shape != (points(device), 2 * (len(names) + 1)):
+            raise rf.BenchError(f"{path.name}: the DC sweep gave {data.shape}, not {(points(device), 2 * (len(names) + 1))}")
+        blocks.append(data)
+    data = np.vstack(blocks)
+    # the quadrants share their axes: each grid point once, so the fit weighs the grid evenly
+    steps = np.column_stack([data[:, 0]] + [np.round(data[:, 2 * k + 1], 5) for k in range(len(names))])
+    data = data[np.sort(np.unique(steps, axis=0, return_index=True)[1])]
+    value = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+    value["gnd"] = np.zeros(len(data))
+    x = np.column_stack([value[plus] - value[minus] for _, plus, minus in device.controls])
+    return x, data[:, -1], x[0]
+
+
+# --- Gate charge from the gate current in .ac, on a grid of vgs and vbs ---
+CHARGE_GRID   = (0.06, 0.02, 0.04, 0.02)     # vgs half range and step, vbs half range and step
+CHARGE_DEGREE = 4
+
+
+def charge_controls(device):
+    return tuple(control for control in device.controls if control[0] in ("vgs", "vbs"))
+
+
+def charge_points():
+    gs, gs_step, bs, bs_step = CHARGE_GRID
+    return [(a, b) for a in grid(("", gs, gs_step)) for b in grid(("", bs, bs_step))]
+
+
+def charge_lines(code, device):
+    """At each grid point, 1 V of AC on the gate's 0 V source, then on the source's: the gate
+    current through the gate's source for both."""
+    tag, gate, back = device.name.lower(), gate_source(device), probe(device)
+    saved = " ".join(net(n) for n in printed(device)) + f" i(v.xdut.{gate})"
+    lines = []
+    for n, (a, b) in enumerate(charge_points()):
+        lines.append(f"alter v.xdut.{gate} dc={a:.4f}\nalter v.xdut.{back} dc={b:.4f}")
+        for drive in (gate, back):
+            lines += [f"alter v.xdut.{drive} acmag=1", f"ac lin 1 {F0:.6g} {F0:.6g}",
+                      f"write cg_{code}_{tag}_{n}_{drive}.raw {saved}", f"alter v.xdut.{drive} acmag=0"]
+    lines.append(f"alter v.xdut.{gate} dc=0\nalter v.xdut.{back} dc=0")
+    return "\n".join(lines)
+
+
+def read_charge(run, code, device):
+    """Gate charge Q(vgs, vbs) whose gradient meets the capacitances that the two drives give at
+    every grid point; and the gate capacitance at the operating point."""
+    tag, gate, back = device.name.lower(), gate_source(device), probe(device)
+    controls = charge_controls(device)
+    gradients, where = [], []
+    for n, point in enumerate(charge_points()):
+        rows, currents = [], []
+        for drive in (gate, back):
+            plot = raw.last_plot(run.dir / f"cg_{code}_{tag}_{n}_{drive}.raw", "AC")
+            value = {name: plot[net(name)][0] for name in printed(device)}
+            value["gnd"] = 0
+            rows.append([value[plus] - value[minus] for _, plus, minus in controls])
+            currents.append(-plot[f"i(v.xdut.{gate})"][0] / (2j * math.pi * F0))
+        gradients.append(np.linalg.solve(np.array(rows), np.array(currents)).real)
+        a, b = point                        # the source's step moves vgs and vbs alike
+        where.append((a - b, -b))
+    x, gradients = np.array(where), np.array(gradients)
+    terms = exponents(len(controls), CHARGE_DEGREE)
+    basis = []
+    for k in range(len(controls)):          # d(monomial)/d(control k)
+        basis.append(np.column_stack([term.count(k) * np.prod(x[:, [c for i, c in enumerate(term) if i != term.index(k)]], axis=1)
+                                      if k in term else np.zeros(len(x)) for term in terms]))
+    solution, *_ = np.linalg.lstsq(np.vstack(basis), gradients.T.reshape(-1), rcond=None)
+    middle = len(where) // 2
+    return dict(zip(terms, solution)), gradients[middle][0]
+
+
+# --- Network functions ---
+AC_SAVED = sorted({AC_NODE[n] for d in DEVICES for _, p, m in d.controls for n in (p, m)} - {"gnd"} | {"rfout"})
+
+
+def ac_lines(code):
+    """Every excitation over the Volterra grid; each passive's noise injection at F0 alone."""
+    saved = " ".join("v(rfout)" if n == "rfout" else f"v(xdut.{n})" for n in AC_SAVED)
+    count = int(round(AC_STOP / AC_STEP))
+    lines = []
+    for excitation in excitations() + noise_sources():
+        drive = "vs acmag=1" if excitation == "in" else f"i.xdut.iinj{excitation.lower()} acmag=1"
+        sweep = f"ac lin {count} {AC_STEP:.6g} {AC_STOP:.6g}" if excitation in excitations() else f"ac lin 1 {F0:.6g} {F0:.6g}"
+        lines += [f"alter {drive}", sweep, f"write ac_{code}_{excitation}.raw {saved}",
+                  f"alter {drive.replace('acmag=1', 'acmag=0')}"]
+    return "\n".join(lines)
+
+
+@dataclass
+class Block:
+    """What one code's block simulations give the model."""
+    code:    int
+    current: dict = field(default_factory=dict)   # device -> DC current, A
+    poly:    dict = field(default_factory=dict)   # element -> {monomial: coefficient}
+    cgate:   dict = field(default_factory=dict)   # device -> gate capacitance as driven, F
+    ac:      dict = field(default_factory=dict)   # (excitation, net) -> {f: complex}
+    impedance: dict = field(default_factory=dict) # passive -> impedance at F0, ohm
+    nf_ngspice_db: float = float("nan")           # .noise of the same netlist
+
+    def g(self, device, n):
+        """g_n of a device's current in its own vgs alone."""
+        return self.poly[device].get((0,) * n, 0.0)
+
+
+# Nodes left without a nodeset: the model's own inserted nets and the passives' inner nodes.
+# With them set, or with ten digits, the operating point of some codes needed gmin stepping or
+# failed (design notes).
+OWN_NETS = {net for inserts in INSERTS.values() for _, net, _ in inserts}
+UNSET = re.compile(rf"(?i)^xdut\.({'|'.join(sorted(OWN_NETS))})$|^xdut\.x\w+\.(\d+|m)$")
+
+
+def simulate(run, code, top_text):
+    """Run one code's decks; return its Block."""
+    netlist = circuit(code, top_text)
+    # Sweeps and .ac start from nodesets at the operating point: from scratch, some codes at
+    # ss_cold found no operating point but ngspice's transient fallback (design notes).
+    log = run.ngspice(f"model_op_{code}", run.deck(f"model operating point, code {code}",
+                                                   f"{netlist}\n.control\nset numdgt=16\nop\nprint all\n.endc"), stepping=True)
+    nodes = [(name, value) for name, value in re.findall(rf"(?im)^(xdut\.[\w.]+)\s*=\s*({NUMBER})\s*$", log)
+             if not UNSET.match(name)]
+    if len(nodes) < 20:
+        raise rf.BenchError(f"the operating point of code {code} printed {len(nodes)} nodes")
+    probes = " ".join(f"i(v.xdut.{probe(d)})" for d in DEVICES)
+    control = [f"op\nprint {probes}", *(sweep_lines(code, d) for d in DEVICES), ac_lines(code),
+               *(charge_lines(code, d) for d in DEVICES if d.charge)]
+    noise_control = f"noise v(rfout) vs lin 1 {F0:.6g} {F0:.6g}\nsetplot noise1\nwrite noise_{code}.raw"
+    # Nodesets on every node make most operating points converge at once; where one fell back
+    # to the transient operating point (ss_cold, code 0), the decks run again with nodesets on
+    # the top cell's nets alone, then with none: slower (gmin stepping), converged (design notes).
+    tries = (nodes, [(n, v) for n, v in nodes if re.fullmatch(r"xdut\.\w+", n)], [])
+    for attempt, keep in enumerate(tries):
+        nodeset = "\n".join(f".nodeset v({name})={value}" for name, value in keep)
+        try:
+            log = run.ngspice(f"model_{code}", run.deck(f"model block simulations, code {code}",
+                                                        f"{netlist}\n{nodeset}\n.control\n" + "\n".join(control) + "\n.endc"), stepping=True)
+            # .noise of the same netlist, for its total beside the model's sum (a deck of its own:
+            # the noise plot is named only after the plots before it)
+            run.ngspice(f"model_noise_{code}", run.deck(f"model .noise, code {code}",
+                                                        f"{netlist}\n{nodeset}\n.control\n{noise_control}\n.endc"), stepping=True)
+            break
+        except rf.BenchError as error:
+            if attempt == len(tries) - 1 or "transient op" not in str(error).lower() and "source stepping failed" not in str(error).lower():
+                raise
+            print(f"model code {code}: {error}; again with {len(tries[attempt + 1])} nodesets", file=sys.stderr)
+    block = Block(code)
+    try:
+        for device in DEVICES:
+            block.current[device.name] = rf.measured(log, f"i(v.xdut.{probe(device)})")
+            x, current, center = read_sweep(run, code, device)
+            block.poly[device.name] = fit_polynomial(x, current, device.degree, center)
+            if device.charge:
+                block.poly[device.name + "g"], block.cgate[device.name] = read_charge(run, code, device)
+        for excitation in excitations() + noise_sources():
+            plot = raw.last_plot(run.dir / f"ac_{code}_{excitation}.raw", "AC")
+            frequencies = [round(f) for f in plot["frequency"]]
+            for name in AC_SAVED:
+                values = plot["v(rfout)" if name == "rfout" else f"v(xdut.{name})"]
+                block.ac[(excitation, name)] = dict(zip(frequencies, (complex(v) for v in values)))
+        block.nf_ngspice_db = noise.nf_db_at(raw.last_plot(run.dir / f"noise_{code}.raw", "Noise Spectral"), F0,
+                                             rs=rf.RS, noiseless_source=True)
+        block.impedance = passives(run, code)
+    except MeasureError as error:
+        raise rf.BenchError(str(error)) from None
+    return block
+
+
+def passives(run, code):
+    """Each passive's impedance at F0, ohm."""
+    run.ngspice(f"model_passives_{code}", run.deck("model passives alone", passives_deck(code)))
+    plot = raw.last_plot(run.dir / f"passives_{code}.raw", "AC")
+    # 1 V across the passive: the current into it is minus the source's
+    return {name: complex(-1 / plot[f"i(vp{name.lower()})"][0]) for name, _, _ in PASSIVES}

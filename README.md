@@ -80,13 +80,17 @@ ss_cold 9, ff_hot 10).
 | start-up, 20 us ramp | <= 5 us | 0 us (settled before VDD reached 95%) | all | met, extracted |
 | DAC DNL, 20 mismatch samples | <= 0.5 LSB | 0.043 LSB | tt | met, extracted |
 | stretch: IIP3 at typical | >= 2 dBm | 13.30 dBm | tt | met, extracted |
-| stretch: model IIP3, yield | | not measured | | model not built |
+| stretch: model IIP3 at typical (model_iip3_typ) | | 11.49 dBm | tt | printed, model |
+| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.45 to 3.98 dBm) | ss_cold | met, model |
 | project: trim table current | = 1 | 1 | all | met, extracted |
 | project: gain delta, trimmed vs aux off | within 0.5 dB | 0.38 dB, the bench's own figure | tt | pending: 'tool:', schematic |
 | project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 9.82 dBm (9.82 to 13.47) | tt | met, extracted |
 | project: start-up reaches the conducting point | 0.9 to 1.1 | 1.00 | all | met, extracted |
 | project: start-up after a 200 ns ramp | <= 1 us | 0.22 us | ss_cold | met, extracted |
-| goal: model IIP3 within 2 dB of two_tone at tt | <= 2 dB | not measured | | model not built |
+| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 1.80 dB (11.49 against 13.30 dBm) | tt | met, model against extracted |
+| project goal: the same at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.95 dB (4.75 against 3.79 dBm) | tt | met, model against extracted |
+| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.04 dBm (3.04 to 11.49) | ss_cold | met, model |
+| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.91 dB (2.38 to 2.91; .noise 2.52 to 2.94) | ff_hot | met, model |
 
 Each drawn leaf is signed off in its own configuration (kind analog): zero DRC errors in the kit's
 deck (main and extra rules), an LVS match, and one row on the block alone, on its extraction at the
@@ -100,10 +104,25 @@ three corners (same run):
 | dac4 | worst DNL, 20 samples a corner | <= 0.5 LSB | 0.038 LSB | 3941 um2 |
 
 The planted faults are caught: two of dac4's bit weights swapped (in its schematic and layout
-alike) fail dac_mismatch; one dac4 unit wired to the wrong bit in the layout fails dac4's LVS. What
+alike) fail dac_mismatch; M3r's finger count slipped from 46 to 92 (schematic and layout alike)
+halves the replica ratio and fails trim_table, whose search reads M3's current from the model's
+block simulations; one dac4 unit wired to the wrong bit in the layout fails dac4's LVS. What
 is not met or not built yet is in `signoff/pending`, printed by CI. Recorded runs are in `runs/`
 (README there): the code sweeps with the IM3 slopes (`make trim-slopes`), the attempts at
-im3_slope, the crossings (`make crossings`).
+im3_slope, the crossings (`make crossings`), the model at every code (`make trim`), the datasheet's
+curves (`make curves`).
+
+## The model
+
+`model/` is the Python model (numpy, scipy) that the specification asks for, run as the bench
+`model` (and `model_code0` at code 0). From in-circuit DC sweeps at the bench's corner and sample
+(the whole bias chain live, the drawn leaves extracted) it fits each signal-path device's current
+in its own controlling voltages, the gate charges of M1 and M3 from .ac on a grid, and every
+network function from .ac at the tone, difference and sum frequencies; IIP3 comes from the
+Volterra series of the MDS analysis (`model/volterra.py`, one function a term) and NF from
+per-device noise densities (`model/noise.py`), printed beside .noise's total. The datasheet,
+`doc/datasheet.rst`, gathers the figures, the trim, the model against the transistors, the
+curves (`make plots`) and the layout.
 
 ## Commands
 
@@ -117,15 +136,17 @@ project's sign-off tool (`signoff help`). signoff's last line decides: only `SIG
 `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 While designing: `signoff sim signoff/rosds.toml BENCH --corner tt` runs one bench at one corner;
-`make trim` regenerates `trim/codes.csv` from the trim bench's DC search at each corner and
-crossing; `make layout-plots` redraws the layout pictures.
+`make trim` regenerates `trim/codes.csv` from the trim bench at each corner and crossing, and
+`runs/model_codes.csv`; `make curves` records the datasheet's curves and `make plots` draws them;
+`make layout-plots` redraws the layout pictures.
 
 ## Files
 
 `spice/` cells, `layout/` (one KLayout script a drawn leaf, `rfcore.py` shared by lna_main and
 lna_aux), `extract/` (the finger folding), `benches/` decks and command benches, `measure/` (raw
 files, coherent spectra, IIP3, floor, IM3 slope, S-parameters, noise figure), `trim/` (the DC
-search and the trim table), `signoff/` (rosds.toml, the copied lock, one configuration a drawn
+search and the trim table), `model/` (block simulations, Volterra IIP3, noise, the bench),
+`signoff/` (rosds.toml, the copied lock, one configuration a drawn
 leaf, leaf.limits.toml with their corners, pending), `crossings/` (the crossings configuration and
-its record), `plots/` (the layout pictures' script), `tests/` (cases/, faults/), `doc/` (design
-notes, review table, plots), `runs/` (recorded sweeps), `Makefile`, `.ci/run`.
+its record), `plots/` (the layout pictures' and the datasheet's plots' scripts), `tests/` (cases/,
+faults/), `doc/` (datasheet, design notes, review table, plots), `runs/` (recorded sweeps), `Makefile`, `.ci/run`.

@@ -219,3 +219,121 @@ netlist, and not kept.
 - The project writes no rule script of its own: signoff's drc runs the kit's deck, main and extra
   rules, which hold LU.b (latch-up tie distance) and the wide-line spacings (M1.e, M1.f, Mn.e,
   Mn.f, TM2.bR).
+
+## The model: M1 and M3 in their gate voltage alone missed code 0 by 9 dB (DR-13)
+- What failed: the model's first cut, M1's and M3's drain currents as polynomials in their own
+  vgs on the circuit's .ac network, gave 13.0 dBm at code 0 at tt where two_tone gives 3.79 dBm,
+  and 1.2 dBm at code 10 where it gives 13.30 (exploration: the model's decks on the extracted
+  leaves, variants not kept). Its linear network held: every node's tone agreed with the
+  transistors' within 2% (runs/im5_nodes.csv).
+- Cause: at code 0 the third order is made at M1's drain and in the cascode, not at M1's gate:
+  M1's current in vds (mid swings 30 mV against M1's 27 mV vgs) and M2's in its own vgs and vds
+  (d swings 200 mV per tone at -20 dBm).
+- Fix: every device in the signal path is an element of the model: M1 in vgs, vds and vbs (a
+  nested in-circuit sweep of its gate source, its source probe and the cascode gate), M2 in vgs
+  and vds, M3 in vgs and vbs, the follower in vgs, and the gate charges of M1 and M3. Code 0 at
+  tt then reads 4.75 dBm against 3.79 (model_code0 bench, sign-off run).
+
+## M3's body and gate charge moved the model's null by five codes
+- What failed: with M3's vbs added to its channel (gmb about 0.19 gm, the weak-inversion slope
+  factor), the model's null moved from code 15 to code 5; the transistors' lies at 10 to 11.
+- Cause: M3's gate charge was fitted in vgs alone and returned to its source. Below threshold
+  the gate charge is mostly depletion charge, set by the gate-to-substrate voltage: at code 10
+  M3's gate swings 65 mV against ground but 44 mV against its source.
+- Fix: each gate charge is fitted in vgs and vbs from two .ac drives at every point of a grid
+  (the gate's own source, then the source's probe), its gradient matched by least squares; M3's
+  returns to the substrate, M1's (strong inversion, channel charge) to its source. The model then
+  follows the transistors within 0.5 dB at tt's codes 2 to 9 and within about 1.5 dB at the other
+  corners' codes (runs/model_codes.csv against runs/trim_slopes.csv).
+
+## The model's figure near the null hangs on the fit's weights
+- What failed: when the DC sweeps were split into quadrants from the operating point (below), the
+  points on the axes came twice into the fits, and the model's IIP3 at tt's code 10 fell from 11.61
+  to 10.80 dBm: the goal model_iip3_error_db read 2.49 dB, a miss (sign-off run, 2026-12-24).
+- Cause: near the null the third order is a difference of terms ten times larger (DR-13); a
+  change of the fits' weights that moves each term by a few percent moves the residual by 1 dB.
+- Fix: each grid point enters the fit once (11.49 dBm, 1.80 dB). The margin is small; the figure
+  is the model's, read as it is.
+
+## The model's operating points needed gmin stepping
+- What failed: every .ac of the model's decks solves its own operating point; from nodesets
+  printed at ten digits half the codes needed gmin stepping (about 0.9 s each, 41 of them a code)
+  and ss_cold's code 0 fell back to the transient operating point.
+- Fix: the nodesets are printed at sixteen digits and left off the model's own inserted nets and
+  the passives' inner nodes; the operating points then converge directly (a code in 4 to 10 s).
+- Then at ss_cold's code 0 a DC sweep that started at a corner of its grid fell back to the
+  transient operating point: each sweep now runs from the operating point outwards, a quadrant
+  a dc command, and a deck that still falls back runs again with nodesets on the top cell's nets
+  alone, then with none (slower, converged). Two of 40 ss_cold samples at code 0 needed the last.
+  The model bench runs code 0 only at tt (bench model_code0), where its row is.
+
+## The model's predicted IM3 slope does not follow the transistors'
+- What failed: the trim rule of the model (its best IIP3 among codes whose predicted slope over
+  -30 to -20 dBm stays within 3 +- 0.3) would table ss_cold 15 and ff_hot 6, whose two-tone
+  slopes are 3.91 and 2.61 (runs/trim_slopes.csv): im3_slope, met at those corners, would fail.
+- Cause: the slope is set by the fifth order near the null, and the model's fifth order is not
+  right. Three forms were tried on the same blocks (exploration): the series summed at each power
+  (model/harmonic.py) with the fits over the swing of a -25 dBm tone, the same with M3 fitted to
+  +-120 mV at degree 7, and the third-order kernel plus every element's direct fifth-order term.
+  None follows the transistors' slopes: at tt codes 2 to 8 the transistors read 1.1 to 2.6 and
+  the model 2.4 to 3.2; at ss_cold codes 12 to 15 the transistors read 3.3 to 3.9 and the model
+  2.8 to 3.1.
+- What stands: the table keeps the temperature-scaled M3-current target; the trim bench prints
+  the model's IIP3 at the tabled code, the model's own rule and its code (model_code), and writes
+  both per code (runs/model_codes.csv). Pending trim_mds_residual.
+
+## The replica fault needed an upward slip
+- What failed: M3r typed as 23 or 22 fingers (half) could not be drawn: with 11 or 12 fingers a
+  row, the vb legs and the sr spine between them no longer fit inside M3r's span, and the cell's
+  extraction shorted vb to sr.
+- Fix: the planted fault slips M3r up, to 92 fingers (its width in um typed as its finger
+  count): the ratio halves to 3.53 and the trim search picks code 15 at tt, where the table has
+  10.
+
+## Sizing figures of the blocks
+The reasons for the sizes, with the figures of the design runs that set them (schematic, first
+cuts, each block's own bench), as the netlists' comments held them before the style pass; the
+netlists now keep a one-line reason beside each device.
+
+### beta_ref
+- I_REF 20.05 uA at tt, 12.87 uA at ss, 1.08 V, -40 C, 30.31 uA at ff, 1.32 V, 85 C.
+- Law: Vgs(MA) - Vgs(MB) = I R; strong inversion I = 2 (1 - 1/sqrt(4))^2 / (mu Cox (W/L)_A R^2).
+- MA at 5 uA per square (moderate inversion); MCA leaves MA about 0.15 V of Vds; RC about
+  7.8 kohm, R about 4.9 kohm; the self-biased cascode adds no branch and no second zero state.
+- Residual PMOS CLM 6.6 %/V at tt, 8.0 %/V at ss, 6.3 %/V at ff; Vsg near 0.5 V leaves MCB
+  0.2 V of drain room at 1.08 V.
+- Start-up: MSP 1.1 uA at tt (0.84 ss, 1.33 ff), the only start-up current once running; MSS
+  sinks up to 10 uA, x under 10 mV; MSI leaks 0.1 nA at tt, 8 nA at ff and 85 C (0.03 % of I_REF).
+
+### bias_mirror
+- M1's source 3.6 ohm above VSS (L1 + L2 at DC); RS1 116 ohm, 25 mV at 7 mA.
+- Input diode W/L 12.5 at 20 uA, Vgs near 0.33 V; RIN about 7.3 kohm; MN0 keeps 0.15 V of drain.
+- MND/MCD: 15 codes reach 96 uA, about 1.3 mA in M3, past the two-tone optimum at every corner;
+  the cascode keeps dac4's reference off VDD and needs about 0.3 V.
+- PMOS at L = 2 um lose about 6 %/V against 10 %/V at 1 um; 1.25 uA per square, Vsg near 0.5 V.
+- MPC: vcas only 0.11 to 0.16 V below VDD, MPC not fully saturated: 112 uA at tt, 0.9 of its
+  share at ss, which lowers vcas there and keeps M2's 0.1 V of drain room.
+- M2's replica is four fingers (M2's density), so mr sits at mid: no DIBL error in the ratio.
+- RY: I R 0.20 V at ss and -40 C, 0.41 V at ff and 85 C (first cut 2.79 kohm); now mid near
+  0.4 V at tt, about 0.26 V at ss and -40 C, vcas 0.1 V below VDD there.
+
+### dac4
+- Unit |Vgs| 0.66 / 0.70 / 0.60 V, Vdsat 0.28 / 0.24 / 0.30 V (tt / ss, -40 C / ff, 85 C);
+  iunit at 0.38 V at ss, room for bias_mirror's sink; at 2.5 x I_U the end-point INL is 0.02 LSB.
+- Mismatch: A_VT 2.2 mV um, A_beta 0.33 % um; sigma(dI/I) 0.32 % at ss, 0.28 % at tt; the 7 -> 8
+  step's sigma about 1.7 % of an LSB, the 0.5 LSB limit near 29 sigma away.
+- Code 0: 15 pA at tt, 0.25 nA at ff and 85 C into iout; supply current code-independent,
+  16 x I_U = 102 uA at tt.
+- The on "o" switch works as a cascode: its mismatch moves the unit current negligibly.
+
+### lna_main, lna_aux
+- M1 gm near 48 mS at 7 mA; 2 um fingers keep each finger's gate resistance low.
+- M2's Vgs 0.66 V at 7.5 mA at tt; 1/gm2 near 15 ohm at mid.
+- M3 near 0.45 mA (0.7 uA/um) at its best trim; M3r's ratio holds whatever L2's DC drop.
+
+### rosds, ind_q8
+- Cb 6.5 ohm at 2.44 GHz, so Lg stays small (DR-1); Ccas 13 ohm at 2.44 GHz.
+- Ld's parallel loss 245 ohm; with Rld the load is near 155 ohm; a +-10 % MIM corner costs
+  under 1 dB of gain.
+- ind_q8: drawn on-chip inductors are "later" in the specification; the kit has no inductor
+  model for ngspice; a crossing sets dcfrac 0.1 and 1 (DR-15).

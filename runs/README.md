@@ -19,3 +19,9 @@ extraction (fingers folded, make extract).
   `python3 -m crossings.record`), extracted, 2026-12-24.
 - `im5_nodes.csv`, `im5_nodes.log`: `make im5-nodes`, IM3 and IM5 of the core's nodes at -20 dBm
   per tone, at the tabled code and at code 0; extracted, 2026-12-24.
+- `curves_small_signal_CORNER.csv`, `curves_im3_CORNER.csv`, `curves.log`: `make curves` (bench curves, `python3 -m
+  benches.curves`; this record from the same commands, run before the target was written), tt, ss_cold, ff_hot at the tabled codes, extracted, 2026-12-24.
+- `model_codes.csv`: `make trim` (bench trim, `python3 -m trim.search --bench`), extracted,
+  2026-12-24: the model at every code and corner (M1's and M3's currents and g1 to g3, the model's
+  IIP3 of both sides and its predicted IM3 slope), the model's side of the datasheet's model
+  against transistors plot.
