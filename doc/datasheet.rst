@@ -132,8 +132,8 @@ corners (tt; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C,
 and, for the small-signal rows, over -40, 27 and 85 C at each corner, after trim. "Extracted"
 means the four drawn leaves' extraction (Magic, capacitance only, fingers folded) inside the
 circuit, whose undrawn parts are schematic; "model" the Python model (section 6). Run: ``signoff
-run signoff/rosds.toml`` of 2026-12-24 (the model rows: ``signoff sim signoff/rosds.toml model``
-and ``model_code0``, same tree).
+run signoff/rosds.toml`` of 2026-12-24 in a fresh clone (benches model and model_code0 for the
+model rows).
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,9 @@ The table's rows follow.
      - 6
 
 trim/codes.csv (generated, with its generator named in its header) holds these and the six
-crossings. The model's own rule, its best IIP3 among the codes whose predicted slope over -30 to
+crossings. ``make trim-check`` (runs/trim_check.csv, extracted) holds the tabled code against its
+neighbours at -30, -25 and -20 dBm: at tt code 10 is the best of 9 to 11; at ss_cold code 10
+reads 0.51 dB above the tabled 9. The model's own rule, its best IIP3 among the codes whose predicted slope over -30 to
 -20 dBm stays within 3 +- 0.3, is printed beside the table and not tabled: the model's predicted
 slope does not follow the transistors' (design notes). IIP3 against the code at each corner:
 

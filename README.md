@@ -127,7 +127,7 @@ curves (`make plots`) and the layout.
 ## Commands
 
     make signoff    # the main job: installs the Python packages, then the whole sign-off
-    make test       # the tests: the measurement, trim and layout tests (pytest), then the whole sign-off
+    make test       # the tests: measurement, model, trim, plot and layout tests (pytest), then the whole sign-off
 
 `.ci/run` installs what it uses and runs `make test`. Both commands draw the leaves (`make layout`)
 and fold their extraction (`make extract`) first. They need the tools of this machine's image:

@@ -277,7 +277,11 @@ netlist, and not kept.
   +-120 mV at degree 7, and the third-order kernel plus every element's direct fifth-order term.
   None follows the transistors' slopes: at tt codes 2 to 8 the transistors read 1.1 to 2.6 and
   the model 2.4 to 3.2; at ss_cold codes 12 to 15 the transistors read 3.3 to 3.9 and the model
-  2.8 to 3.1.
+  2.9 to 3.1. A fourth form, M3 as the exponential of a polynomial fitted over +-150 mV (its whole
+  two-tone swing at -20 dBm), M2 over +-0.4 V of drain and the follower over +-0.2 V, gives the
+  transistors' trend at tt (codes 2 to 8 falling from 2.70 to 2.09, codes 14 and 15 above 3.3),
+  but the same wide fit moves M3's local g3 by a few percent and the model's null by three codes
+  (7.6 dBm at code 10 against 13.3): the IIP3 and the slope do not yet come from one fit.
 - What stands: the table keeps the temperature-scaled M3-current target; the trim bench prints
   the model's IIP3 at the tabled code, the model's own rule and its code (model_code), and writes
   both per code (runs/model_codes.csv). Pending trim_mds_residual.

@@ -25,3 +25,8 @@ extraction (fingers folded, make extract).
   2026-12-24: the model at every code and corner (M1's and M3's currents and g1 to g3, the model's
   IIP3 of both sides and its predicted IM3 slope), the model's side of the datasheet's model
   against transistors plot.
+- `trim_check.csv`, `trim_check.log`: `make trim-check` (bench trim_check, `python3 -m trim.check
+  --neighbours --slopes`), extracted, 2026-12-24: the tabled code and its neighbours at -30, -25
+  and -20 dBm at tt and ss_cold. tt's code 10 is the best of 9 to 11 (the products within 10 dB of
+  the floor at -30 dBm give no slope); at ss_cold code 10 reads 0.51 dB above the tabled 9
+  (3.90 against 3.39 dBm, slopes 2.87 and 2.84).
