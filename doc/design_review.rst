@@ -148,7 +148,8 @@ The third review read the plan as built by the first circuit; its findings follo
        12 have no -30 dBm product 10 dB above the floor; 13 to 15 read 3.40 to 3.76. ss_cold and
        ff_hot are cubic at their codes. im3_slope pending. The model's rule (its best IIP3 among
        codes it predicts cubic) is printed by ``trim`` (model_code) and not tabled: its predicted
-       slopes don't follow the transistors' (pending trim_mds_residual)
+       slopes don't follow the transistors'; an explored form that does would table code 0 at tt
+       and lose mds_benefit (design notes; pending trim_mds_residual). Open for the review
    * - DR-12
      - At ss_cold the follower has no room
      - high

@@ -282,6 +282,17 @@ netlist, and not kept.
   transistors' trend at tt (codes 2 to 8 falling from 2.70 to 2.09, codes 14 and 15 above 3.3),
   but the same wide fit moves M3's local g3 by a few percent and the model's null by three codes
   (7.6 dBm at code 10 against 13.3): the IIP3 and the slope do not yet come from one fit.
+- A fifth form keeps the narrow fits' third order (so the null stays where the Volterra figure
+  puts it) and adds the wide exponential fit of M3 beyond it, with M2 and the follower as wide
+  polynomials (exploration, the product's decks with wider sweeps). It follows the transistors'
+  slopes: at tt codes 1 to 8 read 2.93 to 1.18 against 2.94 to 1.11, codes 13 to 15 4.15 to 3.58
+  against 3.76 to 3.40; at ff_hot codes 7 to 15 read 3.38 to 3.19 against 3.41 to 3.28. Its wide
+  sweeps found no operating point at ss_cold (not yet run there).
+- With a slope that follows, the rule meets DR-11 head on: at tt only codes 0 to 2 are predicted
+  cubic, as the transistors' 0 and 1, so the rule tables code 0 there, the auxiliary path off,
+  and mds_benefit (a binding row, 7.42 dB at code 10 on the bench's own figure) falls to nothing.
+  The table is not changed for a rule that turns the linearizer off at typical; the choice
+  between im3_slope and mds_benefit at tt is for the design review (DR-11).
 - What stands: the table keeps the temperature-scaled M3-current target; the trim bench prints
   the model's IIP3 at the tabled code, the model's own rule and its code (model_code), and writes
   both per code (runs/model_codes.csv). Pending trim_mds_residual.
