@@ -284,7 +284,8 @@ netlist, and not kept.
   (7.6 dBm at code 10 against 13.3): the IIP3 and the slope do not yet come from one fit.
 - A fifth form keeps the narrow fits' third order (so the null stays where the Volterra figure
   puts it) and adds the wide exponential fit of M3 beyond it, with M2 and the follower as wide
-  polynomials (exploration, the product's decks with wider sweeps). It follows the transistors'
+  polynomials (exploration: the model's code with wider sweeps on the product netlist, not
+  kept). It follows the transistors'
   slopes: at tt codes 1 to 8 read 2.93 to 1.18 against 2.94 to 1.11, codes 13 to 15 4.15 to 3.58
   against 3.76 to 3.40; at ff_hot codes 7 to 15 read 3.38 to 3.19 against 3.41 to 3.28. Its wide
   sweeps found no operating point at ss_cold (not yet run there).
