@@ -4,15 +4,16 @@
 """One code at one corner from one netlist (one mismatch draw), the bias chain live."""
 
 import itertools
-import sys
 import math
 import re
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from benches import rf
-from measure import MeasureError, noise, raw
+from measure import MeasureError, raw
+from measure import noise as spectral
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -341,8 +342,9 @@ OWN_NETS = {net for inserts in INSERTS.values() for _, net, _ in inserts}
 UNSET = re.compile(rf"(?i)^xdut\.({'|'.join(sorted(OWN_NETS))})$|^xdut\.x\w+\.(\d+|m)$")
 
 
-def simulate(run, code, top_text):
-    """Run one code's decks; return its Block."""
+def simulate(run, code, top_text, noise=True):
+    """Run one code's decks; return its Block. noise=False leaves out .noise and the passives
+    (the trim search needs neither)."""
     netlist = circuit(code, top_text)
     # Sweeps and .ac start from nodesets at the operating point: from scratch, some codes at
     # ss_cold found no operating point but ngspice's transient fallback (design notes).
@@ -367,8 +369,9 @@ def simulate(run, code, top_text):
                                                         f"{netlist}\n{nodeset}\n.control\n" + "\n".join(control) + "\n.endc"), stepping=True)
             # .noise of the same netlist, for its total beside the model's sum (a deck of its own:
             # the noise plot is named only after the plots before it)
-            run.ngspice(f"model_noise_{code}", run.deck(f"model .noise, code {code}",
-                                                        f"{netlist}\n{nodeset}\n.control\n{noise_control}\n.endc"), stepping=True)
+            if noise:
+                run.ngspice(f"model_noise_{code}", run.deck(f"model .noise, code {code}",
+                            f"{netlist}\n{nodeset}\n.control\n{noise_control}\n.endc"), stepping=True)
             break
         except rf.BenchError as error:
             if attempt == len(tries) - 1 or "transient op" not in str(error).lower() and "source stepping failed" not in str(error).lower():
@@ -388,9 +391,10 @@ def simulate(run, code, top_text):
             for name in AC_SAVED:
                 values = plot["v(rfout)" if name == "rfout" else f"v(xdut.{name})"]
                 block.ac[(excitation, name)] = dict(zip(frequencies, (complex(v) for v in values)))
-        block.nf_ngspice_db = noise.nf_db_at(raw.last_plot(run.dir / f"noise_{code}.raw", "Noise Spectral"), F0,
-                                             rs=rf.RS, noiseless_source=True)
-        block.impedance = passives(run, code)
+        if noise:
+            block.nf_ngspice_db = spectral.nf_db_at(raw.last_plot(run.dir / f"noise_{code}.raw", "Noise Spectral"), F0,
+                                                    rs=rf.RS, noiseless_source=True)
+            block.impedance = passives(run, code)
     except MeasureError as error:
         raise rf.BenchError(str(error)) from None
     return block

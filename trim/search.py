@@ -9,6 +9,7 @@ import csv
 from concurrent.futures import ThreadPoolExecutor
 
 from benches import rf
+from measure import twotone
 from model import decks, harmonic, volterra
 
 # --- The rule in the table ---
@@ -37,13 +38,11 @@ def predicted_slope(block):
         points = [harmonic.two_tone(block, pin) for pin in SLOPE_DBM]
     except rf.BenchError:
         return None
-    slopes = [(b.im3_dbv[side] - a.im3_dbv[side]) / (b.pin_dbm - a.pin_dbm)
-              for side in (0, 1) for a, b in zip(points, points[1:])]
-    return max(slopes, key=lambda slope: abs(slope - 3))
+    return twotone.worst_slope(twotone.im3_slope(SLOPE_DBM, [point.im3_dbv[side] for point in points]) for side in (0, 1))
 
 
 def evaluate(run, code, top):
-    block = decks.simulate(run, code, top)
+    block = decks.simulate(run, code, top, noise=False)
     return dict(code=code, block=block, iip3=volterra.iip3(block), slope=predicted_slope(block))
 
 
