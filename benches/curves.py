@@ -27,7 +27,7 @@ DRAWN     = ("lna_main", "lna_aux", "bias_mirror", "dac4")
 # --- Netlist and record header ---
 def netlist_kind(run):
     """'extracted' when every drawn leaf in signoff's netlist is its extraction, 'schematic' when none is."""
-    text = run.netlist.read_text()
+    text = "\n".join(path.read_text() for path in run.cells)
     extracted = {cell for cell in DRAWN if re.search(rf"(?im)^\*\s*{cell}, extracted\b", text)}
     if extracted == set(DRAWN):
         return "extracted"

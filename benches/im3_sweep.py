@@ -61,6 +61,8 @@ def bench():
         for side in p3:
             p3[side].append(levels[side])
         rf.emit(f"iip3_at_{int(-pin)}_dbm", result.worst_dbm)
+    # the least of the three powers' IIP3, printed beside the -25 dBm row's figure (R10)
+    rf.emit("iip3_least_dbm", min(points[pin][0].worst_dbm for pin in POWERS))
     plot = points[max(POWERS)][3]
     room_d, room_out = rooms(run, code)
     swing_d, swing_out = peak_swing(plot, "v(xdut.d)"), peak_swing(plot, "v(rfout)")

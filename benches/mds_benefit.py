@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # mds_benefit.py    IIP3 gained by the auxiliary path, schematic, tt
 # ----------------------------------------------------------------------------
-# on the schematic once the leaves are drawn (the specification's row):
-# its decks include spice/CELL.spice in place of signoff's netlist
-import math
+# The specification sets this row on the schematic, so the bench stays there once
+# the leaves are drawn: its decks include $SIGNOFF_HEADER and spice/CELL.spice
+# themselves, and its entry in signoff/rosds.toml lists no cell (a bench that lists
+# cells must simulate signoff's netlist, the extraction).
 
-from measure import raw
 from benches import rf, tones
 
 PIN_DBM = -25.0
@@ -14,20 +14,8 @@ M3      = "@n.xdut.xaux.xm3.nsg13_lv_nmos"
 
 # --- Gain at 2.44 GHz, vaux and M3's current ---
 def gain_db(run, code):
-    body = f"""
-{rf.dut(code)}
-VS src 0 dc 0 ac 2
-RS src rfin {rf.RS}
-.control
-op
-print v(xdut.vaux) {M3}[ids]
-ac lin 1 {rf.F0} {rf.F0}
-write gain{code}.raw v(rfout)
-.endc
-"""
-    log = run.ngspice(f"gain{code}", run.deck(f"gain at code {code}", body))
-    gain = abs(raw.last_plot(run.dir / f"gain{code}.raw", "AC")["v(rfout)"][0])
-    return 20 * math.log10(gain), rf.measured(log, "v(xdut.vaux)"), rf.measured(log, f"{M3}[ids]")
+    gain, (vaux, i3) = rf.gain_and_op(run, code, f"gain{code}", ("v(xdut.vaux)", f"{M3}[ids]"))
+    return gain, vaux, i3
 
 
 # --- Bench ---

@@ -2,16 +2,19 @@
 # rf.py    shared by the command benches: corner, code, deck, ngspice
 # ----------------------------------------------------------------------------
 import csv
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from measure import raw
+
 # --- Files ---
 ROOT   = Path(__file__).resolve().parent.parent
 TOP    = ROOT / "spice" / "rosds.spice"
-LEAVES = ("lna_main", "lna_aux", "bias_mirror", "dac4", "beta_ref", "sf_buf")
+LEAVES = ("lna_main", "lna_aux", "bias_mirror", "dac4", "beta_ref", "sf_buf", "feed_bypass")
 CODES  = ROOT / "trim" / "codes.csv"
 
 # --- Bench constants ---
@@ -40,11 +43,12 @@ class BenchError(RuntimeError):
 class Run:
     """The corner and the files that signoff hands to a command bench."""
 
-    # schematic=True: spice/CELL.spice in place of signoff's netlist (the extraction),
-    # for a row that the specification sets on the schematic
+    # schematic=True: spice/CELL.spice, for a row that the specification sets on the
+    # schematic; its bench lists no cell, so signoff hands it no netlist
     def __init__(self, schematic=False):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-                   if not os.environ.get(name)]
+        needed = ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP") + \
+                 (() if schematic else ("SIGNOFF_NETLIST",))
+        missing = [name for name in needed if not os.environ.get(name)]
         if missing:
             raise BenchError(f"not run by signoff: {', '.join(missing)} unset (use 'signoff sim signoff/rosds.toml BENCH')")
         self.corner = os.environ["SIGNOFF_CORNER"]
@@ -52,8 +56,8 @@ class Run:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.dir = Path(os.environ["SIGNOFF_DIR"])
         self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.cells = [ROOT / "spice" / f"{cell}.spice" for cell in LEAVES] if schematic else [self.netlist]
+        self.cells = [ROOT / "spice" / f"{cell}.spice" for cell in LEAVES] if schematic \
+            else [Path(os.environ["SIGNOFF_NETLIST"])]
         for path in (self.header, *self.cells, TOP):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -142,6 +146,27 @@ def ports():
     does not load the follower's bias; the 150 fF stays inside the two-port."""
     return "\n".join([f"VP1 rfin 0 dc 0 ac 1 portnum 1 z0 {RS}", "CK2 rfout p2 1u",
                       f"VP2 p2 0 dc 0 ac 0 portnum 2 z0 {RS}"])
+
+
+def gain_and_op(run, code, name, probes):
+    """The settled circuit at code: 20 log |v(rfout)| from .ac at F0 with a 2 V EMF (the gain from
+    half the EMF), and the operating point's values of probes."""
+    body = f"""
+{dut(code)}
+VS src 0 dc 0 ac 2
+RS src rfin {RS}
+.control
+op
+print {' '.join(probes)}
+ac lin 1 {F0} {F0}
+write {name}.raw v(rfout)
+.endc
+"""
+    log = run.ngspice(name, run.deck(f"{name}: gain and operating point at code {code}", body))
+    gain = abs(raw.last_plot(run.dir / f"{name}.raw", "AC")["v(rfout)"][0])
+    if not gain > 0:
+        raise BenchError(f"{name}: no signal at RFOUT")
+    return 20 * math.log10(gain), [measured(log, probe) for probe in probes]
 
 
 def measured(log, name):

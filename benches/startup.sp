@@ -11,15 +11,18 @@ Rsup  vs     vl     1
 Lsup  vl     vdd    1n
 
 * --- Blocks, ammeters in the iref and idac lines ---
-XREF  iref   vdd    0      beta_ref
+XREF  iref   itim   vdd    0      beta_ref
 Vir   iref   irefm  0
 XBIAS irefm  vg1    vcas   idacm  vdd  0  bias_mirror
 Vid   idac   idacm  0
 
 * --- Loads as in rosds ---
-* vg1: Rb1, M1's gate, Cgs near 0.22 pF (48 mS, fT near 35 GHz)
-XRB1  vg1    g1     0      rppd         w=0.5u   l=19.5u
+* vg1: Rb1, M1's gate, Cgs near 0.22 pF (48 mS, fT near 35 GHz), Cb 10 pF to the port
+XRB1  vg1    g1     0      rhigh        w=0.5u   l=85u
 XCG1  g1     0      cap_cmim            w=12u    l=12u
+XCB   g1     0      cap_cmim            w=81.6u  l=81.6u
+* itim: the gate feeds' bypass and its timer; M3's gate side held at VSS
+XBYP  g1     vg1    0      0      itim   vdd    0      feed_bypass
 * vcas: M2's gate MIM
 XCCAS vcas   0      cap_cmim            w=57.7u  l=57.7u
 * idac: dac4's reference unit, diode from VDD
@@ -30,7 +33,7 @@ XMDD  idac   idac   vdd    vdd   sg13_lv_pmos  w=6u  l=4u  ng=2
 
 * a failed state prints no figure and forces an ngspice error, which voids the run
 .control
-save v(vdd) i(vir) v(vg1) v(vcas) i(vsup) i(vid)
+save v(vdd) i(vir) v(vg1) v(g1) v(vcas) i(vsup) i(vid) v(xbyp.byp)
 * --- Conducting operating point ---
 op
 let iop = i(vir)
@@ -103,6 +106,15 @@ if settle_fast_us < 0
   let settle_fast_us = 0
 end
 let iref_ratio_fast = ifinf/$iopv
+* the bypass opens (byp falls through VDD/2) and what g1 still lacks of vg1 then
+let vhalf = 0.5*vfinf
+meas tran topen when v(xbyp.byp)=$&vhalf fall=last
+let g1lag = v(vg1) - v(g1)
+meas tran g1err find g1lag at=$&topen
+let bypass_open_us = topen/1e-6
+let g1_error_open_mv = g1err/1e-3
+echo "bypass_open_us = $&bypass_open_us"
+echo "g1_error_open_mv = $&g1_error_open_mv"
 echo "iref_ratio_fast = $&iref_ratio_fast"
 if tsetf > 5e-6
   echo "startup: I_REF still outside 2% in the last 1 us of the fast-ramp run: no figure"

@@ -14,7 +14,8 @@ FLOOR_BAND           = (0.5 * F1, 1.5 * F2)
 
 
 # --- Runs ---
-def run_tones(run, code, pin_dbm, name, nodes=("v(rfout)",), extra=""):
+# stop: a longer run for a record of the settling (bias_drift); the spectra stay the 10 to 60 ns window's
+def run_tones(run, code, pin_dbm, name, nodes=("v(rfout)",), extra="", stop=SETTLE + WINDOW):
     """Simulate one two-tone point; return {node: coherent spectrum} and the raw plot."""
     emf = twotone.available_power_emf(pin_dbm, rf.RS)
     saved = " ".join(nodes)
@@ -28,11 +29,11 @@ RS src2 rfin {rf.RS}
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .control
 save {saved}
-tran {STEP:.3g} {SETTLE + WINDOW:.6g} 0 {STEP:.3g}
+tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}
 write {name}.raw {saved}
 .endc
 """
-    run.ngspice(name, run.deck(f"two tones at {pin_dbm} dBm", body), minutes=15)
+    run.ngspice(name, run.deck(f"two tones at {pin_dbm} dBm", body), minutes=15 * max(1.0, stop / (SETTLE + WINDOW)))
     plot = raw.last_plot(run.dir / f"{name}.raw", "Transient")
     time = plot["time"]
     points = int(round(WINDOW / STEP))

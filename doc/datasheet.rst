@@ -13,7 +13,10 @@ own share L2 of the source degeneration, which rotates M3's third-order current 
 device's g3 and onto the g2 that M1's degeneration feeds back. One trim code per corner sets M3's
 bias. A source follower drives a mixer's gm input (150 fF). The core's four leaves (lna_main,
 lna_aux, bias_mirror, dac4) are drawn from the kit's PCells; the lumped Q = 8 inductors, the
-MIMs, the rppd resistors, the reference and the follower sit outside the drawn core.
+MIMs, the rppd and rhigh resistors, the reference, the follower and the gate feeds' start-up
+bypass sit outside the drawn core. M1's and M3's gate feeds are 250 kohm, slow enough that the
+tones' rectified gate charge does not move the bias inside a two-tone window; feed_bypass closes
+switches across both from power-up until a timer on the reference current runs out.
 
 The block diagram shows the signal path and the bias chain.
 
@@ -24,8 +27,9 @@ The block diagram shows the signal path and the bias chain.
                                   |      L1 2.63 nH                     Ld 2 nH || tank MIM || Rld 430 ohm to VDD
                                   Cc 4 pF |
                                   |       S ------ M3 650 um (drain on mid) -- L2 1.42 nH -- VSS
-                                  g3: M3's gate, fed from vaux through Rb3 20 k, Cbt 2 pF vaux to S
-  beta_ref (constant-gm, start-up) -> bias_mirror -> vg1 (Rb1 10 k), vcas, dac4 unit current -> vaux (M3r 46 um x2)
+                                  g3: M3's gate, fed from vaux through Rb3 250 k, Cbt 2 pF vaux to S
+  beta_ref (constant-gm, start-up) -> bias_mirror -> vg1 (Rb1 250 k), vcas, dac4 unit current -> vaux (M3r 46 um x2)
+  beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed 0.6 to 1.1 us after power-up
 
 2. Pins
 =======
@@ -78,10 +82,13 @@ The leaf cells' ports, in their order, are these.
      - t0 t1 t2 t3 iunit iout vdd vss
      - yes, 3941 um2 (common-centroid)
    * - beta_ref
-     - iref vdd vss
+     - iref itim vdd vss
      - no
    * - sf_buf
      - in out vdd vss
+     - no
+   * - feed_bypass
+     - g1 vg1 g3 vaux itim vdd vss
      - no
 
 3. Operating conditions
@@ -131,9 +138,10 @@ The table gives each figure's least, typical (tt, 1.2 V, 27 C) and greatest valu
 corners (tt; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives)
 and, for the small-signal rows, over -40, 27 and 85 C at each corner, after trim. "Extracted"
 means the four drawn leaves' extraction (Magic, capacitance only, fingers folded) inside the
-circuit, whose undrawn parts are schematic; "model" the Python model (section 6). Run: ``signoff
-run signoff/rosds.toml`` of 2026-12-24 in a fresh clone (benches model and model_code0 for the
-model rows).
+circuit, whose undrawn parts (beta_ref, sf_buf, feed_bypass, the top's passives) are schematic;
+"schematic" every leaf's schematic; "model" the Python model (section 6). Run: ``signoff run
+signoff/rosds.toml`` of 2026-12-24 (benches model and model_code0 for the model rows; the
+bypass row from its startup bench).
 
 .. list-table::
    :header-rows: 1
@@ -147,75 +155,68 @@ model rows).
      - limit
      - source
    * - voltage gain, half the source EMF to RFOUT, 2.44 GHz
-     - 13.32
-     - 14.34
-     - 14.34
+     - 13.26
+     - 14.29
+     - 14.29
      - dB
      - >= 12
      - extracted
    * - noise figure, 2.44 GHz (.noise)
-     - 2.32
-     - 2.75
-     - 3.36
+     - 2.27
+     - 2.71
+     - 3.34
      - dB
      - <= 4.5
      - extracted
    * - S11, 2.40 to 2.48 GHz (largest)
-     - -21.6
-     - -21.2
      - -18.6
+     - -18.6
+     - -16.0
      - dB
      - <= -8
      - extracted
    * - stability factor mu, 0.1 to 10 GHz (least)
      - 1.39
-     - 1.60
+     - 1.59
      - 1.82
      -
      - > 1
      - extracted
    * - IIP3, tones 2.42 and 2.46 GHz at -25 dBm, worse side
-     - 3.39
-     - 13.30
-     - 13.30
+     - 3.31
+     - 14.33 (least of three powers 9.95)
+     - 14.33
      - dBm
      - >= -6
-     - extracted
-   * - IIP3 at code 0 (auxiliary path off), tt
-     -
-     - 3.79
-     -
-     - dBm
-     -
      - extracted
    * - IIP3, 8 mismatch samples at tt, tabled code
-     - 9.82
+     - 9.34
      -
-     - 13.47
+     - 14.51
      - dBm
      - >= -6
      - extracted
-   * - two-tone numerical floor
-     - -86.7
-     - -86.0
-     - -85.6
+   * - two-tone floor after 10 ns, tabled code
+     - -115.4
+     - -110.7
+     - -107.4
      - dBc
-     - <= -80
+     - <= -80 (project: <= -100)
      - extracted
    * - IM3 slope, -30 to -20 dBm (worst local)
-     - 2.84
-     - no slope
-     - 3.25
+     - 2.86
+     - 4.85
+     - 3.24
      - dB/dB
      - 2.7 to 3.3
-     - extracted; tt unmet
+     - extracted; tt out of reach
    * - MDS benefit, IIP3 over aux gate grounded, tt
      -
-     - 7.42
+     - 7.07
      -
      - dB
      - >= 6
-     - schematic, bench's own
+     - schematic
    * - supply current, tt (code 15, the most any code draws)
      -
      - 11.91
@@ -224,19 +225,33 @@ model rows).
      - <= 14
      - extracted
    * - gain of a -40 dBm tone from power-up
-     - 13.12
-     - 14.26
-     - 14.30
+     - 13.01
+     - 14.15
+     - 14.21
      - dB
      - >= 12
      - extracted
+   * - the same against the settled circuit: gain / supply current
+     - -0.35 / -0.44
+     - -0.14 / +0.03
+     - +0.04 / +0.09
+     - dB / %
+     - +-0.5 / +-5
+     - extracted
    * - reference start-up, 20 us ramp / 200 ns ramp
-     - 0 / 0.11
-     - 0 / 0.11
+     - 0 / 0.12
+     - 0 / 0.12
      - 0 / 0.22
      - us
      - <= 5 / <= 1
      - extracted
+   * - gate feeds' bypass opens, from a 200 ns ramp's start
+     - 0.57
+     - 0.74
+     - 1.09
+     - us
+     -
+     - extracted (startup bench)
    * - DAC DNL, 20 mismatch samples, tt
      -
      - 0.043
@@ -245,33 +260,104 @@ model rows).
      - <= 0.5
      - extracted
    * - model IIP3 at the tabled code
-     - 3.04
-     - 11.49
-     - 11.49
+     - 3.06
+     - 12.05
+     - 12.05
      - dBm
      -
      - model
    * - model IIP3, 40 mismatch samples at ss_cold
-     - 2.45
+     - 2.25
      -
-     - 3.98
+     - 4.41
      - dBm
      - 90% >= -8
      - model
    * - model noise figure (.noise beside it)
-     - 2.38 (2.52)
-     - 2.68 (2.75)
-     - 2.91 (2.94)
+     - 2.33 (2.51)
+     - 2.60 (2.71)
+     - 2.80 (2.87)
      - dB
      -
      - model
 
-The typical IIP3 of 13.30 dBm is read where the products stand 8 to 10 dB above the run's floor
-(runs/curves_im3_tt.csv): it carries about +-1.5 dB; the same circuit reads 10.5 dBm at -40 dBm
-and 10.4 dBm at -20 dBm. At tt the IM3 slope has no value at the tabled code (the -30 dBm product
-is within 10 dB of the floor), and no code is both cubic and near the MDS optimum (review table,
-DR-11); the row stands pending with its three recorded attempts. The MDS benefit row is on the
-schematic, which the sign-off tool refuses for this bench; the bench's own figure stands.
+Linearity at tt and over temperature
+------------------------------------
+
+tt's IIP3 at the tabled code depends on the tone power (im3_sweep in the sign-off run,
+extracted). At -25 dBm, the row's power, the auxiliary device's fifth order partly cancels the
+third-order residual that MDS leaves, so -25 dBm reads highest; at -20 dBm the fifth order
+dominates. A system that sees stronger interferers should use the least figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12
+
+   * - tone power (dBm)
+     - -30
+     - -25
+     - -20
+     - least
+   * - IIP3 at tt, code 10 (dBm)
+     - 12.06
+     - 14.33
+     - 9.95
+     - 9.95
+   * - floor of that run (dBc)
+     - -115.6
+     - -110.7
+     - -102.5
+     -
+
+A part trimmed once keeps its code as the temperature moves. At tt with code 10 kept (``make
+iip3-temp``, runs/iip3_temp.log, extracted, -25 dBm):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10
+
+   * - temperature (C)
+     - -40
+     - 0
+     - 27
+     - 55
+     - 85
+   * - IIP3 at code 10 (dBm)
+     - 6.55
+     - 9.64
+     - 14.33
+     - 10.80
+     - 7.76
+
+Every figure stays above -6 dBm, but the MDS peak is narrow in temperature as it is in the code.
+A user who needs the peak sets the code from the table's rule at the die temperature (section
+5), re-applied when the temperature moves by about 25 C; the pins are static, so this is the
+SoC's controller writing a new code, not the IP.
+
+The benefit of the auxiliary path at each corner, code 0 (vaux at VSS) beside the tabled code
+(runs/iip3_code0.log from ``make iip3-temp``, and the sign-off run; extracted, -25 dBm):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - corner
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IIP3 at code 0 (dBm)
+     - 3.82
+     - 0.62
+     - 5.27
+   * - IIP3 at the tabled code (dBm)
+     - 14.33
+     - 3.31
+     - 5.30
+
+The benefit is large at tt, where the tabled code sits at the MDS optimum, and small at the
+corners whose codes keep IM3 cubic (im3_slope at ss_cold and ff_hot). At tt the slope is
+measured, 4.85 dB/dB, and stands out of reach (review table, DR-11 and R12). The MDS benefit row
+is judged by the sign-off on the schematic, as the specification sets it.
 
 5. The trim
 ===========
@@ -279,7 +365,12 @@ schematic, which the sign-off tool refuses for this bench; the bench's own figur
 The 4-bit code sets M3's bias through dac4 and the replica M3r. The trim bench (``python3 -m
 trim.search``) runs the model's block simulations at every code, the bias chain live, and tables
 the code whose M3 current is nearest 0.45 mA x (T / 300 K)^4; ``make trim`` writes the table.
-The table's rows follow.
+The target is calibrated on the recorded two-tone sweeps over every code (runs/trim_slopes.csv):
+it picks tt's best code and, at ss_cold and ff_hot, codes whose IM3 stays cubic. The model's own
+rule, its best IIP3 among the codes whose predicted slope over -30 to -20 dBm stays within
+3 +- 0.3, would pick the codes in the last column; it is printed, not tabled, because the
+model's predicted slope does not follow the transistors' (design notes). The table's rows follow
+(``make trim`` of 2026-12-24, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -293,30 +384,31 @@ The table's rows follow.
    * - tt
      - 10
      - 0.442
-     - 11.49
-     - 8
+     - 12.05
+     - 7
    * - ss_cold
      - 9
      - 0.171
-     - 3.04
+     - 3.06
      - 15
    * - ff_hot
      - 10
-     - 0.911
-     - 6.73
+     - 0.912
+     - 6.74
      - 6
 
 trim/codes.csv (generated, with its generator named in its header) holds these and the six
-crossings. ``make trim-check`` (runs/trim_check.csv, extracted) holds the tabled code against its
-neighbours at -30, -25 and -20 dBm: at tt code 10 is the best of 9 to 11; at ss_cold code 10
-reads 0.51 dB above the tabled 9. The model's own rule, its best IIP3 among the codes whose predicted slope over -30 to
--20 dBm stays within 3 +- 0.3, is printed beside the table and not tabled: the model's predicted
-slope does not follow the transistors' (design notes). IIP3 against the code at each corner:
+crossings; the slow gate feeds left every code as it was. ``make trim-check`` (runs/trim_check.csv,
+extracted, recorded on the circuit before the slow gate feeds: Rb1 10 kohm, Rb3 20 kohm) holds the
+tabled code against its neighbours at -30, -25 and -20 dBm: at tt code 10 is the best of 9 to 11;
+at ss_cold code 10 reads 0.51 dB above the tabled 9. IIP3 against the code at each corner, from
+the same earlier circuit:
 
 .. image:: plots/iip3_vs_code.png
 
 *IIP3 at -25 dBm against the trim code, extracted, the tabled codes marked (python3 -m
-plots.datasheet, from runs/trim_slopes.csv, make trim-slopes).*
+plots.datasheet, from runs/trim_slopes.csv, make trim-slopes, recorded before the slow gate
+feeds; its tt points near the optimum carry about +-1.5 dB from that circuit's -86 dBc floor).*
 
 6. The model
 ============
@@ -328,25 +420,31 @@ network function from .ac at the tone, difference and sum frequencies, all from 
 and mismatch draw. IIP3 comes from the Volterra series of "Linearization of a cascode low-noise
 amplifier by derivative superposition", section 5 (equations 11 and 12 worked on the circuit's
 own network); NF from each noise source's density through its network function. It is held to
-the transistors at code 0 first (4.75 against 3.79 dBm, 0.95 dB, goal at most 1 dB) and then at
-the tabled code (11.49 against 13.30 dBm, 1.80 dB, goal at most 2 dB). Near the null it is
-sensitive: weighting the sweep's axes twice moved its code-10 figure by 0.7 dB (design notes).
+the transistors at code 0 first (4.77 against 3.82 dBm, 0.95 dB, goal at most 1 dB, met) and
+then at the tabled code (12.05 against 14.33 dBm, 2.28 dB, goal at most 2 dB, missed). The model
+is third order: it gives the small-signal limit, and agrees with the transistors' -30 dBm figure
+(12.06 dBm) to 0.01 dB, while the row's -25 dBm is their sweet spot (section 4). Three attempts
+to carry the fifth order into the model (design notes) did not close the gap; the goal stands in
+signoff/pending with its figure. Near the null the model is sensitive: weighting the sweep's axes
+twice moved its code-10 figure by 0.7 dB (design notes).
 
 .. image:: plots/model_vs_code.png
 
 *The model against the transistors over the codes at tt (python3 -m plots.datasheet, from
-runs/model_codes.csv, make trim, and runs/trim_slopes.csv, make trim-slopes; both extracted).*
+runs/model_codes.csv, make trim of 2026-12-24, and runs/trim_slopes.csv, make trim-slopes before
+the slow gate feeds; both extracted).*
 
 The model's noise sources at tt, code 10, and their shares of the added noise are these (model
-bench, nf_share_* figures): Lg's loss 34%, Ld's loss 18%, M3's channel 12%, Rld 10%, M2's channel
-9%, M1's channel 6%, Rb1 4%, L1 3%, the follower 2%, L2 2%, Rb3 2%, M1's induced gate noise 1%,
-the sink under 1%.
+bench in the sign-off run, nf_share_* figures): Lg's loss 35%, Ld's loss 19%, M3's channel 13%,
+Rld 10%, M2's channel 9%, M1's channel 6%, L1 3%, the follower 2%, L2 2%, the sink 0.6%, M1's
+induced gate noise 0.4%, Rb1 0.2% and Rb3 0.1% (4% and 2% at 10 and 20 kohm).
 
 7. Supply current over the crossings
 ====================================
 
 The supply current is bounded at tt; the crossings (``make crossings``, runs/crossings.csv,
-extracted) print it at the corners' mixed ends.
+extracted, recorded before the slow gate feeds, which draw no static current: the sign-off's
+supply row reads 11.91 mA before and after) print it at the corners' mixed ends.
 
 .. list-table::
    :header-rows: 1
@@ -381,8 +479,8 @@ Equation 13 of "Linearization of a cascode low-noise amplifier by derivative sup
 (section 6), FOM = 10 log(f[GHz] G IIP3[mW] / ((F - 1) P_DC[mW])), with G the gain as a voltage
 ratio (10^(dB/20)), the reading that reproduces five of the paper's seven printed figures within
 0.1 dB (its own row and [12] come out 0.9 dB higher than printed). rosds's gain is the voltage
-gain from half the EMF into 150 fF, not S21; its power is 1.2 V x 11.91 mA. The table sets rosds
-beside the paper's rows.
+gain from half the EMF into 150 fF, not S21; its power is 1.2 V x 11.91 mA (sign-off run). The
+table sets rosds beside the paper's rows.
 
 .. list-table::
    :header-rows: 1
@@ -399,18 +497,26 @@ beside the paper's rows.
    * - rosds, tt (extracted)
      - 0.13
      - 2.44
-     - 14.34
-     - 2.75
+     - 14.29
+     - 2.71
      - 14.3
-     - 13.30
-     - 13.3
+     - 14.33
+     - 14.4
+   * - rosds, tt, least of three powers
+     - 0.13
+     - 2.44
+     - 14.29
+     - 2.71
+     - 14.3
+     - 9.95
+     - 10.0
    * - rosds, worst IIP3 (ss_cold)
      - 0.13
      - 2.44
-     - 14.34
-     - 2.75
+     - 14.29
+     - 2.71
      - 14.3
-     - 3.39
+     - 3.31
      - 3.4
    * - the paper's design
      - 0.18
@@ -437,7 +543,7 @@ beside the paper's rows.
      - -10.8
      - -6.0
 
-The worst-IIP3 row keeps tt's gain, noise figure and power.
+The last two rosds rows keep tt's gain, noise figure and power.
 
 9. Curves
 =========
@@ -447,14 +553,15 @@ S11, gain and NF against frequency at the three corners:
 .. image:: plots/small_signal.png
 
 *Each corner at its own supply, temperature and tabled code (python3 -m plots.datasheet, from
-runs/curves_small_signal_CORNER.csv, make curves, extracted).*
+runs/curves_small_signal_CORNER.csv, make curves of 2026-12-24, extracted).*
 
 IM3 against tone power at each corner, with the slope-1 and slope-3 lines:
 
 .. image:: plots/im3_vs_pin.png
 
 *Fundamental and worse-side IM3 at RFOUT; open points stand within 10 dB of their run's floor
-(python3 -m plots.datasheet, from runs/curves_im3_CORNER.csv, make curves, extracted).*
+(python3 -m plots.datasheet, from runs/curves_im3_CORNER.csv, make curves of 2026-12-24,
+extracted).*
 
 10. Layout
 ==========
@@ -472,6 +579,6 @@ from each leaf's GDS).
 ===========
 
 signoff/pending lists what is not met or not built, with its figure and reason: im3_slope at tt
-(three recorded attempts), mds_benefit and mds_gain_delta (the sign-off tool refuses the
-schematic bench; the bench's figures stand), the model's own trim rule (not tabled), and the
-plan's 60% swing budget at -20 dBm.
+(measured 4.85 dB/dB, out of reach by analysis and three recorded attempts), the model's goal
+at tt (2.28 dB against 2, three recorded attempts), the plan's 60% swing budget at -20 dBm, and
+the plan's kit-rule script (not built: signoff's drc runs those rules).

@@ -2,11 +2,12 @@
 rosds design review: findings and what answers them
 ===================================================
 
-rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed four times: the plan by reading
+rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed five times: the plan by reading
 (first and second reviews), the plan as built by the first circuit (third review, DR-11 to
-DR-15), and the first circuit's runs (R1 to R7). Each finding below carries its failing case, its
-severity, the fix or the reason for none, and the test or run that answers it with its result.
-"Sign-off run" is ``signoff run signoff/rosds.toml`` of 2026-12-24 on this tree (README's
+DR-15), the first circuit's runs (R1 to R7), and the drawn core and model with the plan's new
+parts (fourth review, R8 to R13 and DR-16 to DR-20). Each finding below carries its failing case,
+its severity, the fix or the reason for none, and the test or run that answers it with its
+result. "Sign-off run" is ``signoff run signoff/rosds.toml`` of 2026-12-24 on this tree (README's
 table); its RF rows are read on the drawn leaves' extraction (fingers folded), mds_benefit on the
 schematic. Severity: *high* breaks a binding row, *medium* a project row or a record, *low* a
 document or a margin.
@@ -60,8 +61,7 @@ what answers them follow.
      - ``trim`` runs the model's block simulations: a DC source in series with each gate feed
        and a probe in each source return, the bias chain live
      - codes differ by corner and crossing (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10); the rule
-       is a temperature-scaled M3-current target, not yet the model's residual (pending
-       trim_mds_residual)
+       is a temperature-scaled M3-current target, kept by the fourth review (R12)
    * - DR-6
      - Gain and NF into the wrong load and source temperature
      - high
@@ -71,7 +71,7 @@ what answers them follow.
      - Grounding M3's gate detunes the input
      - high
      - ``mds_benefit`` at code 0 (vaux at VSS, Cc and M3 kept); project row mds_gain_delta
-     - sign-off run: mds_gain_delta and mds_benefit (README)
+     - sign-off run: mds_benefit 7.07 dB and mds_gain_delta 0.36 dB, met (schematic, R8)
    * - DR-8
      - Yield samples miss the bias-chain mismatch
      - medium
@@ -146,10 +146,11 @@ The third review read the plan as built by the first circuit; its findings follo
        (runs/trim_slopes.csv)
      - holds: at tt only codes 0 and 1 are cubic (2.94 to 3.19), without MDS benefit; codes 9 to
        12 have no -30 dBm product 10 dB above the floor; 13 to 15 read 3.40 to 3.76. ss_cold and
-       ff_hot are cubic at their codes. im3_slope pending. The model's rule (its best IIP3 among
+       ff_hot are cubic at their codes. im3_slope at tt out of reach (R12). The model's rule (its best IIP3 among
        codes it predicts cubic) is printed by ``trim`` (model_code) and not tabled: its predicted
        slopes don't follow the transistors'; an explored form that does would table code 0 at tt
-       and lose mds_benefit (design notes; pending trim_mds_residual). Open for the review
+       and lose mds_benefit (design notes). Decided by the fourth review (R12): im3_slope_tt out
+       of reach, the M3-current target kept
    * - DR-12
      - At ss_cold the follower has no room
      - high
@@ -162,10 +163,9 @@ The third review read the plan as built by the first circuit; its findings follo
      - medium
      - the model held at code 0 first (rows model_iip3_code0 and iip3_code0, goal
        model_code0_error_db at most 1 dB), then at the tabled code (goal model_iip3_error_db)
-     - sign-off run, tt: code 0 4.75 dBm (model) against 3.79 (extracted), 0.95 dB; code 10 11.49
-       against 13.30, 1.80 dB; both goals met, with little margin: weighting the sweeps' axes twice
-       moved code 10 to 10.80 dBm (design notes). The transistors' 13.30 dBm comes from products 8 to
-       10 dB above the run's floor (runs/curves_im3_tt.csv), about +-1.5 dB
+     - sign-off run, tt: code 0 4.77 dBm (model) against 3.82 (extracted), 0.95 dB, met; code 10
+       12.05 against 14.33 dBm, 2.28 dB, missed since the floor fell (R9): the transistors' -25 dBm
+       point is a sweet spot (R10); three attempts recorded (design notes), the goal pending
    * - DR-14
      - Extraction makes CI exceed 30 minutes
      - high
@@ -198,7 +198,7 @@ The third review read the plan as built by the first circuit; its findings follo
      - mds_gain_delta has 0.04 dB of margin and moves with the code
      - low
      - printed by mds_benefit at the tabled code
-     - sign-off run (README)
+     - sign-off run: 0.36 dB (limit 0.5), schematic
 
 4. The first circuit's runs (R1 to R7)
 ======================================
@@ -219,7 +219,7 @@ A review of the first circuit measured seven points; each is answered below.
      - high
      - as DR-11 and DR-12; ``im3_sweep`` now prints each power's floor and fails, naming the
        product, when one stands less than 10 dB above it (measure test)
-     - ss_cold and ff_hot cubic; tt pending (DR-11)
+     - ss_cold and ff_hot cubic; tt measured at 4.85 dB/dB, out of reach (im3_slope_tt, R12)
    * - R2
      - sf_buf's sink knee 0.16 to 0.27 V, not 0.1 V
      - medium
@@ -252,9 +252,84 @@ A review of the first circuit measured seven points; each is answered below.
      - the resistive sink removes that chain
      - NF at tt and 27 C from 3.24 to 2.80 dB (small_signal, schematic)
 
-5. Not built, and why
+5. Fourth review: the drawn core and model (R8 to R13), DR-19
+==============================================================
+
+The fourth review measured six points on a fresh clone of the landed tree and read the plan's new
+parts; R8 to R13 and DR-19 are answered here. DR-16 to DR-18 and DR-20 belong to the power-down
+mode and enter this table with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - 
+     - finding and failing case
+     - severity
+     - fix; test or run
+     - result
+   * - R8
+     - The 'tool:' rows of mds_benefit and mds_gain_delta are not true: the bench listed cells it
+       never read
+     - medium
+     - the bench lists no cell and includes $SIGNOFF_HEADER and the leaves' schematics itself,
+       saying why; test tests/test_bench_device.py (a schematic run needs no netlist)
+     - sign-off run: both rows judged by signoff and met, 7.07 dB and 0.36 dB (schematic); the
+       'tool:' rows left signoff/pending; README, datasheet and design notes corrected
+   * - R9
+     - The two-tone floor at the tabled code is a bias drift (tt, code 10: -86 dBc after 10 ns)
+     - high
+     - located by the bias_drift bench (``make bias-drift``): g1 and g3 creep back through Rb1 and
+       Rb3 after the tones' rectified gate charge and S's step through L2's DC resistance (the
+       inductor-DC crossings tell the two apart); fix on the first attempt, both gate feeds
+       250 kohm with feed_bypass closing them at power-up; project row iip3_floor_settled (at
+       most -100 dBc at every corner)
+     - runs/bias_drift_before.csv and runs/bias_drift.csv (extracted); sign-off run: floor -115.4
+       to -107.4 dBc, row met; im3_sweep prints tt's slope with every product 10 dB above its
+       floor; NF 3.34 dB worst (3.36 before), mds_benefit 7.07 dB
+   * - R10
+     - tt's IIP3 is a sweet-spot figure (-25 dBm reads highest)
+     - medium
+     - im3_sweep prints each power's IIP3 and the least of the three (iip3_least_dbm); the
+       datasheet's table gives tt's three figures, the temperature record (``make iip3-temp``)
+       and code 0 beside the tabled code at each corner
+     - sign-off run: 12.06, 14.33 and 9.95 dBm at -30, -25 and -20 dBm at tt (least 9.95);
+       runs/iip3_temp.log, runs/iip3_code0.log (extracted)
+   * - R11
+     - The kit-rule script is built nowhere and listed nowhere
+     - low
+     - pending row kit_rules_script, no colon, with the reason: signoff's drc runs those rules
+     - signoff run signoff/dac4.toml: its drc log executes LU.b, M1.e, M1.f, M2.e, M2.f and
+       TM2.bR; the row stands in signoff/pending
+   * - R12
+     - The trim rule and DR-11 to be decided
+     - medium
+     - im3_slope at tt becomes the locked im3_slope_tt, out of reach; the table keeps the
+       temperature-scaled M3-current target, the model's rule printed beside it (model_code)
+     - trim_mds_residual left signoff/pending; ``make trim`` remade trim/codes.csv with the same
+       codes at every corner and crossing; the datasheet's trim section says how the code is
+       chosen
+   * - R13
+     - The function row passes a circuit that has not settled (Rb3 250 kohm: 17.3 dB, 16.9 mA)
+     - high
+     - the function bench also runs the settled circuit (op and .ac at the same code); rows
+       function_gain_settled (0.5 dB) and function_idd_settled (5 %) at every corner; tone at
+       1.5 us, after feed_bypass opens
+     - sign-off run: gain -0.35 to +0.04 dB, idd -0.44 to +0.09 %, met; a scratch copy without
+       the bypass read -6.22 dB and -56.8 % at tt and fails both (design notes)
+   * - DR-19
+     - No passive gate feed fixes the drift without breaking another row
+     - high
+     - the slow route on both feeds (Rb1 and Rb3 250 kohm, rhigh) with a transistor bypass across
+       them, closed from power-up until a timer on I_REF runs out (feed_bypass, 0.57 to 1.09 us
+       after the ramp); g3's pass gate 20 um for the dead zone at 1.08 V and -40 C (design notes)
+     - first attempt met the floor (above); k kept (mds_benefit met), NF lower; startup bench
+       prints bypass_open_us and g1's lag at opening
+
+6. Not built, and why
 =====================
 
 The architecture asks for a rule script of the project's own (LU.b and the wide-line spacings).
 signoff's drc runs the kit's deck with its main and extra rules, which hold LU.b and M1.e, M1.f,
 Mn.e, Mn.f and TM2.bR; the project writes no check that signoff makes, so no such script exists.
+It stands in signoff/pending as kit_rules_script.

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * beta_ref.spice    constant-gm current reference with start-up
 * ----------------------------------------------------------------------------
-.subckt beta_ref iref vdd vss
+.subckt beta_ref iref itim vdd vss
 
 * --- NMOS pair, 2 um x 2 um fingers ---
 * MA diode, through MCA and RC
@@ -25,6 +25,8 @@ XMPB pg   pg vdd vdd sg13_lv_pmos w=64u l=4u ng=16
 XMPA a    pg vdd vdd sg13_lv_pmos w=64u l=4u ng=16
 * MPO output, 1:1
 XMPO iref pg vdd vdd sg13_lv_pmos w=64u l=4u ng=16
+* MPT, 1:16: feed_bypass's timer current, zero until the reference has started
+XMPT itim pg vdd vdd sg13_lv_pmos w=4u  l=4u ng=1
 
 * --- Start-up ---
 * weak pull-up, 1.1 uA at tt

@@ -8,8 +8,8 @@
 XCB   rfin a cap_cmim w=81.6u l=81.6u
 * input tuning, retuned on the extracted core
 XLG   a  g1  ind_q8 l=7.2n
-* M1's gate feed, 10 kohm
-XRB1  vg1 g1 vss rppd w=0.5u l=19.5u
+* M1's gate feed, 250 kohm: 2.5 us with Cb, so the bias stays put in a two-tone window (R9)
+XRB1  vg1 g1 vss rhigh w=0.5u l=85u
 XMAIN g1 s1 d cas vss mid lna_main
 * w L1 gm1 near 1.8: the MDS rotation
 XL1   s1 sn  ind_q8 l=2.63n
@@ -19,8 +19,8 @@ XL2   sn vss ind_q8 l=1.42n
 * --- Auxiliary path ---
 * 4 pF against Cgs3 0.55 pF: k near 0.88
 XCC  g1   g3 cap_cmim w=51.6u l=51.6u
-* M3's gate feed, 20 kohm: 80 ns with Cc
-XRB3 vaux g3 vss rppd w=0.5u l=39u
+* M3's gate feed, 250 kohm: 1.2 us with Cc + Cgs3 (R9); bypassed at power-up
+XRB3 vaux g3 vss rhigh w=0.5u l=85u
 * bootstrap, 2 pF: vaux follows S at RF
 XCBT vaux sn cap_cmim w=36.5u l=36.5u
 * sr (M3r's source) joins S here
@@ -34,7 +34,9 @@ XRLD d vdd vss rppd w=2u l=3.2u
 XBUF d rfout vdd vss sf_buf
 
 * --- Bias chain ---
-XREF  iref vdd vss beta_ref
+XREF  iref itim vdd vss beta_ref
+* the gate feeds' start-up bypass, closed until itim has charged its timer
+XBYP  g1 vg1 g3 vaux itim vdd vss feed_bypass
 XBIAS iref vg1 vcasb idac vdd vss bias_mirror
 * M2's gate filter, Ccas 5 pF
 XRCAS vcasb cas vss rppd w=0.5u l=7.5u

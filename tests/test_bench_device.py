@@ -38,3 +38,31 @@ def test_no_device_or_no_cell_fails(tmp_path):
         rf.device(run_with(tmp_path, SCHEMATIC), "lna_main", "d", "g", "mid")
     with pytest.raises(rf.BenchError, match="no .subckt lna_aux"):
         rf.device(run_with(tmp_path, SCHEMATIC), "lna_aux", "d", "g", "s")
+
+
+# --- The schematic bench (mds_benefit) lists no cell, so signoff hands it no netlist ---
+def signoff_env(monkeypatch, tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, str(value))
+    if netlist:
+        (tmp_path / "cells.spice").write_text(SCHEMATIC)
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    else:
+        monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+
+
+def test_the_schematic_run_needs_no_netlist_and_reads_the_leaves(monkeypatch, tmp_path):
+    signoff_env(monkeypatch, tmp_path, netlist=False)
+    run = rf.Run(schematic=True)
+    assert run.cells == [rf.ROOT / "spice" / f"{cell}.spice" for cell in rf.LEAVES]
+
+
+def test_a_run_on_signoffs_netlist_fails_without_one(monkeypatch, tmp_path):
+    signoff_env(monkeypatch, tmp_path, netlist=False)
+    with pytest.raises(rf.BenchError, match="SIGNOFF_NETLIST unset"):
+        rf.Run()
+    signoff_env(monkeypatch, tmp_path, netlist=True)
+    assert rf.Run().cells == [tmp_path / "cells.spice"]

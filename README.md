@@ -18,21 +18,22 @@ extraction.
    |                                                   |             (NMOS follower, 160 ohm sink)
    Lg 7.2 nH (Q=8)                                     |
    |                             +==================== | ======= drawn core ==================+
-   g1 ---+-- Rb1 10 k -- vg1 <---| bias_mirror        M2 cascode 256 um, gate vcas (Rcas, 5 pF) |
+   g1 ---+-- Rb1 250 k - vg1 <---| bias_mirror        M2 cascode 256 um, gate vcas (Rcas, 5 pF) |
    |     |                       |                     |                       lna_main        |
    |    M1 main 128 um ----------|------------------- mid ---------------------+               |
    |    s1                       |                                             |               |
    |    L1 2.63 nH (Q=8)         |                                             |               |
    Cc    S (sn) -----------------|--- M3 aux 650 um source, M3r source (sr) -- M3 drain         |
    4 pF  |                       |    M3r 92 um in M3's centre, diode at vaux     lna_aux       |
-   g3 ---+-- Rb3 20 k -- vaux <--| dac4: 4-bit current DAC, common-centroid row                 |
+   g3 ---+-- Rb3 250 k - vaux <--| dac4: 4-bit current DAC, common-centroid row                 |
          |     Cbt 2 pF vaux-S   +==============================================================+
         L2 1.42 nH (Q=8)
          |
         VSS
  beta_ref (constant-gm, start-up) -> bias_mirror -> vg1, vcas, dac4's unit current
+ beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed from power-up until its timer runs out
  Outside the drawn core: the lumped inductors, the MIMs (Cb, Cc, Cbt, Ccas, tank, decoupling),
- the rppd resistors (Rb1, Rb3, Rcas, Rld), beta_ref and sf_buf.
+ the resistors (Rb1, Rb3 rhigh; Rcas, Rld rppd), beta_ref, sf_buf and feed_bypass.
 ```
 
 Blocks, one file each in `spice/` (ports in order):
@@ -43,8 +44,9 @@ Blocks, one file each in `spice/` (ports in order):
 | `lna_aux` | `g s d vb vss sr` | `layout/lna_aux.py` (M3r in the centre of M3's fingers) |
 | `bias_mirror` | `iref vg1 vcas idac vdd vss` | `layout/bias_mirror.py` |
 | `dac4` | `t0 t1 t2 t3 iunit iout vdd vss` | `layout/dac4.py` (18-slot common-centroid row) |
-| `beta_ref` | `iref vdd vss` | no |
+| `beta_ref` | `iref itim vdd vss` | no |
 | `sf_buf` | `in out vdd vss` | no |
+| `feed_bypass` | `g1 vg1 g3 vaux itim vdd vss` | no: the gate feeds' start-up bypass and its timer |
 | `rosds` (top) | `rfin rfout t0 t1 t2 t3 vdd vss` | no: inductor models, MIMs, rppd, wire loads between blocks |
 
 The reasons for the sizes are beside the devices; what failed on the way is in
@@ -55,42 +57,47 @@ Layout pictures: `doc/plots/CELL_layout.png` (`make layout-plots`, from each lea
 
 From `signoff run signoff/rosds.toml` of 2026-12-24 on this tree (configuration rosds, kind
 models). Every RF row and every whole-circuit row is read on the drawn leaves' **extraction**
-(Magic's, capacitance only, fingers folded by `make extract`); beta_ref and sf_buf, which are not
-drawn, are their schematics in every run; mds_benefit and mds_gain_delta are on the **schematic**,
-as the specification sets them. signoff's own table (spec/table.md) marks the whole-circuit rows
-"on the schematic", since the top cell, beta_ref and sf_buf are not drawn; "extracted" below
-means the four leaves' extraction inside that circuit. Each row is the worst over its corners (tt; ss_cold = ss, 1.08 V,
--40 C, wcs passives; ff_hot = ff, 1.32 V, 85 C, bcs passives) and, for the small-signal rows,
-over -40, 27 and 85 C at each corner; every RF row is taken after trim (trim/codes.csv: tt 10,
-ss_cold 9, ff_hot 10).
+(Magic's, capacitance only, fingers folded by `make extract`); beta_ref, sf_buf and feed_bypass,
+which are not drawn, are their schematics in every run; mds_benefit and mds_gain_delta are on the
+**schematic**, as the specification sets them. signoff's own table (spec/table.md) marks the
+whole-circuit rows "on the schematic", since the top cell and the undrawn leaves are schematic;
+"extracted" below means the four leaves' extraction inside that circuit. Each row is the worst
+over its corners (tt; ss_cold = ss, 1.08 V, -40 C, wcs passives; ff_hot = ff, 1.32 V, 85 C, bcs
+passives) and, for the small-signal rows, over -40, 27 and 85 C at each corner; every RF row is
+taken after trim (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10).
 
 | row | limit | worst (range) | where | status |
 |---|---|---|---|---|
-| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.32 dB (13.32 to 14.34) | ss_cold, 85 C | met, extracted |
-| noise figure, 2.44 GHz | <= 4.5 dB | 3.36 dB (2.32 to 3.36) | ss_cold, 85 C | met, extracted |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -18.6 dB (-21.6 to -18.6) | ff_hot, 27 C | met, extracted |
+| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.26 dB (13.26 to 14.29) | ss_cold, 85 C | met, extracted |
+| noise figure, 2.44 GHz | <= 4.5 dB | 3.34 dB (2.27 to 3.34) | ss_cold, 85 C | met, extracted |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -16.0 dB (-18.6 to -16.0) | ff_hot, -40 C | met, extracted |
 | stability mu, 0.1 to 10 GHz | > 1 | 1.39 (1.39 to 1.82) | ff_hot, -40 C | met, extracted |
-| IIP3, -25 dBm tones, worse side | >= -6 dBm | 3.39 dBm (3.39 to 13.30) | ss_cold | met, extracted |
-| two-tone numerical floor | <= -80 dBc | -85.6 dBc (-86.7 to -85.6) | ff_hot | met, extracted |
-| IM3 slope, -30/-25/-20 dBm (worst local slope) | 2.7 to 3.3 dB/dB | no slope at tt (product 9.7 dB above the floor at -30 dBm); 2.84 at ss_cold, 3.25 at ff_hot | tt | **missed**, pending |
-| MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.42 dB, the bench's own figure (11.84 against 4.42 dBm) | tt | pending: 'tool:' (signoff refuses the schematic bench), schematic |
+| IIP3, -25 dBm tones, worse side | >= -6 dBm | 3.31 dBm (3.31 to 14.33) | ss_cold | met, extracted |
+| IIP3 at tt over -30, -25, -20 dBm (im3_sweep) | | 12.06, 14.33, 9.95 dBm: least 9.95 beside the row's 14.33 (-25 dBm is tt's sweet spot) | tt | printed, extracted |
+| two-tone numerical floor after 10 ns | <= -80 dBc | -107.4 dBc (-115.4 to -107.4) | ff_hot | met, extracted |
+| IM3 slope, -30/-25/-20 dBm (worst local), ss_cold and ff_hot | 2.7 to 3.3 dB/dB | 3.24 (2.86 to 3.24) | ff_hot | met, extracted |
+| IM3 slope at tt (im3_slope_tt) | 2.7 to 3.3 dB/dB | 4.85 | tt | **missed**, out of reach (three recorded attempts), pending |
+| MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.07 dB (11.53 against 4.46 dBm) | tt | met, schematic |
 | supply current (code 15, the most any code draws) | <= 14 mA | 11.91 mA | tt | met, extracted |
-| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.26 dB | tt | met, extracted |
-| function, same at every corner | >= 12 dB | 13.12 dB (13.12 to 14.30) | ss_cold | met, extracted |
+| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.15 dB | tt | met, extracted |
+| function, same at every corner | >= 12 dB | 13.01 dB (13.01 to 14.21) | ss_cold | met, extracted |
 | start-up, 20 us ramp | <= 5 us | 0 us (settled before VDD reached 95%) | all | met, extracted |
 | DAC DNL, 20 mismatch samples | <= 0.5 LSB | 0.043 LSB | tt | met, extracted |
-| stretch: IIP3 at typical | >= 2 dBm | 13.30 dBm | tt | met, extracted |
-| stretch: model IIP3 at typical (model_iip3_typ) | | 11.49 dBm | tt | printed, model |
-| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.45 to 3.98 dBm) | ss_cold | met, model |
+| stretch: IIP3 at typical | >= 2 dBm | 14.33 dBm | tt | met, extracted |
+| stretch: model IIP3 at typical (model_iip3_typ) | | 12.05 dBm | tt | printed, model |
+| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.25 to 4.41 dBm) | ss_cold | met, model |
+| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 2.28 dB (12.05 against 14.33 dBm) | tt | **missed**, pending (three recorded attempts) |
 | project: trim table current | = 1 | 1 | all | met, extracted |
-| project: gain delta, trimmed vs aux off | within 0.5 dB | 0.38 dB, the bench's own figure | tt | pending: 'tool:', schematic |
-| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 9.82 dBm (9.82 to 13.47) | tt | met, extracted |
+| project: gain delta, trimmed vs aux off | within 0.5 dB | 0.36 dB | tt | met, schematic |
+| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 9.34 dBm (9.34 to 14.51) | tt | met, extracted |
+| project: two-tone floor after 10 ns (iip3_floor_settled) | <= -100 dBc | -107.4 dBc | ff_hot | met, extracted |
+| project: function's gain against the settled circuit's .ac | within 0.5 dB | -0.35 dB (-0.35 to +0.04) | ss_cold | met, extracted |
+| project: function's supply current against the settled op | within 5% | -0.44% (-0.44 to +0.09) | ff_hot | met, extracted |
 | project: start-up reaches the conducting point | 0.9 to 1.1 | 1.00 | all | met, extracted |
 | project: start-up after a 200 ns ramp | <= 1 us | 0.22 us | ss_cold | met, extracted |
-| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 1.80 dB (11.49 against 13.30 dBm) | tt | met, model against extracted |
-| project goal: the same at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.95 dB (4.75 against 3.79 dBm) | tt | met, model against extracted |
-| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.04 dBm (3.04 to 11.49) | ss_cold | met, model |
-| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.91 dB (2.38 to 2.91; .noise 2.52 to 2.94) | ff_hot | met, model |
+| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.95 dB (4.77 against 3.82 dBm) | tt | met, model against extracted |
+| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.06 dBm (3.06 to 12.05) | ss_cold | met, model |
+| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.80 dB (2.33 to 2.80; .noise 2.51 to 2.87) | ff_hot | met, model |
 
 Each drawn leaf is signed off in its own configuration (kind analog): zero DRC errors in the kit's
 deck (main and extra rules), an LVS match, and one row on the block alone, on its extraction at the
@@ -110,7 +117,8 @@ block simulations; one dac4 unit wired to the wrong bit in the layout fails dac4
 is not met or not built yet is in `signoff/pending`, printed by CI. Recorded runs are in `runs/`
 (README there): the code sweeps with the IM3 slopes (`make trim-slopes`), the attempts at
 im3_slope, the crossings (`make crossings`), the model at every code (`make trim`), the datasheet's
-curves (`make curves`).
+curves (`make curves`), the bias nodes through a two-tone run before and after the slow gate feeds
+(`make bias-drift`), and IIP3 over temperature and at code 0 (`make iip3-temp`).
 
 ## The model
 

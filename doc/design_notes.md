@@ -100,7 +100,8 @@ netlist, and not kept.
 ## Run time
 - Two tones at a 1 ps step took 75 s at one corner on the product netlist; at 2 ps, 40 s with the
   numerical floor at -90 dBc (two_tone, tt).
-- The function bench (1.03 us at a 10 ps step limit) takes about 100 s at one corner.
+- The function bench (1.53 us at a 10 ps step limit since the tone moved to 1.5 us, and the
+  settled circuit's .op and .ac) takes about 140 s at one corner (it was 1.03 us and 100 s).
 
 ## Where the fifth order is made (DR-11; im5_nodes)
 - Run: the bench im5_nodes (make im5-nodes), two tones at -20 dBm per tone, schematic at tt,
@@ -185,12 +186,17 @@ netlist, and not kept.
   whole of the 2.44 GHz loss, against 7.0 mA nominal, since bias_mirror's RS1 replicates the nominal
   drop. Left open: a replica of L1 + L2's DC resistance is not to be had on chip.
 
-## signoff refuses the schematic bench
-- What failed: mds_benefit, whose row the specification sets on the schematic, includes the
-  leaves' schematics in place of $SIGNOFF_NETLIST; signoff now refuses its figures ("never read
-  $SIGNOFF_NETLIST, so its figures are not this circuit's"). The rows mds_benefit and
-  mds_gain_delta stand pending with a 'tool:' reason and the bench's own figures (7.42 dB and
-  0.38 dB in the sign-off run).
+## mds_benefit's 'tool:' rows were not true (R8)
+- What failed: mds_benefit, whose row the specification sets on the schematic, listed the six
+  leaves as cells yet included their schematics in place of $SIGNOFF_NETLIST; signoff refused its
+  figures ("never read $SIGNOFF_NETLIST"), and the two rows stood pending as 'tool:' rows.
+- Cause: the bench, not signoff. A bench that lists cells must simulate signoff's netlist (here
+  the extraction); kind models runs a command bench with no cell, which still reads
+  $SIGNOFF_HEADER.
+- Fix: the bench lists no cell, says why in its opening lines, and `rf.Run(schematic=True)` no
+  longer asks for a netlist. `signoff sim signoff/rosds.toml mds_benefit --corner tt` (schematic,
+  2026-12-24, the circuit with the slow gate feeds) judged both rows met: 7.07 dB (11.53 against
+  4.46 dBm) and 0.36 dB.
 
 ## The planted DAC fault with the DAC drawn
 - What failed: the patch that swaps two of dac4's bit weights in its netlist made the folded
@@ -306,6 +312,89 @@ netlist, and not kept.
   count): the ratio halves to 3.53 and the trim search picks code 15 at tt, where the table has
   10.
 
+## The two-tone floor was a bias drift through the gate feeds (R9, DR-19)
+- What failed: at the tabled code the floor after 10 ns stood at -86 dBc at tt (-110 dBc at code
+  0), so tt's -30 dBm product stood within 10 dB of it and im3_sweep gave no slope; after 300 ns
+  of settling the floor was -119 dBc.
+- Where: the bias_drift bench (`make bias-drift`) prints the DC of g1, vg1, g3, vaux, S, mid, cas,
+  d and RFOUT as the mean of a coherent 50 ns window slid through a 310 ns two-tone run.
+  runs/bias_drift_before.csv is that record on the landed circuit (Rb1 10 kohm, Rb3 20 kohm; tt
+  and the inductor-DC crossings, extracted). At tt and code 10 the tones move mid, d, RFOUT and S
+  at once and they stay put; g3 falls 74 uV and g1 42 uV and both creep back over about 100 ns
+  (Rb3 with Cc + Cgs3, Rb1 with Cb): the gate charges' rectified part, and through Cc (k near
+  0.88) g1's move lands on g3 too.
+- The two paths: M3's Vgs drift inside the window (its step less its value after 300 ns) reads
+  -54, -79 and -111 uV with the inductors' DC loss at a tenth, a half and the whole of the RF
+  loss, floor -88.5, -86.0 and -83.6 dBc. S's rise through L2's DC resistance (10, 56 and 113 uV)
+  is one part, about -31 uV at the nominal share; the gate charge through Rb3 and Rb1 is the other,
+  about -48 uV at no DC resistance. Both relax through the gate feeds, so the feeds' time constant
+  is the lever: the share of a step that falls inside the 10 to 60 ns window must drop from 0.38
+  to under 0.075 (DR-19).
+- First attempt, kept: Rb1 and Rb3 of 250 kohm (rhigh, 2.5 us with Cb, 1.2 us with Cc + Cgs3).
+  On a scratch copy with no bypass, tt's floor at code 10 read -109.7 dBc after 10 ns. Rb3 alone
+  slow is not enough (R13's copy: -98.0 dBc), since g1's own creep reaches g3 through Cc. The feeds
+  also lower the resistors' noise: NF at ss_cold and 85 C 3.36 dB before, 3.25 dB with the feeds
+  and small switches.
+- Result (extracted, `signoff sim signoff/rosds.toml two_tone --corner tt,ss_cold,ff_hot`, and
+  `make bias-drift`, runs/bias_drift.csv): floor -110.7 (tt), -115.4 (ss_cold) and -107.4 dBc
+  (ff_hot) after 10 ns; im3_sweep prints tt's slope (below).
+- The slow feeds need the bias brought up quickly after power-up: feed_bypass (next notes).
+
+## A slow gate feed left the function bench reading an unsettled circuit (R13)
+- What failed: with 250 kohm feeds and no bypass the function bench read 8.2 dB and 5.1 mA at tt
+  (tone at 1.5 us), against the settled circuit's 14.5 dB and 11.7 mA (scratch copy, extracted);
+  the review's copy with Rb3 alone slow read 17.3 dB and 16.9 mA at 1 us and passed function_tt.
+- Fix: feed_bypass, a leaf of its own. beta_ref's new output itim (1/16 of I_REF, zero until the
+  reference runs) charges a 1.5 pF MIM; two inverters hold pass gates across Rb1 and Rb3 closed
+  until it crosses the first's threshold, then hold them open with their gates at the far rails.
+  The function bench now also runs the settled circuit (operating point and .ac at the same code)
+  and prints the differences; rows function_gain_settled (within 0.5 dB) and
+  function_idd_settled (within 5 %) hold them at every corner.
+
+## A mid-rail switch at 1.08 V and -40 C has a dead zone
+- What failed: with a 2 um NMOS across Rb3 the function bench read 14.74 dB and 8.33 mA at
+  ss_cold against 13.49 dB and 7.50 mA settled (+1.25 dB, +11 %): as g1 rose 0.7 V, Cc lifted g3
+  to 0.59 V, 0.10 V above vaux, and the NMOS (gate 1.07 V, body at VSS) was off.
+- Cause: at ss, 1.08 V and -40 C a 1 um NMOS-plus-PMOS pair reads 70 to 180 kohm between 0.5 and
+  0.55 V (a DC sweep of the pair, scratch bench): neither device has drive at mid-rail.
+- Fix: a pass gate of 20 um each on g3; it carries Cc's charge (about 1.3 pC) while g1 rises.
+  Cost: its junctions on g3 took 0.12 dB of gain (ss_cold, -40 C, 13.49 to 13.36 dB) and 0.09 dB
+  of NF at ss_cold and 85 C (3.25 to 3.34 dB); both rows keep their margins.
+
+## The bypass opened before vg1 had settled at ff_hot
+- What failed: with a 0.8 pF timer (tone at 1 us) the bypass opened 0.44 us after the ramp's start
+  at ff_hot, 0.54 at tt and 0.75 at ss_cold (startup bench, bypass_open_us), while vg1 still rose
+  about 10 mV at ff_hot (0.750 V at 0.5 us, 0.755 at 1 us); g1 then followed through 250 kohm
+  and the function bench read -3.4 % of idd there.
+- Cause: the timer runs on I_REF, which spreads 12.9 to 30.3 uA over the corners, while the bias
+  chain's own settling hardly does.
+- Fix: the timer's MIM 1.5 pF (opening 0.57 to 1.09 us, startup bench) and the function bench's tone at 1.5 us
+  (it was 1 us). Result (extracted, function at the three corners): idd within 0.44 %, gain
+  within -0.35 dB (ss_cold), -0.14 dB (tt) and +0.04 dB (ff_hot) of the settled circuit; the
+  residual is the transient's integration at a 10 ps step, as before the change (13.12 dB
+  against about 13.4 dB at ss_cold in the landed circuit).
+
+## The model's goal missed once the floor fell (three attempts)
+- What failed: with the floor at -110 dBc, tt's two-tone figure at code 10 moved from 13.30 to
+  14.33 dBm; the model (cubic Volterra, the small-signal limit) reads 12.05 dBm, so
+  model_iip3_error_db is 2.28 dB against its goal of 2.
+- Cause: the transistors' IIP3 at code 10 depends on the tone power: 12.06, 14.33 and 9.95 dBm at
+  -30, -25 and -20 dBm (im3_sweep, extracted): the model's cubic limit agrees with the -30 dBm
+  figure to 0.01 dB, and -25 dBm is the transistors' sweet spot, where the fifth order partly
+  cancels the third (R10). The model must then get the phase of a residual that is a few % of
+  its largest term (DR-13).
+- Attempt 1 (scratch, `signoff sim ... model --corner tt`, extracted): each element's own fifth
+  order (20 and 30 ordered tuples of the tones at 2 f1 - f2) added to the IM3 phasor at -25 dBm:
+  11.29 dBm (11.82 at -30, 9.73 at -20). The fifth order adds to the residual where the
+  transistors' cancels it.
+- Attempt 2 (the same run): the whole fitted series summed at the tone power by the harmonic
+  iteration that the trim's slope uses (model/harmonic.py): 10.68 dBm at -25 dBm (11.64, 8.64).
+- Attempt 3 (scratch): M3 fitted over +-120 mV of vgs (was +-60 mV) to degree 7, so the fit spans
+  the two-tone swing: cubic limit 11.72 dBm, summed series 11.33 dBm at -25 dBm (11.60, 11.11).
+- None reaches 2 dB; the attempts are not kept in the product. The goal stands in signoff/pending
+  with its figure. Left: the DC and difference-frequency bias shift, which the harmonic iteration
+  sets to zero at DC.
+
 ## Sizing figures of the blocks
 The reasons for the sizes, with the figures of the design runs that set them (schematic, first
 cuts, each block's own bench), as the netlists' comments held them before the style pass; the
@@ -346,6 +435,16 @@ netlists now keep a one-line reason beside each device.
 - M1 gm near 48 mS at 7 mA; 2 um fingers keep each finger's gate resistance low.
 - M2's Vgs 0.66 V at 7.5 mA at tt; 1/gm2 near 15 ohm at mid.
 - M3 near 0.45 mA (0.7 uA/um) at its best trim; M3r's ratio holds whatever L2's DC drop.
+
+### feed_bypass
+- Timer: itim is I_REF / 16 (1.25 uA at tt, 0.80 at ss_cold, 1.89 at ff_hot); the 1.5 pF MIM
+  crosses the first inverter's threshold 0.57 to 1.09 us after a 200 ns ramp's start (startup bench).
+- First inverter at L = 1 um: its input rises at about 1 V/us, so its crossing current stays
+  near a uA; the second sharpens the edge and drives the PMOS halves.
+- g1's pass gate (2 um NMOS, 4 um PMOS): g1 near 0.75 V, where the PMOS has drive; a few kohm
+  with Cb's 10 pF. g3's pass gate 20 um each: the dead zone at 1.08 V, -40 C (above).
+- Off, every switch has its gate at the far rail: no static current; their leakage times
+  250 kohm is under 0.1 mV at ff_hot (g1 sits 27 uV below vg1 at tt from M1's gate leakage).
 
 ### rosds, ind_q8
 - Cb 6.5 ohm at 2.44 GHz, so Lg stays small (DR-1); Ccas 13 ohm at 2.44 GHz.

@@ -12,21 +12,31 @@ extraction (fingers folded, make extract).
   (a cubic product reads 2), as the file's header says.
 - `im3_attempt3.csv`: the same bench at the three corners, schematic, 2026-12-24: the follower with
   its resistive sink.
-- `trim_slopes.csv`, `trim_slopes.log`: `make trim-slopes` on the final circuit, extracted,
-  2026-12-24: IIP3 at -25 dBm and each side's local IM3 slopes at every code and corner ('floor'
+- `trim_slopes.csv`, `trim_slopes.log`: `make trim-slopes`, extracted, 2026-12-24, on the circuit
+  before the slow gate feeds (Rb1 10 kohm, Rb3 20 kohm; floor near -86 dBc at tt's optimum): IIP3 at -25 dBm and each side's local IM3 slopes at every code and corner ('floor'
   where a product stands within 10 dB of its run's floor). The trim target is calibrated on it.
 - `crossings.csv`, `crossings.log`: `make crossings` (crossings/rosds_crossings.toml, recorded by
-  `python3 -m crossings.record`), extracted, 2026-12-24.
+  `python3 -m crossings.record`), extracted, 2026-12-24, before the slow gate feeds.
 - `im5_nodes.csv`, `im5_nodes.log`: `make im5-nodes`, IM3 and IM5 of the core's nodes at -20 dBm
-  per tone, at the tabled code and at code 0; extracted, 2026-12-24.
+  per tone, at the tabled code and at code 0; extracted, 2026-12-24, before the slow gate feeds.
 - `curves_small_signal_CORNER.csv`, `curves_im3_CORNER.csv`, `curves.log`: `make curves` (bench curves, `python3 -m
-  benches.curves`; this record from the same commands, run before the target was written), tt, ss_cold, ff_hot at the tabled codes, extracted, 2026-12-24.
+  benches.curves`), tt, ss_cold, ff_hot at the tabled codes, extracted, 2026-12-24, with the slow gate feeds.
 - `model_codes.csv`: `make trim` (bench trim, `python3 -m trim.search --bench`), extracted,
   2026-12-24: the model at every code and corner (M1's and M3's currents and g1 to g3, the model's
   IIP3 of both sides and its predicted IM3 slope), the model's side of the datasheet's model
-  against transistors plot.
+  against transistors plot. Remade with the slow gate feeds (the codes did not move).
 - `trim_check.csv`, `trim_check.log`: `make trim-check` (bench trim_check, `python3 -m trim.check
-  --neighbours --slopes`), extracted, 2026-12-24: the tabled code and its neighbours at -30, -25
+  --neighbours --slopes`), extracted, 2026-12-24, before the slow gate feeds: the tabled code and its neighbours at -30, -25
   and -20 dBm at tt and ss_cold. tt's code 10 is the best of 9 to 11 (the products within 10 dB of
   the floor at -30 dBm give no slope); at ss_cold code 10 reads 0.51 dB above the tabled 9
   (3.90 against 3.39 dBm, slopes 2.87 and 2.84).
+- `bias_drift_before.csv`: the bias_drift bench (`python3 -m benches.bias_drift`, the commands of
+  `make bias-drift` at tt and the two inductor-DC crossings), extracted, 2026-12-24, before the
+  slow gate feeds: the DC of g1, vg1, g3, vaux, S, mid, cas, d and RFOUT, each the mean of a
+  coherent 50 ns window slid through a 310 ns two-tone run at -25 dBm, with each window's floor,
+  at the tabled code and code 0. It located the drift (design notes, R9).
+- `bias_drift.csv`, `bias_drift.log`: `make bias-drift` with the slow gate feeds, extracted,
+  2026-12-24: tt, ss_cold, ff_hot and the two crossings; the floor after 10 ns -110.7, -115.4
+  and -107.4 dBc at the corners' tabled codes (the first attempt, which met the floor).
+- `iip3_temp.log`, `iip3_code0.log`: `make iip3-temp`, extracted, 2026-12-24: two_tone at tt's
+  code 10 at -40, 0, 27, 55 and 85 C, and two_tone_code0 at the three corners.
