@@ -18,6 +18,10 @@ LEAVES := lna_main lna_aux bias_mirror dac4
 CROSSINGS := crossings/rosds_crossings.toml
 CROSSING_LIST := ff_lowv_hot,ss_highv_cold,ss_cold_bcs,ff_hot_wcs,tt_ind_dc_tenth,tt_ind_dc_whole
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and deletes a fixed file in Python's temporary folder as it
+# loads, so two KLayout runs at once (signoff builds its faults side by side) break each other
+# (R14). Each run gets a folder of its own.
+KLAYOUT_TMP = mkdir -p $(CURDIR)/build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1)
 
 .PHONY: deps layout extract layout-plots signoff test pytest trim trim-check trim-sweep trim-slopes crossings im5-nodes bias-drift iip3-temp curves plots
 
@@ -29,7 +33,7 @@ layout: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
-	$(KLAYOUT) -r $< -rd out=$@
+	$(call KLAYOUT_TMP,$*) $(KLAYOUT) -r $< -rd out=$@
 
 build/layout/lna_main.gds build/layout/lna_aux.gds: layout/rfcore.py
 
@@ -48,7 +52,7 @@ build/folded/%.spice: build/extracted/%.spice extract/fold.py
 
 layout-plots: layout
 	@for cell in $(LEAVES); do \
-	  $(KLAYOUT) -r plots/layout_png.py -rd gds=build/layout/$$cell.gds -rd out=doc/plots/$${cell}_layout.png || exit 1; \
+	  $(call KLAYOUT_TMP,plot_$$cell) $(KLAYOUT) -r plots/layout_png.py -rd gds=build/layout/$$cell.gds -rd out=doc/plots/$${cell}_layout.png || exit 1; \
 	done
 
 pytest: deps

@@ -104,3 +104,36 @@ def worst_slope(slopes):
 def available_power_emf(pin_dbm, r=50.0):
     """Peak EMF V of a source r of available power pin_dbm: P = V^2 / (8 r)."""
     return np.sqrt(8.0 * r * 1e-3 * 10.0 ** (pin_dbm / 10.0))
+
+
+# --- IM3 phasors and their odd orders ---
+# phasor of each IM3 product against the output tones' own phases (2 phi_lo - phi_hi on the low
+# side), so neither the window's start nor the sources' sine or cosine moves it
+def im3_phasors(spec, f1, f2):
+    """Complex IM3 products {'low', 'high'} at 2 f_lo - f_hi and 2 f_hi - f_lo, V peak."""
+    lo, hi = min(f1, f2), max(f1, f2)
+    return turned_im3(spec.amplitude(lo), spec.amplitude(hi), spec.amplitude(2 * lo - hi), spec.amplitude(2 * hi - lo))
+
+
+def turned_im3(tone_lo, tone_hi, im3_lo, im3_hi):
+    """IM3 phasors turned by the tones' phases: the low side by 2 phi_lo - phi_hi."""
+    if tone_lo == 0 or tone_hi == 0:
+        raise MeasureError("zero tone amplitude: no phase reference")
+    u, v = tone_lo / abs(tone_lo), tone_hi / abs(tone_hi)
+    return {"low": complex(im3_lo / (u * u * np.conj(v))), "high": complex(im3_hi / (v * v * np.conj(u)))}
+
+
+def odd_orders(emf, phasors, orders=(3, 5, 7)):
+    """Complex c_n of sum c_n A^n fitted to IM3 phasors at peak EMFs A. The fit is made on
+    phasor / A, so that an error fixed against the tones weighs every power alike."""
+    a, p = np.asarray(emf, float), np.asarray(phasors, complex)
+    if a.shape != p.shape or a.ndim != 1 or len(a) <= len(orders):
+        raise MeasureError(f"need more than {len(orders)} (EMF, phasor) pairs, got {a.shape} and {p.shape}")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(p))) or np.any(a <= 0):
+        raise MeasureError("non-finite phasor or EMF, or an EMF that is not positive")
+    if len(np.unique(a)) != len(a):
+        raise MeasureError("repeated EMF")
+    scale = a.max()
+    basis = np.column_stack([(a / scale) ** (n - 1) for n in orders])
+    solution, *_ = np.linalg.lstsq(basis, p / a, rcond=None)
+    return {n: complex(c / scale ** (n - 1)) for n, c in zip(orders, solution)}

@@ -55,6 +55,7 @@ class TwoTone:
     iip3:      twotone.IIP3
     im3_dbv:   tuple      # low, high at RFOUT
     iterations: int
+    im3:       dict       # {'low', 'high'}: IM3 phasors turned by the tones' phases (twotone.turned_im3)
 
 
 def two_tone(block, pin_dbm):
@@ -91,4 +92,5 @@ def two_tone(block, pin_dbm):
     low = pin_dbm + (db(K1) - db(2 * K1 - K2)) / 2
     high = pin_dbm + (db(K2) - db(2 * K2 - K1)) / 2
     return TwoTone(pin_dbm, twotone.IIP3(low, high, min(low, high), "low" if low <= high else "high"),
-                   (db(2 * K1 - K2), db(2 * K2 - K1)), iteration)
+                   (db(2 * K1 - K2), db(2 * K2 - K1)), iteration,
+                   twotone.turned_im3(out[K1], out[K2], out[2 * K1 - K2], out[2 * K2 - K1]))

@@ -32,7 +32,8 @@ def draw(folder, swap=None):
     script, gds = folder / "dac4.py", folder / "dac4.gds"
     script.write_text(text)
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    env = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
+    # a temporary folder of its own: the kit's PCell library writes a fixed file there (R14)
+    env = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(folder))
     done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"out={gds}"],
                           cwd=folder, env=env, capture_output=True, text=True, timeout=300)
     table = folder / "dac4.centroids.csv"

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import (MeasureError, available_power_emf, coherent, floor_dbc, iip3,
+from measure import (MeasureError, available_power_emf, coherent, floor_dbc, iip3, im3_phasors, odd_orders,
                      im3_above_floor, im3_slope, worst_slope)
 
 F1, F2 = 2.42e9, 2.46e9            # tones; window 10 .. 60 ns gives df = 20 MHz
@@ -179,3 +179,43 @@ def test_product_near_the_floor_fails_naming_it(tones, side, low, high):
 def test_worst_slope_over_sides_either_order():
     low, high = im3_slope(PINS, LINE + [0, 1, 2]), im3_slope(PINS, LINE + [0, -2, -1])
     assert worst_slope([low, high]) == worst_slope([high, low]) == pytest.approx(2.6)
+
+
+# --- IM3 phasors and their odd orders ---
+# y = a1 x + a3 x^3 + a5 x^5, x = A (cos w1 t + cos w2 t): each IM3 product is
+# (3/4) a3 A^3 + (25/8) a5 A^5 (multinomial counts 3, then 20 + 30, over 2^4)
+ODD_A1, ODD_A3, ODD_A5 = 2.0, -30.0, 400.0
+ODD_EMF = np.array([0.01, 0.014, 0.02, 0.028, 0.04, 0.056, 0.08])
+
+
+def odd_spectrum(a, delay=0.0, sine=False):
+    t = ngspice_like_grid()
+    shift = -np.pi / 2 if sine else 0.0
+    x = a * (np.cos(2 * np.pi * F1 * (t - delay) + shift) + np.cos(2 * np.pi * F2 * (t - delay) + shift))
+    return coherent(t, ODD_A1 * x + ODD_A3 * x ** 3 + ODD_A5 * x ** 5, T0, T1, N)
+
+
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)])
+def test_odd_orders_of_a_known_quintic(tones):
+    for side in ("low", "high"):
+        phasors = [im3_phasors(odd_spectrum(a), *tones)[side] for a in ODD_EMF]
+        c = odd_orders(ODD_EMF, phasors)
+        assert c[3] == pytest.approx(0.75 * ODD_A3, rel=1e-3)
+        assert c[5] == pytest.approx(25 / 8 * ODD_A5, rel=1e-2)
+        assert abs(c[7]) < 1e-2 * abs(c[5]) / ODD_EMF.max() ** 2
+
+
+def test_im3_phasor_ignores_delay_and_sine_sources():
+    plain = im3_phasors(odd_spectrum(0.05), F1, F2)
+    for other in (im3_phasors(odd_spectrum(0.05, delay=37e-12), F1, F2), im3_phasors(odd_spectrum(0.05, sine=True), F1, F2)):
+        assert other["low"] == pytest.approx(plain["low"], rel=1e-4)
+        assert other["high"] == pytest.approx(plain["high"], rel=1e-4)
+    assert plain["low"].real < 0 and abs(plain["low"].imag) < 1e-3 * abs(plain["low"])
+
+
+@pytest.mark.parametrize("emf, phasors", [([0.01, 0.02, 0.03], [1, 2, 3]), ([0.01, 0.01, 0.02, 0.03, 0.04], [1, 2, 3, 4, 5]),
+                                          ([0.01, 0.02, 0.03, 0.04, 0.05], [1, 2, np.nan, 4, 5]),
+                                          ([0.0, 0.02, 0.03, 0.04, 0.05], [1, 2, 3, 4, 5])])
+def test_odd_orders_rejects_bad_input(emf, phasors):
+    with pytest.raises(MeasureError):
+        odd_orders(emf, phasors)
