@@ -98,9 +98,9 @@ def write_fits(run, rows):
 
 
 # --- Bench ---
-def bench(around, model_only):
+def bench(around, model_only, fixed):
     run = rf.Run()
-    tabled = rf.trim_code(run.corner)
+    tabled = rf.trim_code(run.corner) if fixed is None else fixed
     codes = [code for code in range(tabled - around, tabled + around + 1) if 0 <= code <= 15]
     top = decks.top_for_model(rf.TOP.read_text())
     point_rows, fit_rows = [], []
@@ -136,12 +136,13 @@ def bench(around, model_only):
                 rf.emit(f"volterra_c3_deg_{side}", angle(cubic[side]))
     write_points(run, point_rows)
     write_fits(run, fit_rows)
-    rf.emit("trim_code", tabled)
+    rf.emit("code", tabled)
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="IM3 split into its odd orders")
     parser.add_argument("--around", type=int, default=0, help="codes this far either side of the tabled one too")
     parser.add_argument("--model-only", action="store_true", help="the model's terms alone")
+    parser.add_argument("--code", type=int, choices=range(16), help="a fixed code in place of the tabled one")
     args = parser.parse_args()
-    rf.main(lambda: bench(args.around, args.model_only))
+    rf.main(lambda: bench(args.around, args.model_only, args.code))

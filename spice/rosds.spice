@@ -11,7 +11,7 @@ XLG   a  g1  ind_q8 l=7.2n
 * M1's gate feed, 250 kohm: 2.5 us with Cb, so the bias stays put in a two-tone window (R9)
 XRB1  vg1 g1 vss rhigh w=0.5u l=85u
 XMAIN g1 s1 d cas vss mid lna_main
-* w L1 gm1 near 1.8: the MDS rotation
+* w L1 gm1 near 2.0 (gm1 48.5 mS at tt): the MDS rotation
 XL1   s1 sn  ind_q8 l=2.63n
 * common degeneration, L1/(L1+L2) = 0.65
 XL2   sn vss ind_q8 l=1.42n

@@ -26,8 +26,9 @@ netlist, and not kept.
 ## L1 + L2 near 0.7 nH rotated too little (DR-3)
 - What failed: at L1 + L2 = 0.8 nH, M3's third-order current reached M1's only at the wrong phase:
   the residual did not drop below half.
-- Fix: L1 = 2.63 nH, L2 = 1.42 nH (w L1 g1_M1 near 1.7), as the MDS paper's own choice of a few nH
-  suggests. The input still matches (S11 under -23 dB at tt) with Lg = 6.66 nH; Lg's loss
+- Fix: L1 = 2.63 nH, L2 = 1.42 nH, as the MDS paper's own choice of a few nH suggests. w L1 g1_M1
+  is near 2.0 at tt (g1_M1 48.5 mS, model bench at code 10, extracted; this note gave 1.7 for the
+  first circuit). The input still matches (S11 under -23 dB at tt) with Lg = 6.66 nH; Lg's loss
   (12.8 ohm at Q = 8) costs NF, which stays under 3.4 dB at tt (small_signal, schematic).
 
 ## M1 at the edge of saturation
@@ -225,6 +226,18 @@ netlist, and not kept.
 - The project writes no rule script of its own: signoff's drc runs the kit's deck, main and extra
   rules, which hold LU.b (latch-up tie distance) and the wide-line spacings (M1.e, M1.f, Mn.e,
   Mn.f, TM2.bR).
+
+## Two KLayout runs at once broke each other (R14)
+- What failed: a fresh clone's CI ended SIGNOFF FAIL on the fault dac_swapped_bits with a build
+  error, and passed on another run of the same tree.
+- Cause: the kit's PCell library writes each device's preprocessed code into Python's temporary
+  folder as it loads (`bondpad_code_pre.py`, `SVaricap_code_pre.py`, ...) and deletes it after.
+  signoff builds its planted faults side by side, so one KLayout run deleted the other's file
+  (FileNotFoundError in the library's `__init__.py`). Reproduced outside signoff with
+  layout/dac4.py, 48 runs eight at a time, twice: 4 and 1 failed so with the shared folder.
+- Fix: every KLayout run in the Makefile gets a TMPDIR of its own under build/tmp/ (one a target),
+  and the centroid test gives its run the test's own folder. The same 48 runs, each with its own
+  folder: none failed.
 
 ## The model: M1 and M3 in their gate voltage alone missed code 0 by 9 dB (DR-13)
 - What failed: the model's first cut, M1's and M3's drain currents as polynomials in their own
