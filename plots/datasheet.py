@@ -251,25 +251,38 @@ def iip3_vs_code(runs, out, codes_path):
          f"squares: the tabled codes of trim/codes.csv; limit {IIP3_MIN:g} dBm dashed")
 
 
+def orders(runs):
+    """runs/im3_orders.csv: {(source, code): worse side's cubic-term IIP3 and -25 dBm IIP3}."""
+    path = runs / "im3_orders.csv"
+    found = {}
+    for row in rows(path, ("code", "cubic_iip3_dbm", "iip3_at_25_dbm"), ("source", "side")):
+        key = (row["source"], int(row["code"]))
+        cubic, at = found.get(key, (math.inf, math.inf))
+        found[key] = (min(cubic, row["cubic_iip3_dbm"]), min(at, row["iip3_at_25_dbm"]))
+    return path, found
+
+
 def model_vs_code(runs, out):
-    path, found = trim_slopes(runs)
-    model_path = runs / "model_codes.csv"
-    if not model_path.is_file():
-        raise PlotError(f"{model_path} is missing: the model's record (columns corner, code, model_iip3_dbm)")
-    model = [row for row in rows(model_path, ("code", "model_iip3_dbm"), ("corner",)) if row["corner"] == "tt"]
-    if not model or "tt" not in found:
-        raise PlotError(f"no tt rows in {model_path if not model else path}")
+    path, found = orders(runs)
+    codes = sorted(code for source, code in found if source == "transistors" and code > 0)
+    for source in ("transistors", "model_cubic", "model_series"):
+        missing = [code for code in codes + [0] if (source, code) not in found]
+        if not codes or missing:
+            raise PlotError(f"{path} has no {source} rows for codes {missing or 'above 0'}")
     fig, ax = plt.subplots(figsize=SIZE_IN)
-    xs = sorted(found["tt"])
-    ax.plot(xs, [found["tt"][x] for x in xs], "o-", ms=3, lw=1.1, color=COLOURS["tt"], label="transistors (extracted)")
-    model.sort(key=lambda row: row["code"])
-    ax.plot([r["code"] for r in model], [r["model_iip3_dbm"] for r in model], "s--", ms=3, lw=1.0, color="#e67e22",
-            label="model")
+    lines = (("transistors", 1, "o-", COLOURS["tt"], "transistors, -25 dBm (two_tone)"),
+             ("transistors", 0, "o:", COLOURS["tt"], "transistors, A^3 term"),
+             ("model_cubic", 0, "s--", "#e67e22", "model, cubic Volterra (the model's figure)"),
+             ("model_series", 1, "s:", "#e67e22", "model, harmonic iteration at -25 dBm"))
+    for source, column, style, colour, name in lines:
+        ax.plot(codes, [found[(source, code)][column] for code in codes], style, ms=3, lw=1.1, color=colour, label=name)
     ax.axhline(IIP3_MIN, color="black", ls="--", lw=0.8)
-    ax.set_xticks(range(16))
-    finish(fig, ax, "trim code", "IIP3 at tt (dBm)")
-    save(fig, out / "model_vs_code.png", "model: runs/model_codes.csv (corner tt; make trim, extracted)\n"
-         f"transistors: runs/trim_slopes.csv (corner tt; make trim-slopes, extracted); limit {IIP3_MIN:g} dBm dashed")
+    ax.set_xticks(codes)
+    finish(fig, ax, "trim code", "IIP3 at tt, worse side (dBm)", legend_size=6.5)
+    zero = [found[(source, 0)][column] for source, column, *_ in lines]
+    save(fig, out / "model_vs_code.png", f"runs/{path.name} (make im3-orders, extracted; A^3 term fitted over -35 to -20 dBm)\n"
+         f"code 0: transistors {zero[0]:.2f} (A^3 {zero[1]:.2f}), model {zero[2]:.2f} (series {zero[3]:.2f}) dBm; "
+         f"limit {IIP3_MIN:g} dBm dashed")
 
 
 # --- Command line ---

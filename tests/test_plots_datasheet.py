@@ -44,10 +44,10 @@ def test_a_missing_record_fails(tmp_path):
         make(folder, tmp_path)
 
 
-def test_a_missing_model_record_fails_and_the_others_are_made(tmp_path):
+def test_a_missing_orders_record_fails_and_the_others_are_made(tmp_path):
     folder = runs(tmp_path)
-    (folder / "model_codes.csv").unlink()
-    with pytest.raises(SystemExit, match="model_codes.csv is missing"):
+    (folder / "im3_orders.csv").unlink()
+    with pytest.raises(SystemExit, match="im3_orders.csv is missing"):
         make(folder, tmp_path)
     assert all((tmp_path / "plots" / f"{name}.png").is_file() for name in PLOTS[:3])
     assert not (tmp_path / "plots" / "model_vs_code.png").exists()
@@ -70,4 +70,12 @@ def test_a_renamed_column_fails(tmp_path):
     path = folder / "trim_slopes.csv"
     path.write_text(path.read_text().replace("iip3_dbm", "iip3", 1))
     with pytest.raises(SystemExit, match="no column iip3_dbm"):
+        make(folder, tmp_path)
+
+
+def test_orders_without_code_0_fail(tmp_path):
+    folder = runs(tmp_path)
+    path = folder / "im3_orders.csv"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("tt,0,")) + "\n")
+    with pytest.raises(SystemExit, match=r"no transistors rows for codes \[0\]"):
         make(folder, tmp_path)
