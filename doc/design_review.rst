@@ -2,10 +2,11 @@
 rosds design review: findings and what answers them
 ===================================================
 
-rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed five times: the plan by reading
+rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed six times: the plan by reading
 (first and second reviews), the plan as built by the first circuit (third review, DR-11 to
-DR-15), the first circuit's runs (R1 to R7), and the drawn core and model with the plan's new
-parts (fourth review, R8 to R13 and DR-16 to DR-20). Each finding below carries its failing case,
+DR-15), the first circuit's runs (R1 to R7), the drawn core and model with the plan's new parts
+(fourth review, R8 to R13 and DR-16 to DR-20), and the slow feeds as built (fifth review, R14
+to R18 and DR-21). Each finding below carries its failing case,
 its severity, the fix or the reason for none, and the test or run that answers it with its
 result. "Sign-off run" is ``signoff run signoff/rosds.toml`` of 2026-12-24 on this tree (README's
 table); its RF rows are read on the drawn leaves' extraction (fingers folded), mds_benefit on the
@@ -326,7 +327,33 @@ mode and enter this table with it.
      - first attempt met the floor (above); k kept (mds_benefit met), NF lower; startup bench
        prints bypass_open_us and g1's lag at opening
 
-6. Not built, and why
+6. Fifth review: the slow feeds as built (R14)
+===============================================
+
+The fifth review measured five points on a fresh clone of the landed tree (R14 to R18) and read
+the plan's power-down part (DR-21). R14 is answered here; R15 to R18 and DR-21 belong to the
+power-down mode and the last drawn leaves, and enter this table with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - 
+     - finding and failing case
+     - severity
+     - fix; test or run
+     - result
+   * - R14
+     - CI fails at random in a fresh clone: SIGNOFF FAIL on the fault dac_swapped_bits, a build
+       error (FileNotFoundError in the kit's PCell library, whose preprocessed files in the
+       shared temporary folder one KLayout run deleted under another)
+     - high
+     - every KLayout run in the Makefile gets a TMPDIR of its own under build/tmp/, one a
+       target; the centroid test's run gets the test's folder (design notes)
+     - layout/dac4.py 48 times, eight at a time, twice: 4 and 1 failed with the shared folder,
+       none of 48 with a folder each; ``.ci/run`` green in two fresh clones (CI_RESULT)
+
+7. Not built, and why
 =====================
 
 The architecture asks for a rule script of the project's own (LU.b and the wide-line spacings).

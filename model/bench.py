@@ -7,9 +7,10 @@ import argparse
 import csv
 
 from benches import rf
-from model import decks, noise, volterra
+from model import decks, harmonic, noise, volterra
 
 YIELD_DBM = -8.0     # the yield row's bound on each sample
+PIN_DBM   = -25.0    # a tone, as two_tone
 
 
 def write_terms(run, block, name):
@@ -29,13 +30,17 @@ def bench(fixed=None):
     run = rf.Run()
     code = rf.trim_code(run.corner) if fixed is None else fixed
     block = decks.simulate(run, code, decks.top_for_model(rf.TOP.read_text()))
-    result = volterra.iip3(block)
+    # the series summed at the two_tone bench's power: near the MDS null the fifth order moves
+    # IIP3 by a few dB between -30 and -20 dBm, so the cubic limit is printed beside it
+    result = harmonic.two_tone(block, PIN_DBM).iip3
+    cubic = volterra.iip3(block)
     nf_db, parts = noise.nf_db(block, run)
     write_terms(run, block, "model_terms.csv")
     rf.emit("code", code)
     rf.emit("iip3_dbm", result.worst_dbm)
     rf.emit("iip3_low_dbm", result.low_dbm)
     rf.emit("iip3_high_dbm", result.high_dbm)
+    rf.emit("iip3_cubic_dbm", cubic.worst_dbm)
     rf.emit("iip3_m8_pass", int(result.worst_dbm >= YIELD_DBM))
     rf.emit("nf_db", nf_db)
     rf.emit("nf_ngspice_db", block.nf_ngspice_db)

@@ -32,9 +32,9 @@ class Device:
     drain:    str        # top-cell nets, as renamed for the model
     source:   str
     controls: tuple      # (name, plus, minus): the voltages its current is fitted in
-    sweeps:   tuple      # (source, half range V, step V): one to three nested
-    degree:   int        # of the fitted polynomial
-    charge:   str        # gate charge fitted too, returned to "source" or "bulk"; "" none
+    sweeps:   tuple      # (source, half range V or A, step): one to three nested
+    degree:   int        # of the polynomial fitted over the whole sweep
+    local:    tuple = () # (half range of the first control, degree): the fit of the terms to third order
 
 
 # Each instance line of spice/rosds.spice gets DC sources in its gate and a 0 V probe in its
@@ -42,21 +42,29 @@ class Device:
 INSERTS = {
     "XMAIN": ((1, "g1_sw", "VSWM1 g1_sw g1 dc 0 ac 0"),          # XMAIN g s d cas vss mid
               (2, "s1_pr", "VPRM1 s1_pr s1 dc 0 ac 0"),
-              (3, "d_pr",  "VPRM2 d d_pr dc 0"),
-              (4, "cas_sw", "VSWM2 cas_sw cas dc 0 ac 0")),
+              (3, "d_pr",  "VPRM2 d d_pr dc 0 ac 0"),
+              (4, "cas_sw", "VSWM2 cas_sw cas dc 0 ac 0"),
+              (6, "mid1_pr", "VPRMID mid1_pr mid dc 0 ac 0")),
     "XAUX":  ((1, "g3_sw", "VSWM3 g3_sw g3 dc 0 ac 0"),          # XAUX g s d vb vss sr
-              (2, "sn_pr", "VPRM3 sn_pr sn dc 0 ac 0")),
+              (2, "sn_pr", "VPRM3 sn_pr sn dc 0 ac 0"),
+              (3, "mid3_pr", "VPRM3D mid3_pr mid dc 0 ac 0")),
     "XBUF":  ((1, "d_sw",  "VSWMSF d_sw d dc 0 ac 0"),           # XBUF in out vdd vss
               (3, "vdd_pr", "VPRMSF vdd vdd_pr dc 0")),
 }
+# The follower's source, its bulk at VSS and its sink all sit inside sf_buf, and a source in its
+# VSS pin moves bulk and sink together (as the gate would): a current into RFOUT moves its source
+# apart from its gate instead, and is open at AC.
+SHUNTS = ("IOUTMSF vss rfout dc 0 ac 0",)
 M1 = Device("M1", "mid", "s1_pr", (("vgs", "g1_sw", "s1_pr"), ("vds", "mid", "s1_pr"), ("vbs", "gnd", "s1_pr")),
-            (("vswm1", 0.06, 0.01), ("vprm1", 0.04, 0.02), ("vswm2", 0.06, 0.02)), 4, "source")
+            (("vswm1", 0.06, 0.01), ("vprm1", 0.04, 0.02), ("vswm2", 0.06, 0.02)), 4)
 M2 = Device("M2", "d_pr", "mid", (("vgs", "cas_sw", "mid"), ("vds", "d_pr", "mid")),
-            (("vswm1", 0.06, 0.01), ("vprm2", 0.15, 0.025)), 4, "")
-M3 = Device("M3", "mid", "sn_pr", (("vgs", "g3_sw", "sn_pr"), ("vbs", "gnd", "sn_pr")),
-            (("vswm3", 0.06, 0.006), ("vprm3", 0.04, 0.01)), 5, "bulk")
-MSF = Device("MSF", "vdd_pr", "rfout_n", (("vgs", "d_sw", "rfout_n"),),
-             (("vswmsf", 0.12, 0.006),), 5, "")
+            (("vswm1", 0.06, 0.01), ("vprm2", 0.15, 0.025)), 4)
+# M3's gate swings +-97 mV at -25 dBm a tone: the sweep spans it, and its terms to third order come
+# from the middle +-60 mV, which resolves them best
+M3 = Device("M3", "mid3_pr", "sn_pr", (("vgs", "g3_sw", "sn_pr"), ("vds", "mid3_pr", "sn_pr"), ("vbs", "gnd", "sn_pr")),
+            (("vswm3", 0.12, 0.006), ("vprm3", 0.04, 0.01), ("vswm2", 0.06, 0.02)), 8, (0.06, 5))
+MSF = Device("MSF", "vdd_pr", "rfout_n", (("vgs", "d_sw", "rfout_n"), ("vbs", "gnd", "rfout_n")),
+             (("vswmsf", 0.12, 0.006), ("ioutmsf", 2.5e-3, 2.5e-4)), 5)
 DEVICES = (M1, M2, M3, MSF)
 
 
@@ -64,12 +72,13 @@ def probe(device):
     return f"vpr{device.name.lower()}"
 
 
-def gate_source(device):
-    return f"vsw{device.name.lower()}"
+def element(source):
+    """A model source as ngspice names it inside the DUT: v.xdut.vswm1, i.xdut.ioutmsf."""
+    return f"{source[0]}.xdut.{source}"
 
 
 # The model's own nets at AC: the source-side names (a 0 V source's two ends are one node).
-AC_NODE = {"gnd": "gnd", "g1_sw": "g1", "s1_pr": "s1", "d_pr": "d", "cas_sw": "cas", "g3_sw": "g3", "sn_pr": "sn",
+AC_NODE = {"gnd": "gnd", "g1_sw": "g1", "s1_pr": "s1", "d_pr": "d", "cas_sw": "cas", "g3_sw": "g3", "sn_pr": "sn", "mid3_pr": "mid", "mid1_pr": "mid",
            "d_sw": "d", "vdd_pr": "vdd", "rfout_n": "rfout", "mid": "mid", "s1": "s1", "sn": "sn"}
 
 
@@ -99,12 +108,13 @@ def top_for_model(text):
         tag = device.name.lower()
         source = "rfout" if device.source == "rfout_n" else device.source
         lines.insert(-1, f"IINJ{tag} {device.drain} {source} dc 0 ac 0")
-        if device.charge:
-            gate = device.controls[0][1]
-            back = source if device.charge == "source" else "vss"
-            lines.insert(-1, f"IINJ{tag}g {gate} {back} dc 0 ac 0")
+    for charges in CHARGES:
+        for terminal in charges.terminals:
+            lines.insert(-1, f"IINJ{terminal.element.lower()} {terminal.node} {terminal.back} dc 0 ac 0")
     for name, _, (plus, minus) in PASSIVES:
         lines.insert(-1, f"IINJn{name.lower()} {plus} {minus} dc 0 ac 0")
+    for line in SHUNTS:
+        lines.insert(-1, line)
     return re.sub(r"(?im)^\.subckt\s+rosds\b", ".subckt rosds_model", "\n".join(lines))
 
 
@@ -143,13 +153,8 @@ def noise_sources():
 
 
 def excitations():
-    """The source EMF, or 1 A into an element: a device's channel, or its gate charge."""
-    names = ["in"]
-    for device in DEVICES:
-        names.append(device.name)
-        if device.charge:
-            names.append(device.name + "g")
-    return names
+    """The source EMF, or 1 A into an element: a device's channel, or a terminal's charge."""
+    return ["in"] + [device.name for device in DEVICES] + [element.element for element in charge_terminals()]
 
 
 def circuit(code, top_text):
@@ -183,7 +188,7 @@ def half_sweeps(device):
     runs = []
     for n, value in enumerate(outer):
         for q, signs in enumerate(quadrants):
-            words = " ".join(f"v.xdut.{source} 0 {sign * span:.4f} {sign * step:.4f}"
+            words = " ".join(f"{element(source)} 0 {sign * span:.6g} {sign * step:.6g}"
                              for (source, span, step), sign in zip(pairs, signs))
             runs.append((f"{n}_{q}", words, value))
     return runs
@@ -195,10 +200,10 @@ def sweep_lines(code, device):
     lines = []
     for suffix, words, value in half_sweeps(device):
         if value is not None:
-            lines.append(f"alter v.xdut.{device.sweeps[2][0]} dc={value:.4f}")
+            lines.append(f"alter {element(device.sweeps[2][0])} dc={value:.6g}")
         lines.append(f"dc {words}\nwrdata dc_{code}_{tag}_{suffix}.txt {probes}")
     if len(device.sweeps) > 2:
-        lines.append(f"alter v.xdut.{device.sweeps[2][0]} dc=0")
+        lines.append(f"alter {element(device.sweeps[2][0])} dc=0")
     return "\n".join(lines)
 
 
@@ -245,65 +250,152 @@ def read_sweep(run, code, device):
     return x, data[:, -1], x[0]
 
 
-# --- Gate charge from the gate current in .ac, on a grid of vgs and vbs ---
-CHARGE_GRID   = (0.06, 0.02, 0.04, 0.02)     # vgs half range and step, vbs half range and step
-CHARGE_DEGREE = 4
+def joined(local, wide):
+    """The terms to third order of the local fit, the higher ones of the wide fit."""
+    return {**{term: value for term, value in wide.items() if len(term) > 3},
+            **{term: value for term, value in local.items() if len(term) <= 3}}
 
 
-def charge_controls(device):
-    return tuple(control for control in device.controls if control[0] in ("vgs", "vbs"))
+def fit_device(device, x, current, center):
+    """The device's polynomial: one fit over the sweep, or with `local` the terms to third order
+    fitted over the middle of the first control's range and the rest over the whole."""
+    wide = fit_polynomial(x, current, device.degree, center)
+    if not device.local:
+        return wide
+    half, degree = device.local
+    middle = np.abs(x[:, 0] - center[0]) <= half + 1e-9
+    return joined(fit_polynomial(x[middle], current[middle], degree, center), wide)
 
 
-def charge_points():
-    gs, gs_step, bs, bs_step = CHARGE_GRID
-    return [(a, b) for a in grid(("", gs, gs_step)) for b in grid(("", bs, bs_step))]
+# --- Terminal charges from .ac on a grid of bias points ---
+@dataclass(frozen=True)
+class Terminal:
+    element: str         # the charge's name in the model; its injection runs from node to back
+    meter:   str         # the 0 V source in series with the terminal
+    sign:    int         # of the meter's current into the terminal
+    node:    str
+    back:    str
 
 
-def charge_lines(code, device):
-    """At each grid point, 1 V of AC on the gate's 0 V source, then on the source's: the gate
-    current through the gate's source for both."""
-    tag, gate, back = device.name.lower(), gate_source(device), probe(device)
-    saved = " ".join(net(n) for n in printed(device)) + f" i(v.xdut.{gate})"
+@dataclass(frozen=True)
+class Charges:
+    name:      str
+    controls:  tuple     # (name, plus, minus)
+    knobs:     tuple     # DC sources of the grid: (ngspice source, half range, step)
+    drives:    tuple     # AC drives in turn, one a control: ngspice sources
+    terminals: tuple
+    degree:    int
+    local:     tuple = ()  # (half range of the first control, degree) for the terms to third order
+    planar:    tuple = ()  # controls that the grid holds near one value: only their linear terms
+
+
+# M1's gate and source charges; its drain shares mid with M2's source, so it has no meter of its
+# own, but a drive in mid reads vds apart (with two drives the drain's coupling fell into the gate's fit)
+M1Q = Charges("M1", (("vgs", "g1_sw", "s1_pr"), ("vds", "mid1_pr", "s1_pr"), ("vbs", "gnd", "s1_pr")),
+              (("v.xdut.vswm1", 0.06, 0.02), ("v.xdut.vprm1", 0.04, 0.02)),
+              ("v.xdut.vswm1", "v.xdut.vprm1", "v.xdut.vprmid"),
+              (Terminal("M1g", "vswm1", -1, "g1_sw", "vss"), Terminal("M1s", "vprm1", -1, "s1_pr", "vss")),
+              4, (), ("vds",))
+# M3 below threshold near its fT: the gate's channel share leaves through the source and the
+# drain, so each terminal gets its charge, and a drive of its own so that vds is read apart
+# (with two drives the drain's coupling fell into the gate's fit, design notes)
+M3Q = Charges("M3", (("vgs", "g3_sw", "sn_pr"), ("vds", "mid3_pr", "sn_pr"), ("vbs", "gnd", "sn_pr")),
+              (("v.xdut.vswm3", 0.12, 0.03), ("v.xdut.vprm3", 0.04, 0.01)),
+              ("v.xdut.vswm3", "v.xdut.vprm3", "v.xdut.vprm3d"),
+              (Terminal("M3g", "vswm3", -1, "g3_sw", "vss"), Terminal("M3s", "vprm3", -1, "sn_pr", "vss"),
+               Terminal("M3d", "vprm3d", -1, "mid3_pr", "vss")), 6, (0.06, 4), ("vds",))
+# The follower's gate on d, returned to RFOUT: drain at VDD and bulk at VSS, so vgs and vbs are
+# its whole state; the current into RFOUT moves the source against the gate.
+MSFQ = Charges("MSF", (("vgs", "d_sw", "rfout_n"), ("vbs", "gnd", "rfout_n")),
+               (("v.xdut.vswmsf", 0.12, 0.04), ("i.xdut.ioutmsf", 2e-3, 1e-3)), ("v.xdut.vswmsf", "i.xdut.ioutmsf"),
+               (Terminal("MSFg", "vswmsf", -1, "d_sw", "rfout"),), 4)
+# M2's drain on d: its junction, its overlap to cas (AC ground) and the extracted wiring, in v(d)
+M2Q = Charges("M2", (("vdb", "d_pr", "gnd"),), (("v.xdut.vprm2", 0.2, 0.025),), ("v.xdut.vprm2",),
+              (Terminal("M2d", "vprm2", 1, "d_pr", "vss"),), 4)
+CHARGES = (M1Q, M3Q, MSFQ, M2Q)
+
+
+def charge_terminals():
+    return [terminal for charges in CHARGES for terminal in charges.terminals]
+
+
+def charge_points(charges):
+    return list(itertools.product(*(grid(knob) for knob in charges.knobs)))
+
+
+def charge_nets(charges):
+    return sorted({n for _, plus, minus in charges.controls for n in (plus, minus) if n != "gnd"})
+
+
+def charge_lines(code, charges):
+    """At each grid point the operating point, then 1 V or 1 A of AC on each drive in turn: the
+    controls and the currents through the meters."""
+    tag = charges.name.lower()
+    nets = " ".join(net(n) for n in charge_nets(charges))
+    meters = " ".join(f"i(v.xdut.{terminal.meter})" for terminal in charges.terminals)
     lines = []
-    for n, (a, b) in enumerate(charge_points()):
-        lines.append(f"alter v.xdut.{gate} dc={a:.4f}\nalter v.xdut.{back} dc={b:.4f}")
-        for drive in (gate, back):
-            lines += [f"alter v.xdut.{drive} acmag=1", f"ac lin 1 {F0:.6g} {F0:.6g}",
-                      f"write cg_{code}_{tag}_{n}_{drive}.raw {saved}", f"alter v.xdut.{drive} acmag=0"]
-    lines.append(f"alter v.xdut.{gate} dc=0\nalter v.xdut.{back} dc=0")
+    for n, values in enumerate(charge_points(charges)):
+        lines += [f"alter {source} dc={value:.6g}" for (source, _, _), value in zip(charges.knobs, values)]
+        lines += ["op", f"write cq_{code}_{tag}_{n}_op.raw {nets}"]
+        for k, drive in enumerate(charges.drives):
+            lines += [f"alter {drive} acmag=1", f"ac lin 1 {F0:.6g} {F0:.6g}",
+                      f"write cq_{code}_{tag}_{n}_{k}.raw {nets} {meters}", f"alter {drive} acmag=0"]
+    lines += [f"alter {source} dc=0" for source, _, _ in charges.knobs]
     return "\n".join(lines)
 
 
-def read_charge(run, code, device):
-    """Gate charge Q(vgs, vbs) whose gradient meets the capacitances that the two drives give at
-    every grid point; and the gate capacitance at the operating point."""
-    tag, gate, back = device.name.lower(), gate_source(device), probe(device)
-    controls = charge_controls(device)
-    gradients, where = [], []
-    for n, point in enumerate(charge_points()):
-        rows, currents = [], []
-        for drive in (gate, back):
-            plot = raw.last_plot(run.dir / f"cg_{code}_{tag}_{n}_{drive}.raw", "AC")
-            value = {name: plot[net(name)][0] for name in printed(device)}
-            value["gnd"] = 0
-            rows.append([value[plus] - value[minus] for _, plus, minus in controls])
-            currents.append(-plot[f"i(v.xdut.{gate})"][0] / (2j * math.pi * F0))
-        gradients.append(np.linalg.solve(np.array(rows), np.array(currents)).real)
-        a, b = point                        # the source's step moves vgs and vbs alike
-        where.append((a - b, -b))
-    x, gradients = np.array(where), np.array(gradients)
-    terms = exponents(len(controls), CHARGE_DEGREE)
+def fit_charge(x, gradients, degree, allowed=lambda term: True):
+    """Least-squares polynomial Q about x = 0 whose gradient meets the gradients given at the
+    points x (one row a point, one column a control); Q(0) left out."""
+    terms = [term for term in exponents(x.shape[1], degree) if allowed(term)]
     basis = []
-    for k in range(len(controls)):          # d(monomial)/d(control k)
+    for k in range(x.shape[1]):             # d(monomial)/d(control k)
         basis.append(np.column_stack([term.count(k) * np.prod(x[:, [c for i, c in enumerate(term) if i != term.index(k)]], axis=1)
                                       if k in term else np.zeros(len(x)) for term in terms]))
     solution, *_ = np.linalg.lstsq(np.vstack(basis), gradients.T.reshape(-1), rcond=None)
-    middle = len(where) // 2
-    return dict(zip(terms, solution)), gradients[middle][0]
+    return dict(zip(terms, solution))
+
+
+def read_charges(run, code, charges):
+    """Each terminal's charge polynomial about the operating point, whose gradient meets the
+    capacitances that the drives give at every grid point; and the first terminal's capacitance
+    to the first control there."""
+    tag = charges.name.lower()
+    where, gradients = [], {terminal.element: [] for terminal in charges.terminals}
+    for n, _ in enumerate(charge_points(charges)):
+        plot = raw.last_plot(run.dir / f"cq_{code}_{tag}_{n}_op.raw", "Operating Point")
+        value = {name: plot[net(name)][0].real for name in charge_nets(charges)}
+        value["gnd"] = 0.0
+        where.append([value[plus] - value[minus] for _, plus, minus in charges.controls])
+        rows, currents = [], {terminal.element: [] for terminal in charges.terminals}
+        for k, _ in enumerate(charges.drives):
+            plot = raw.last_plot(run.dir / f"cq_{code}_{tag}_{n}_{k}.raw", "AC")
+            value = {name: plot[net(name)][0] for name in charge_nets(charges)}
+            value["gnd"] = 0
+            rows.append([value[plus] - value[minus] for _, plus, minus in charges.controls])
+            for terminal in charges.terminals:
+                currents[terminal.element].append(terminal.sign * plot[f"i(v.xdut.{terminal.meter})"][0] / (2j * math.pi * F0))
+        # the real part is the capacitance; a channel's conductance falls in the imaginary part
+        for terminal in charges.terminals:
+            gradients[terminal.element].append(np.linalg.solve(np.array(rows), np.array(currents[terminal.element])).real)
+    origin = charge_points(charges).index((0.0,) * len(charges.knobs))
+    x = np.array(where) - np.array(where[origin])
+    planar = [k for k, (name, _, _) in enumerate(charges.controls) if name in charges.planar]
+    allowed = lambda term: all(term.count(k) <= 1 for k in planar)
+    polys = {}
+    for element, found in gradients.items():
+        found = np.array(found)
+        wide = fit_charge(x, found, charges.degree, allowed)
+        if charges.local:
+            half, degree = charges.local
+            middle = np.abs(x[:, 0]) <= half + 1e-9
+            wide = joined(fit_charge(x[middle], found[middle], degree, allowed), wide)
+        polys[element] = wide
+    return polys, np.array(gradients[charges.terminals[0].element])[origin][0]
 
 
 # --- Network functions ---
-AC_SAVED = sorted({AC_NODE[n] for d in DEVICES for _, p, m in d.controls for n in (p, m)} - {"gnd"} | {"rfout"})
+AC_SAVED = sorted({AC_NODE[n] for d in DEVICES + CHARGES for _, p, m in d.controls for n in (p, m)} - {"gnd"} | {"rfout"})
 
 
 def ac_lines(code):
@@ -325,7 +417,7 @@ class Block:
     code:    int
     current: dict = field(default_factory=dict)   # device -> DC current, A
     poly:    dict = field(default_factory=dict)   # element -> {monomial: coefficient}
-    cgate:   dict = field(default_factory=dict)   # device -> gate capacitance as driven, F
+    cgate:   dict = field(default_factory=dict)   # device or node charge -> capacitance as driven, F
     ac:      dict = field(default_factory=dict)   # (excitation, net) -> {f: complex}
     impedance: dict = field(default_factory=dict) # passive -> impedance at F0, ohm
     nf_ngspice_db: float = float("nan")           # .noise of the same netlist
@@ -356,7 +448,7 @@ def simulate(run, code, top_text, noise=True):
         raise rf.BenchError(f"the operating point of code {code} printed {len(nodes)} nodes")
     probes = " ".join(f"i(v.xdut.{probe(d)})" for d in DEVICES)
     control = [f"op\nprint {probes}", *(sweep_lines(code, d) for d in DEVICES), ac_lines(code),
-               *(charge_lines(code, d) for d in DEVICES if d.charge)]
+               *(charge_lines(code, charges) for charges in CHARGES)]
     noise_control = f"noise v(rfout) vs lin 1 {F0:.6g} {F0:.6g}\nsetplot noise1\nwrite noise_{code}.raw"
     # Nodesets on every node make most operating points converge at once; where one fell back
     # to the transient operating point (ss_cold, code 0), the decks run again with nodesets on
@@ -372,20 +464,28 @@ def simulate(run, code, top_text, noise=True):
             if noise:
                 run.ngspice(f"model_noise_{code}", run.deck(f"model .noise, code {code}",
                             f"{netlist}\n{nodeset}\n.control\n{noise_control}\n.endc"), stepping=True)
+                run.ngspice(f"model_passives_{code}", run.deck("model passives alone", passives_deck(code)))
             break
         except rf.BenchError as error:
             if attempt == len(tries) - 1 or "transient op" not in str(error).lower() and "source stepping failed" not in str(error).lower():
                 raise
             print(f"model code {code}: {error}; again with {len(tries[attempt + 1])} nodesets", file=sys.stderr)
+    return read_block(run, code, noise)
+
+
+def read_block(run, code, noise=True):
+    """The Block of one code from the files of its block simulations in the run's folder."""
     block = Block(code)
     try:
+        log = (run.dir / f"model_{code}.log").read_text()
         for device in DEVICES:
             block.current[device.name] = rf.measured(log, f"i(v.xdut.{probe(device)})")
             x, current, center = read_sweep(run, code, device)
-            block.poly[device.name] = fit_polynomial(x, current, device.degree, center)
-            if device.charge:
-                block.poly[device.name + "g"], block.cgate[device.name] = read_charge(run, code, device)
-        for excitation in excitations() + noise_sources():
+            block.poly[device.name] = fit_device(device, x, current, center)
+        for charges in CHARGES:
+            polys, block.cgate[charges.name] = read_charges(run, code, charges)
+            block.poly.update(polys)
+        for excitation in excitations() + (noise_sources() if noise else []):
             plot = raw.last_plot(run.dir / f"ac_{code}_{excitation}.raw", "AC")
             frequencies = [round(f) for f in plot["frequency"]]
             for name in AC_SAVED:
@@ -395,14 +495,13 @@ def simulate(run, code, top_text, noise=True):
             block.nf_ngspice_db = spectral.nf_db_at(raw.last_plot(run.dir / f"noise_{code}.raw", "Noise Spectral"), F0,
                                                     rs=rf.RS, noiseless_source=True)
             block.impedance = passives(run, code)
-    except MeasureError as error:
+    except (MeasureError, OSError) as error:
         raise rf.BenchError(str(error)) from None
     return block
 
 
 def passives(run, code):
-    """Each passive's impedance at F0, ohm."""
-    run.ngspice(f"model_passives_{code}", run.deck("model passives alone", passives_deck(code)))
+    """Each passive's impedance at F0, ohm, from the passives' deck."""
     plot = raw.last_plot(run.dir / f"passives_{code}.raw", "AC")
     # 1 V across the passive: the current into it is minus the source's
     return {name: complex(-1 / plot[f"i(vp{name.lower()})"][0]) for name, _, _ in PASSIVES}

@@ -51,7 +51,8 @@ def main_device(block, run):
     w = 2 * math.pi * decks.F0
     s_d = 4 * BOLTZMANN * t * GAMMA * gm
     s_g = 4 * BOLTZMANN * t * DELTA * (w * block.cgate["M1"]) ** 2 / (5 * gm)
-    h_d, h_g = to_output(block, "M1"), to_output(block, "M1g")
+    # the induced gate noise flows from the gate into the channel: gate's injection less source's
+    h_d, h_g = to_output(block, "M1"), to_output(block, "M1g") - to_output(block, "M1s")
     cross = 2 * (h_g * h_d.conjugate() * CORRELATION).real * math.sqrt(s_d * s_g)
     return s_d * abs(h_d) ** 2, s_g * abs(h_g) ** 2 + cross
 

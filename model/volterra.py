@@ -22,9 +22,9 @@ class Element:
     charge:   bool      # a charge (its current is j w q) or a current
 
 
-ELEMENTS = tuple(element for device in decks.DEVICES for element in (
-    (Element(device.name, device.controls, False),)
-    + ((Element(device.name + "g", decks.charge_controls(device), True),) if device.charge else ())))
+ELEMENTS = (tuple(Element(device.name, device.controls, False) for device in decks.DEVICES)
+            + tuple(Element(terminal.element, charges.controls, True)
+                    for charges in decks.CHARGES for terminal in charges.terminals))
 
 
 def network(block, excitation, plus, minus, f):

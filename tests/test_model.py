@@ -37,15 +37,72 @@ def test_fit_returns_a_known_polynomial_of_two_controls():
     assert poly[(1, 1, 1)] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_charge_fit_returns_a_known_polynomial_from_its_gradient():
+    a, b = np.meshgrid(np.linspace(-0.05, 0.05, 7), np.linspace(-0.12, 0.12, 5), indexing="ij")
+    x = np.column_stack([a.ravel(), b.ravel()]) + [0.01, -0.02]     # the grid off its center
+    u, v = x[:, 0], x[:, 1]
+    # Q = 5e-13 u - 2e-13 v + 3e-13 u^2 + 3e-14 u v - 6e-13 u^3 + 2e-15 v^3
+    gradients = np.column_stack([5e-13 + 6e-13 * u + 3e-14 * v - 18e-13 * u ** 2,
+                                 -2e-13 + 3e-14 * u + 6e-15 * v ** 2])
+    poly = decks.fit_charge(x, gradients, 4)
+    assert poly[(0,)] == pytest.approx(5e-13, rel=1e-6)
+    assert poly[(1,)] == pytest.approx(-2e-13, rel=1e-6)
+    assert poly[(0, 0)] == pytest.approx(3e-13, rel=1e-6)
+    assert poly[(0, 1)] == pytest.approx(3e-14, rel=1e-6)
+    assert poly[(0, 0, 0)] == pytest.approx(-6e-13, rel=1e-6)     # a sign slip would show
+    assert poly[(1, 1, 1)] == pytest.approx(2e-15, rel=1e-5)
+    assert poly[(0, 0, 1, 1)] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_charge_fit_leaves_out_what_the_grid_cannot_see():
+    x = np.column_stack([np.linspace(-0.1, 0.1, 21), np.zeros(21)])
+    gradients = np.column_stack([1e-13 + 4e-13 * x[:, 0], 2e-14 + 5e-14 * x[:, 0]])
+    poly = decks.fit_charge(x, gradients, 3, lambda term: term.count(1) <= 1)
+    assert (1, 1) not in poly and (0, 1, 1) not in poly
+    assert poly[(0, 1)] == pytest.approx(5e-14, rel=1e-6)
+    assert poly[(0, 0)] == pytest.approx(2e-13, rel=1e-6)
+
+
+def test_the_local_fit_gives_the_terms_to_third_order():
+    u = np.linspace(-0.12, 0.12, 41)
+    x = u[:, None] + 0.4
+    # a cubic, and below -60 mV a tail of its own that bends a wide fit's third order
+    current = 0.01 * u + 0.1 * u ** 2 + 0.5 * u ** 3 + np.where(u < -0.06, 50 * (u + 0.06) ** 4, 0)
+    device = decks.Device("X", "d", "s", (("vgs", "g", "s"),), (("vx", 0.12, 0.006),), 8, (0.06, 3))
+    poly = decks.fit_device(device, x, current, np.array([0.4]))
+    assert poly[(0, 0, 0)] == pytest.approx(0.5, rel=1e-6)
+    assert poly[(0,)] == pytest.approx(0.01, rel=1e-6)
+    wide = decks.fit_polynomial(x, current, 8, np.array([0.4]))
+    assert poly[(0, 0, 0, 0)] == wide[(0, 0, 0, 0)] and abs(wide[(0, 0, 0)] - 0.5) > 1e-3
+    assert decks.joined({(0,): 1.0, (0, 0, 0, 0): 9.0}, {(0,): 2.0, (0, 0, 0, 0): 4.0}) == {(0,): 1.0, (0, 0, 0, 0): 4.0}
+
+
+def test_charge_grids_hold_the_operating_point_and_a_drive_a_control():
+    for charges in decks.CHARGES:
+        assert (0.0,) * len(charges.knobs) in decks.charge_points(charges)
+        assert len(charges.drives) == len(charges.controls)
+    assert [terminal.element for terminal in decks.M3Q.terminals] == ["M3g", "M3s", "M3d"]
+
+
 # --- The model's top cell ---
 def test_model_top_has_its_sources_probes_and_injections():
     text = decks.top_for_model(rf.TOP.read_text())
     assert ".subckt rosds_model" in text
     for line in ("VSWM1 g1_sw g1 dc 0 ac 0", "VPRM1 s1_pr s1 dc 0 ac 0", "VPRM2 d d_pr dc 0", "VSWM3 g3_sw g3 dc 0 ac 0",
-                 "IINJm1 mid s1_pr dc 0 ac 0", "IINJm3g g3_sw vss dc 0 ac 0", "IINJnxlg a g1 dc 0 ac 0"):
+                 "IINJm1 mid s1_pr dc 0 ac 0", "IINJm3g g3_sw vss dc 0 ac 0", "IINJnxlg a g1 dc 0 ac 0",
+                 "VPRM3D mid3_pr mid dc 0 ac 0", "IINJm3s sn_pr vss dc 0 ac 0", "IINJm3d mid3_pr vss dc 0 ac 0",
+                 "IINJmsfg d_sw rfout dc 0 ac 0", "IINJm2d d_pr vss dc 0 ac 0"):
         assert line in text
     main = next(line for line in text.split("\n") if line.upper().startswith("XMAIN"))
     assert main.split()[1:5] == ["g1_sw", "s1_pr", "d_pr", "cas_sw"]
+
+
+def test_follower_sweeps_its_gate_and_a_current_into_rfout():
+    assert "IOUTMSF vss rfout dc 0 ac 0" in decks.top_for_model(rf.TOP.read_text())
+    suffix, words, outer = decks.half_sweeps(decks.MSF)[1]
+    assert words == "v.xdut.vswmsf 0 0.12 0.006 i.xdut.ioutmsf 0 -0.0025 -0.00025"
+    assert outer is None
+    assert decks.points(decks.MSF) == 21 * 11
 
 
 def test_model_top_fails_without_the_auxiliary_device():

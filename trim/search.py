@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from benches import rf
 from measure import twotone
-from model import decks, harmonic, volterra
+from model import bench as model_bench, decks, harmonic
 
 # --- The rule in the table ---
 # the code whose in-circuit M3 current is nearest a target that rises as T^4
@@ -31,19 +31,31 @@ def target_m3(temp_c):
     return TARGET_M3_A * ((temp_c + 273.15) / 300.15) ** TARGET_EXPONENT
 
 
-def predicted_slope(block):
-    """The local IM3 slope farthest from 3 over both sides, from the model at the three powers;
-    None where the model's currents did not settle (no slope: the code is not cubic)."""
+def settle(block, pin):
+    """The model summed at a tone power, or None where its currents did not settle."""
     try:
-        points = [harmonic.two_tone(block, pin) for pin in SLOPE_DBM]
+        return harmonic.two_tone(block, pin)
     except rf.BenchError:
         return None
-    return twotone.worst_slope(twotone.im3_slope(SLOPE_DBM, [point.im3_dbv[side] for point in points]) for side in (0, 1))
+
+
+def predicted(block):
+    """The model's IIP3 at the model bench's power, and the local IM3 slope farthest from 3 over
+    both sides at the three powers; None for either where the model's currents did not settle
+    (no slope: the code is not cubic)."""
+    points = {pin: settle(block, pin) for pin in SLOPE_DBM}
+    at = points[model_bench.PIN_DBM]
+    if any(point is None for point in points.values()):
+        return (at.iip3 if at else None), None
+    slope = twotone.worst_slope(twotone.im3_slope(SLOPE_DBM, [points[pin].im3_dbv[side] for pin in SLOPE_DBM])
+                                for side in (0, 1))
+    return at.iip3, slope
 
 
 def evaluate(run, code, top):
     block = decks.simulate(run, code, top, noise=False)
-    return dict(code=code, block=block, iip3=volterra.iip3(block), slope=predicted_slope(block))
+    iip3, slope = predicted(block)
+    return dict(code=code, block=block, iip3=iip3, slope=slope)
 
 
 def model_choice(rows):
@@ -67,6 +79,13 @@ def table_code(corner):
         return None
 
 
+def settled(iip3):
+    """The model's IIP3, worse side, low and high, as the tables print them."""
+    if iip3 is None:
+        return ["unsettled"] * 3
+    return [f"{iip3.worst_dbm:.3f}", f"{iip3.low_dbm:.3f}", f"{iip3.high_dbm:.3f}"]
+
+
 def write_codes(run, rows):
     with open(run.dir / "trim_codes_all.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -76,8 +95,8 @@ def write_codes(run, rows):
             block = row["block"]
             g = [block.g(device, n) for device in ("M1", "M3") for n in (1, 2, 3)]
             table.writerow([run.corner, row["code"], f"{1e3 * block.current['M1']:.4f}", f"{1e3 * block.current['M3']:.4f}",
-                            *(f"{x:.5g}" for x in g), f"{row['iip3'].worst_dbm:.3f}", f"{row['iip3'].low_dbm:.3f}",
-                            f"{row['iip3'].high_dbm:.3f}", "unsettled" if row["slope"] is None else f"{row['slope']:.3f}"])
+                            *(f"{x:.5g}" for x in g), *settled(row["iip3"]),
+                            "unsettled" if row["slope"] is None else f"{row['slope']:.3f}"])
 
 
 def bench():
@@ -88,13 +107,14 @@ def bench():
         table = csv.writer(stream)
         table.writerow(["corner", "code", "i_m3_ma", "model_iip3_dbm", "model_code"])
         table.writerow([run.corner, chosen["code"], f"{1e3 * chosen['block'].current['M3']:.4f}",
-                        f"{chosen['iip3'].worst_dbm:.3f}", model["code"] if model else "none"])
+                        settled(chosen["iip3"])[0], model["code"] if model else "none"])
     rf.emit("code", chosen["code"])
     rf.emit("table_current", int(table_code(run.corner) == chosen["code"]))
     rf.emit("i_m3_ma", 1e3 * chosen["block"].current["M3"])
     rf.emit("target_m3_ma", 1e3 * target_m3(run.temp))
     rf.emit("i_m1_ma", 1e3 * chosen["block"].current["M1"])
-    rf.emit("model_iip3_dbm", chosen["iip3"].worst_dbm)
+    if chosen["iip3"] is not None:
+        rf.emit("model_iip3_dbm", chosen["iip3"].worst_dbm)
     if chosen["slope"] is not None:
         rf.emit("model_slope", chosen["slope"])
     if model is None:
