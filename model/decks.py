@@ -201,7 +201,7 @@ def sweep_lines(code, device):
     for suffix, words, value in half_sweeps(device):
         if value is not None:
             lines.append(f"alter {element(device.sweeps[2][0])} dc={value:.6g}")
-        lines.append(f"dc {words}\nwrdata dc_{code}_{tag}_{suffix}.txt {probes}")
+        lines.append(f"dc {words}\nwrdata dc_{code}_{tag}_{suffix}.txt {probes}\ndestroy all")
     if len(device.sweeps) > 2:
         lines.append(f"alter {element(device.sweeps[2][0])} dc=0")
     return "\n".join(lines)
@@ -336,10 +336,10 @@ def charge_lines(code, charges):
     lines = []
     for n, values in enumerate(charge_points(charges)):
         lines += [f"alter {source} dc={value:.6g}" for (source, _, _), value in zip(charges.knobs, values)]
-        lines += ["op", f"write cq_{code}_{tag}_{n}_op.raw {nets}"]
+        lines += ["op", f"write cq_{code}_{tag}_{n}_op.raw {nets}", "destroy all"]
         for k, drive in enumerate(charges.drives):
             lines += [f"alter {drive} acmag=1", f"ac lin 1 {F0:.6g} {F0:.6g}",
-                      f"write cq_{code}_{tag}_{n}_{k}.raw {nets} {meters}", f"alter {drive} acmag=0"]
+                      f"write cq_{code}_{tag}_{n}_{k}.raw {nets} {meters}", "destroy all", f"alter {drive} acmag=0"]
     lines += [f"alter {source} dc=0" for source, _, _ in charges.knobs]
     return "\n".join(lines)
 
@@ -406,7 +406,7 @@ def ac_lines(code):
     for excitation in excitations() + noise_sources():
         drive = "vs acmag=1" if excitation == "in" else f"i.xdut.iinj{excitation.lower()} acmag=1"
         sweep = f"ac lin {count} {AC_STEP:.6g} {AC_STOP:.6g}" if excitation in excitations() else f"ac lin 1 {F0:.6g} {F0:.6g}"
-        lines += [f"alter {drive}", sweep, f"write ac_{code}_{excitation}.raw {saved}",
+        lines += [f"alter {drive}", sweep, f"write ac_{code}_{excitation}.raw {saved}", "destroy all",
                   f"alter {drive.replace('acmag=1', 'acmag=0')}"]
     return "\n".join(lines)
 
@@ -447,6 +447,8 @@ def simulate(run, code, top_text, noise=True):
     if len(nodes) < 20:
         raise rf.BenchError(f"the operating point of code {code} printed {len(nodes)} nodes")
     probes = " ".join(f"i(v.xdut.{probe(d)})" for d in DEVICES)
+    # every plot is destroyed once written: kept, a code's thousand analyses held 3.4 GB, and eight
+    # samples side by side ran out of memory
     control = [f"op\nprint {probes}", *(sweep_lines(code, d) for d in DEVICES), ac_lines(code),
                *(charge_lines(code, charges) for charges in CHARGES)]
     noise_control = f"noise v(rfout) vs lin 1 {F0:.6g} {F0:.6g}\nsetplot noise1\nwrite noise_{code}.raw"

@@ -408,6 +408,50 @@ netlist, and not kept.
   with its figure. Left: the DC and difference-frequency bias shift, which the harmonic iteration
   sets to zero at DC.
 
+## The fourth attempt: the fits missed charges and controls, not an order
+- Decomposition (`make im3-orders`, runs/im3_orders.csv, extracted, tt): each IM3 phasor, turned
+  by the output tones' phases, fitted over seven powers from -35 to -20 dBm as c3 A^3 + c5 A^5 +
+  c7 A^7. At code 10 the transistors' A^3 term alone gives 11.32 and 11.92 dBm (low and high
+  side), not the -30 dBm figure of 12.06: at -30 dBm the fifth order already lifts it. Their
+  fifth order is 0.51 and 0.73 of the third at -25 dBm, at -174 and 143 degrees to it. The model
+  as landed gave 12.34 and 12.05 dBm, and a fifth order of the right size 80 degrees off (95
+  and 69 degrees). Per code the transistors' c3 moved 1.3 to 1.4 times as far as the model's,
+  and at code 0 the model's A^3 term was 0.77 dB too small at the transistors' angle.
+- The tries, one change at a time (model_orders at codes 8 to 12 and seven powers, tt,
+  extracted; each against the model before it):
+  - The DC line: the transistors' own DC shift inside the window (runs/bias_drift.csv: M3's
+    vgs -114 uV, M1's -75 uV, mid -330 uV, the follower's vgs -425 uV) put into the fits moves
+    the cubic figure by 0.05 dB at code 10 and 0.12 dB at code 12. Dropped.
+  - M3's channel in vds (its drain at mid): DIBL, with vds near opposite vgs at RF, takes about
+    20 % off M3's net third order. Kept.
+  - The follower in vbs (its bulk at VSS, RFOUT swinging): code 0 from 4.77 to 3.90 dBm against
+    the transistors' 3.82. The DC sweep had folded the body effect into vgs along its own DC
+    line, where the cubic terms nearly cancel. Kept.
+  - The charges at d (the follower's gate in vgs and vbs, M2's drain in v(d)): a code-independent
+    c3 of about a quarter of code 10's. Kept.
+  - The charge at RFOUT (the follower's source junction): 40 dB below the residual. Dropped.
+  - M3's terminal charges: the gate charge had been fitted from two drives, gate and source, and
+    returned to the substrate. The source drive also moves vds, so the drain's coupling fell into
+    the fit (an imaginary residue of 88 fF in 571 fF), and the gate capacitance's rise over
+    +-60 mV read 126 fF where it is 54 fF. A drive in M3's drain (VPRM3D) reads vds apart (residue
+    under 0.4 fF), and the source's and the drain's charges get meters and elements of their
+    own: the channel's share of the gate charge leaves through S and mid, not the substrate.
+    With the two channel controls above, the A^3 term at codes 8 to 12 falls within 0.3 to 0.7 dB
+    and 4 to 11 degrees of the transistors'. Kept.
+  - M3 over its whole swing (+-97 mV at -25 dBm): its channel swept over +-120 mV to degree 8
+    and its charges over +-120 mV to degree 6, the terms to third order fitted over the middle
+    +-60 mV, which resolves them best. The fifth order's angle comes within 25 to 40 degrees.
+    Kept (M3's channel alone over its swing had moved the fifth order by 0.04).
+  - Network lines up to 3 f2 in the harmonic iteration: 0.02 dB. Dropped.
+  - M1's gate and source charges from three drives, the third a 0 V source in lna_main's mid pin
+    (M1's drain has no meter of its own, since mid is M2's source too). Kept.
+- Result: the model's figure is now the Volterra series summed at -25 dBm a tone, as two_tone
+  reads the transistors, with the cubic limit printed beside it. At code 10 it reads 12.74 dBm
+  against 14.33 (1.59 dB, the goal met; bench model_orders, extracted, before the sign-off run);
+  at codes 8 to 12, 8.41, 11.14, 12.74, 11.11 and 9.36 dBm against 7.92, 10.19, 14.33, 12.11 and
+  9.93. Fitted to degrees one above and below those kept, it reads 12.71 to 13.15 dBm.
+- Cost: a code's block simulations take about 46 s on one thread (they took about 8 s).
+
 ## Sizing figures of the blocks
 The reasons for the sizes, with the figures of the design runs that set them (schematic, first
 cuts, each block's own bench), as the netlists' comments held them before the style pass; the
