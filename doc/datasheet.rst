@@ -367,10 +367,10 @@ trim.search``) runs the model's block simulations at every code, the bias chain 
 the code whose M3 current is nearest 0.45 mA x (T / 300 K)^4; ``make trim`` writes the table.
 The target is calibrated on the recorded two-tone sweeps over every code (runs/trim_slopes.csv):
 it picks tt's best code and, at ss_cold and ff_hot, codes whose IM3 stays cubic. The model's own
-rule, its best IIP3 among the codes whose predicted slope over -30 to -20 dBm stays within
-3 +- 0.3, would pick the codes in the last column; it is printed, not tabled, because the
+rule, its best IIP3 at -25 dBm among the codes whose predicted slope over -30 to -20 dBm stays
+within 3 +- 0.3, would pick the codes in the last column; it is printed, not tabled, because the
 model's predicted slope does not follow the transistors' (design notes). The table's rows follow
-(``make trim`` of 2026-12-24, extracted).
+(``make trim`` of 2026-12-24, extracted, with the model of section 6).
 
 .. list-table::
    :header-rows: 1
@@ -384,18 +384,18 @@ model's predicted slope does not follow the transistors' (design notes). The tab
    * - tt
      - 10
      - 0.442
-     - 12.05
-     - 7
+     - 12.74
+     - 13
    * - ss_cold
      - 9
      - 0.171
-     - 3.06
-     - 15
+     - 3.32
+     - 11
    * - ff_hot
      - 10
      - 0.912
-     - 6.74
-     - 6
+     - 4.90
+     - 8
 
 trim/codes.csv (generated, with its generator named in its header) holds these and the six
 crossings; the slow gate feeds left every code as it was. ``make trim-check`` (runs/trim_check.csv,
@@ -414,25 +414,67 @@ feeds; its tt points near the optimum carry about +-1.5 dB from that circuit's -
 ============
 
 The model (``model/``) reads each device's current as a polynomial in its own controlling
-voltages from in-circuit DC sweeps (M1 in vgs, vds and vbs; M2 in vgs and vds; M3 in vgs and vbs;
-the follower in vgs), the gate charges of M1 and M3 from .ac on a grid of vgs and vbs, and every
-network function from .ac at the tone, difference and sum frequencies, all from the same netlist
-and mismatch draw. IIP3 comes from the Volterra series of "Linearization of a cascode low-noise
-amplifier by derivative superposition", section 5 (equations 11 and 12 worked on the circuit's
-own network); NF from each noise source's density through its network function. It is held to
-the transistors at code 0 first (4.77 against 3.82 dBm, 0.95 dB, goal at most 1 dB, met) and
-then at the tabled code (12.05 against 14.33 dBm, 2.28 dB, goal at most 2 dB, missed). The model
-is third order: it gives the small-signal limit, and agrees with the transistors' -30 dBm figure
-(12.06 dBm) to 0.01 dB, while the row's -25 dBm is their sweet spot (section 4). Three attempts
-to carry the fifth order into the model (design notes) did not close the gap; the goal stands in
-signoff/pending with its figure. Near the null the model is sensitive: weighting the sweep's axes
-twice moved its code-10 figure by 0.7 dB (design notes).
+voltages from in-circuit DC sweeps (M1 in vgs, vds and vbs; M2 in vgs and vds; M3 in vgs, vds
+and vbs over its whole two-tone swing; the follower in vgs and vbs), every terminal charge of M1
+and M3, the follower's gate charge and M2's drain charge from .ac on a grid of bias points, and
+every network function from .ac at the tone, difference and sum frequencies, all from the same
+netlist and mismatch draw. IIP3 comes from the Volterra series of "Linearization of a cascode
+low-noise amplifier by derivative superposition", section 5 (equations 11 and 12 worked on the
+circuit's own network), summed at -25 dBm a tone as the two-tone bench drives the transistors;
+NF from each noise source's density through its network function.
+
+The model is held to the transistors at code 0 first (3.54 against 3.82 dBm, 0.28 dB, goal at
+most 1 dB, met) and then at the tabled code (12.74 against 14.33 dBm, 1.59 dB, goal at most
+2 dB, met), both from the benches model and model_code0 and two_tone at tt (RUN_NOTE). Near the
+MDS null the third order is a small difference of large terms, and at -25 dBm the fifth order
+cancels part of it, so the agreement rests on each term's size and phase. ``make im3-orders``
+splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 12 and 0
+(runs/im3_orders.csv); the next table gives the worse side of each at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18
+
+   * - code
+     - transistors, -25 dBm (dBm)
+     - model, -25 dBm (dBm)
+     - transistors, A^3 term (dBm)
+     - model, cubic limit (dBm)
+   * - 0
+     - 3.82
+     - 3.54
+     - 4.04
+     - 3.56
+   * - 8
+     - 7.92
+     - 8.41
+     - 6.98
+     - 8.17
+   * - 9
+     - 10.19
+     - 11.14
+     - 8.96
+     - 10.42
+   * - 10
+     - 14.33
+     - 12.74
+     - 11.32
+     - 10.92
+   * - 11
+     - 12.11
+     - 11.11
+     - 10.94
+     - 9.72
+   * - 12
+     - 9.93
+     - 9.36
+     - 9.45
+     - 8.41
 
 .. image:: plots/model_vs_code.png
 
-*The model against the transistors over the codes at tt (python3 -m plots.datasheet, from
-runs/model_codes.csv, make trim of 2026-12-24, and runs/trim_slopes.csv, make trim-slopes before
-the slow gate feeds; both extracted).*
+*The model against the transistors at codes 8 to 12 at tt (python3 -m plots.datasheet, from
+runs/im3_orders.csv, make im3-orders, extracted).*
 
 The model's noise sources at tt, code 10, and their shares of the added noise are these (model
 bench in the sign-off run, nf_share_* figures): Lg's loss 35%, Ld's loss 19%, M3's channel 13%,

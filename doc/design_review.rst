@@ -51,8 +51,9 @@ what answers them follow.
      - M3's drive, span and order
      - high
      - M3r 46 fingers (7.07:1); code sweeps ``make trim-slopes`` (runs/trim_slopes.csv); the
-       model keeps M3's g2 and its fits span the real swing to the fifth order (M3 in vgs and vbs,
-       +-60 mV), ``model`` bench and ``make trim`` (runs/model_codes.csv)
+       model keeps M3's g2 and its fits span the real swing (M3 in vgs, vds and vbs over
+       +-120 mV, its terms to third order from the middle +-60 mV), ``model`` bench and
+       ``make trim`` (runs/model_codes.csv)
      - the DAC span passes tt's and ff_hot's optimum, not ss_cold's (IIP3 still rising at code 15);
        M3's fifth order found (DR-11); the model meets its 2 dB goal (DR-13) but not the slope
        (design notes: the model's predicted IM3 slope)
@@ -164,9 +165,11 @@ The third review read the plan as built by the first circuit; its findings follo
      - medium
      - the model held at code 0 first (rows model_iip3_code0 and iip3_code0, goal
        model_code0_error_db at most 1 dB), then at the tabled code (goal model_iip3_error_db)
-     - sign-off run, tt: code 0 4.77 dBm (model) against 3.82 (extracted), 0.95 dB, met; code 10
-       12.05 against 14.33 dBm, 2.28 dB, missed since the floor fell (R9): the transistors' -25 dBm
-       point is a sweet spot (R10); three attempts recorded (design notes), the goal pending
+     - sign-off run, tt: code 0 3.54 dBm (model) against 3.82 (extracted), 0.28 dB, met; code 10
+       12.74 against 14.33 dBm, 1.59 dB, met on the fourth attempt, after three that missed
+       once the floor fell (R9, R10): the model's series summed at -25 dBm, with M1's and M3's
+       terminal charges from three drives, M3 in vds over its whole swing, the follower in vbs
+       and the charges at d (design notes; ``make im3-orders``, runs/im3_orders.csv)
    * - DR-14
      - Extraction makes CI exceed 30 minutes
      - high

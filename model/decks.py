@@ -35,6 +35,7 @@ class Device:
     sweeps:   tuple      # (source, half range V or A, step): one to three nested
     degree:   int        # of the polynomial fitted over the whole sweep
     local:    tuple = () # (half range of the first control, degree): the fit of the terms to third order
+    powers:   tuple = () # (control, highest power) for a control swept over less than its swing
 
 
 # Each instance line of spice/rosds.spice gets DC sources in its gate and a 0 V probe in its
@@ -60,9 +61,10 @@ M1 = Device("M1", "mid", "s1_pr", (("vgs", "g1_sw", "s1_pr"), ("vds", "mid", "s1
 M2 = Device("M2", "d_pr", "mid", (("vgs", "cas_sw", "mid"), ("vds", "d_pr", "mid")),
             (("vswm1", 0.06, 0.01), ("vprm2", 0.15, 0.025)), 4)
 # M3's gate swings +-97 mV at -25 dBm a tone: the sweep spans it, and its terms to third order come
-# from the middle +-60 mV, which resolves them best
+# from the middle +-60 mV, which resolves them best. mid is swept over +-40 mV only (design notes),
+# so vds enters to its square: higher powers of it ran away over the swing.
 M3 = Device("M3", "mid3_pr", "sn_pr", (("vgs", "g3_sw", "sn_pr"), ("vds", "mid3_pr", "sn_pr"), ("vbs", "gnd", "sn_pr")),
-            (("vswm3", 0.12, 0.006), ("vprm3", 0.04, 0.01), ("vswm2", 0.06, 0.02)), 8, (0.06, 5))
+            (("vswm3", 0.12, 0.006), ("vprm3", 0.04, 0.01), ("vswm2", 0.04, 0.02)), 8, (0.06, 5), (("vds", 2),))
 MSF = Device("MSF", "vdd_pr", "rfout_n", (("vgs", "d_sw", "rfout_n"), ("vbs", "gnd", "rfout_n")),
              (("vswmsf", 0.12, 0.006), ("ioutmsf", 2.5e-3, 2.5e-4)), 5)
 DEVICES = (M1, M2, M3, MSF)
@@ -78,8 +80,9 @@ def element(source):
 
 
 # The model's own nets at AC: the source-side names (a 0 V source's two ends are one node).
-AC_NODE = {"gnd": "gnd", "g1_sw": "g1", "s1_pr": "s1", "d_pr": "d", "cas_sw": "cas", "g3_sw": "g3", "sn_pr": "sn", "mid3_pr": "mid", "mid1_pr": "mid",
-           "d_sw": "d", "vdd_pr": "vdd", "rfout_n": "rfout", "mid": "mid", "s1": "s1", "sn": "sn"}
+AC_NODE = {"gnd": "gnd", "g1_sw": "g1", "s1_pr": "s1", "d_pr": "d", "cas_sw": "cas", "g3_sw": "g3", "sn_pr": "sn",
+           "mid1_pr": "mid", "mid3_pr": "mid", "d_sw": "d", "vdd_pr": "vdd", "rfout_n": "rfout", "mid": "mid", "s1": "s1",
+           "sn": "sn"}
 
 
 def top_for_model(text):
@@ -154,7 +157,7 @@ def noise_sources():
 
 def excitations():
     """The source EMF, or 1 A into an element: a device's channel, or a terminal's charge."""
-    return ["in"] + [device.name for device in DEVICES] + [element.element for element in charge_terminals()]
+    return ["in"] + [device.name for device in DEVICES] + [terminal.element for terminal in charge_terminals()]
 
 
 def circuit(code, top_text):
@@ -218,11 +221,11 @@ def exponents(n_controls, degree):
             for combo in itertools.combinations_with_replacement(range(n_controls), order)]
 
 
-def fit_polynomial(x, current, degree, center=None):
+def fit_polynomial(x, current, degree, center=None, allowed=lambda term: True):
     """Least-squares polynomial of the current in the controls about center (by default the
     middle point)."""
     x = x - (x[len(x) // 2] if center is None else center)
-    terms = exponents(x.shape[1], degree)
+    terms = [term for term in exponents(x.shape[1], degree) if allowed(term)]
     basis = np.column_stack([np.ones(len(x))] + [np.prod(x[:, list(term)], axis=1) for term in terms])
     scale = np.max(np.abs(basis), axis=0)
     solution, *_ = np.linalg.lstsq(basis / scale, current, rcond=None)
@@ -259,12 +262,14 @@ def joined(local, wide):
 def fit_device(device, x, current, center):
     """The device's polynomial: one fit over the sweep, or with `local` the terms to third order
     fitted over the middle of the first control's range and the rest over the whole."""
-    wide = fit_polynomial(x, current, device.degree, center)
+    highest = {[name for name, _, _ in device.controls].index(name): power for name, power in device.powers}
+    allowed = lambda term: all(term.count(k) <= power for k, power in highest.items())
+    wide = fit_polynomial(x, current, device.degree, center, allowed)
     if not device.local:
         return wide
     half, degree = device.local
     middle = np.abs(x[:, 0] - center[0]) <= half + 1e-9
-    return joined(fit_polynomial(x[middle], current[middle], degree, center), wide)
+    return joined(fit_polynomial(x[middle], current[middle], degree, center, allowed), wide)
 
 
 # --- Terminal charges from .ac on a grid of bias points ---
@@ -320,7 +325,11 @@ def charge_terminals():
 
 
 def charge_points(charges):
-    return list(itertools.product(*(grid(knob) for knob in charges.knobs)))
+    """The grid with its last knob run forwards and backwards in turn, so that each operating
+    point starts one step from the last."""
+    inner = grid(charges.knobs[-1])
+    outer = list(itertools.product(*(grid(knob) for knob in charges.knobs[:-1])))
+    return [(*values, b) for n, values in enumerate(outer) for b in (inner if n % 2 == 0 else inner[::-1])]
 
 
 def charge_nets(charges):

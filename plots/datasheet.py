@@ -272,8 +272,8 @@ def model_vs_code(runs, out):
     fig, ax = plt.subplots(figsize=SIZE_IN)
     lines = (("transistors", 1, "o-", COLOURS["tt"], "transistors, -25 dBm (two_tone)"),
              ("transistors", 0, "o:", COLOURS["tt"], "transistors, A^3 term"),
-             ("model_cubic", 0, "s--", "#e67e22", "model, cubic Volterra (the model's figure)"),
-             ("model_series", 1, "s:", "#e67e22", "model, harmonic iteration at -25 dBm"))
+             ("model_series", 1, "s-", "#e67e22", "model, -25 dBm (the model bench's figure)"),
+             ("model_cubic", 0, "s:", "#e67e22", "model, cubic Volterra limit"))
     for source, column, style, colour, name in lines:
         ax.plot(codes, [found[(source, code)][column] for code in codes], style, ms=3, lw=1.1, color=colour, label=name)
     ax.axhline(IIP3_MIN, color="black", ls="--", lw=0.8)
@@ -281,7 +281,7 @@ def model_vs_code(runs, out):
     finish(fig, ax, "trim code", "IIP3 at tt, worse side (dBm)", legend_size=6.5)
     zero = [found[(source, 0)][column] for source, column, *_ in lines]
     save(fig, out / "model_vs_code.png", f"runs/{path.name} (make im3-orders, extracted; A^3 term fitted over -35 to -20 dBm)\n"
-         f"code 0: transistors {zero[0]:.2f} (A^3 {zero[1]:.2f}), model {zero[2]:.2f} (series {zero[3]:.2f}) dBm; "
+         f"code 0: transistors {zero[0]:.2f} (A^3 {zero[1]:.2f}), model {zero[2]:.2f} (cubic {zero[3]:.2f}) dBm; "
          f"limit {IIP3_MIN:g} dBm dashed")
 
 

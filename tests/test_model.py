@@ -79,8 +79,11 @@ def test_the_local_fit_gives_the_terms_to_third_order():
 
 def test_charge_grids_hold_the_operating_point_and_a_drive_a_control():
     for charges in decks.CHARGES:
-        assert (0.0,) * len(charges.knobs) in decks.charge_points(charges)
+        points = decks.charge_points(charges)
+        assert (0.0,) * len(charges.knobs) in points and len(set(points)) == len(points)
         assert len(charges.drives) == len(charges.controls)
+        steps = np.abs(np.diff(np.array(points), axis=0)).max(axis=1)
+        assert steps.max() <= max(step for _, _, step in charges.knobs) + 1e-12   # one step at a time
     assert [terminal.element for terminal in decks.M3Q.terminals] == ["M3g", "M3s", "M3d"]
 
 

@@ -125,10 +125,13 @@ curves (`make curves`), the bias nodes through a two-tone run before and after t
 `model/` is the Python model (numpy, scipy) that the specification asks for, run as the bench
 `model` (and `model_code0` at code 0). From in-circuit DC sweeps at the bench's corner and sample
 (the whole bias chain live, the drawn leaves extracted) it fits each signal-path device's current
-in its own controlling voltages, the gate charges of M1 and M3 from .ac on a grid, and every
-network function from .ac at the tone, difference and sum frequencies; IIP3 comes from the
-Volterra series of the MDS analysis (`model/volterra.py`, one function a term) and NF from
-per-device noise densities (`model/noise.py`), printed beside .noise's total. The datasheet,
+in its own controlling voltages (M3 over its whole swing), every terminal charge of M1 and M3, the
+follower's gate and M2's drain from .ac on a grid of bias points, and every network function
+from .ac at the tone, difference and sum frequencies. IIP3 comes from the Volterra series of the
+MDS analysis (`model/volterra.py`, one function a term), summed at -25 dBm a tone as two_tone
+reads the transistors (`model/harmonic.py`), with the cubic limit printed beside it; NF from
+per-device noise densities (`model/noise.py`), printed beside .noise's total. `make im3-orders`
+records both split into their A^3, A^5 and A^7 terms at codes 8 to 12 and 0. The datasheet,
 `doc/datasheet.rst`, gathers the figures, the trim, the model against the transistors, the
 curves (`make plots`) and the layout.
 

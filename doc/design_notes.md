@@ -450,7 +450,15 @@ netlist, and not kept.
   against 14.33 (1.59 dB, the goal met; bench model_orders, extracted, before the sign-off run);
   at codes 8 to 12, 8.41, 11.14, 12.74, 11.11 and 9.36 dBm against 7.92, 10.19, 14.33, 12.11 and
   9.93. Fitted to degrees one above and below those kept, it reads 12.71 to 13.15 dBm.
-- Cost: a code's block simulations take about 46 s on one thread (they took about 8 s).
+- Cost: a code's block simulations take about 23 s on one thread (they took about 8 s). Kept,
+  the thousand analyses' plots held 3.4 GB a code, and eight mismatch samples side by side ran
+  out of memory (ngspice killed at tt, sample 5): each plot is now destroyed once written.
+- At ss_cold_bcs, code 0 (M3 off), the first point of one of M3's sweeps with the cascode gate
+  60 mV up fell back to the transient operating point, and `make trim` left that crossing out.
+  The cascode gate's sweep for M3's vds now spans +-40 mV (mid swings about 20 mV a tone at
+  -25 dBm) with vds in M3's fit to its square (with higher powers the narrower sweep let the
+  series at -25 dBm run away to 8.85 dBm at code 10), and the charge grids run their last knob
+  forwards and backwards in turn, so that each operating point starts one step from the last.
 
 ## Sizing figures of the blocks
 The reasons for the sizes, with the figures of the design runs that set them (schematic, first

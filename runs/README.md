@@ -23,8 +23,16 @@ extraction (fingers folded, make extract).
   benches.curves`), tt, ss_cold, ff_hot at the tabled codes, extracted, 2026-12-24, with the slow gate feeds.
 - `model_codes.csv`: `make trim` (bench trim, `python3 -m trim.search --bench`), extracted,
   2026-12-24: the model at every code and corner (M1's and M3's currents and g1 to g3, the model's
-  IIP3 of both sides and its predicted IM3 slope), the model's side of the datasheet's model
-  against transistors plot. Remade with the slow gate feeds (the codes did not move).
+  IIP3 at -25 dBm of both sides and its predicted IM3 slope). Remade with the model's fourth
+  attempt (the codes did not move).
+- `im3_orders.csv`, `im3_orders_points.csv`, `im3_orders.log`: `make im3-orders` (benches
+  im3_orders and im3_orders_code0, `python3 -m benches.im3_orders`), extracted, 2026-12-24, at tt:
+  two tones at seven powers from -35 to -20 dBm at codes 8 to 12 and 0, each IM3 phasor turned by
+  the output tones' phases, the transistors' and the model's, fitted as A^3, A^5 and A^7 terms
+  (`im3_orders.csv`: the A^3 term's IIP3 and angle, the higher terms' share of it at -25 dBm,
+  and the IIP3 at -25 dBm; `model_cubic` is the cubic Volterra product). The model's side of
+  the datasheet's model against transistors plot, and the decomposition of the model's fourth
+  attempt (design notes).
 - `trim_check.csv`, `trim_check.log`: `make trim-check` (bench trim_check, `python3 -m trim.check
   --neighbours --slopes`), extracted, 2026-12-24, before the slow gate feeds: the tabled code and its neighbours at -30, -25
   and -20 dBm at tt and ss_cold. tt's code 10 is the best of 9 to 11 (the products within 10 dB of
