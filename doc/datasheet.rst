@@ -384,12 +384,12 @@ model's predicted slope does not follow the transistors' (design notes). The tab
    * - tt
      - 10
      - 0.442
-     - 12.74
-     - 13
+     - 12.82
+     - 12
    * - ss_cold
      - 9
      - 0.171
-     - 3.32
+     - 3.34
      - 11
    * - ff_hot
      - 10
@@ -423,8 +423,8 @@ low-noise amplifier by derivative superposition", section 5 (equations 11 and 12
 circuit's own network), summed at -25 dBm a tone as the two-tone bench drives the transistors;
 NF from each noise source's density through its network function.
 
-The model is held to the transistors at code 0 first (3.54 against 3.82 dBm, 0.28 dB, goal at
-most 1 dB, met) and then at the tabled code (12.74 against 14.33 dBm, 1.59 dB, goal at most
+The model is held to the transistors at code 0 first (3.53 against 3.82 dBm, 0.29 dB, goal at
+most 1 dB, met) and then at the tabled code (12.82 against 14.33 dBm, 1.51 dB, goal at most
 2 dB, met), both from the benches model and model_code0 and two_tone at tt (RUN_NOTE). Near the
 MDS null the third order is a small difference of large terms, and at -25 dBm the fifth order
 cancels part of it, so the agreement rests on each term's size and phase. ``make im3-orders``
@@ -442,24 +442,24 @@ splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 
      - model, cubic limit (dBm)
    * - 0
      - 3.82
-     - 3.54
+     - 3.53
      - 4.04
      - 3.56
    * - 8
      - 7.92
-     - 8.41
+     - 8.48
      - 6.98
      - 8.17
    * - 9
      - 10.19
-     - 11.14
+     - 11.26
      - 8.96
-     - 10.42
+     - 10.44
    * - 10
      - 14.33
-     - 12.74
+     - 12.82
      - 11.32
-     - 10.92
+     - 10.93
    * - 11
      - 12.11
      - 11.11
@@ -467,7 +467,7 @@ splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 
      - 9.72
    * - 12
      - 9.93
-     - 9.36
+     - 9.35
      - 9.45
      - 8.41
 

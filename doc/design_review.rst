@@ -165,8 +165,8 @@ The third review read the plan as built by the first circuit; its findings follo
      - medium
      - the model held at code 0 first (rows model_iip3_code0 and iip3_code0, goal
        model_code0_error_db at most 1 dB), then at the tabled code (goal model_iip3_error_db)
-     - sign-off run, tt: code 0 3.54 dBm (model) against 3.82 (extracted), 0.28 dB, met; code 10
-       12.74 against 14.33 dBm, 1.59 dB, met on the fourth attempt, after three that missed
+     - sign-off run, tt: code 0 3.53 dBm (model) against 3.82 (extracted), 0.29 dB, met; code 10
+       12.82 against 14.33 dBm, 1.51 dB, met on the fourth attempt, after three that missed
        once the floor fell (R9, R10): the model's series summed at -25 dBm, with M1's and M3's
        terminal charges from three drives, M3 in vds over its whole swing, the follower in vbs
        and the charges at d (design notes; ``make im3-orders``, runs/im3_orders.csv)

@@ -446,10 +446,12 @@ netlist, and not kept.
   - M1's gate and source charges from three drives, the third a 0 V source in lna_main's mid pin
     (M1's drain has no meter of its own, since mid is M2's source too). Kept.
 - Result: the model's figure is now the Volterra series summed at -25 dBm a tone, as two_tone
-  reads the transistors, with the cubic limit printed beside it. At code 10 it reads 12.74 dBm
-  against 14.33 (1.59 dB, the goal met; bench model_orders, extracted, before the sign-off run);
-  at codes 8 to 12, 8.41, 11.14, 12.74, 11.11 and 9.36 dBm against 7.92, 10.19, 14.33, 12.11 and
-  9.93. Fitted to degrees one above and below those kept, it reads 12.71 to 13.15 dBm.
+  reads the transistors, with the cubic limit printed beside it. At code 10 it reads 12.82 dBm
+  against 14.33 (1.51 dB, the goal met; `make im3-orders`, runs/im3_orders.csv, extracted); at
+  codes 8 to 12, 8.48, 11.26, 12.82, 11.11 and 9.35 dBm against 7.92, 10.19, 14.33, 12.11 and
+  9.93, and at code 0 3.53 against 3.82. Before the last change below (mid swept over +-60 mV,
+  vds to degree 8) it read 12.74 dBm, and fitted to degrees one above and below those kept
+  12.71 to 13.15 dBm.
 - Cost: a code's block simulations take about 23 s on one thread (they took about 8 s). Kept,
   the thousand analyses' plots held 3.4 GB a code, and eight mismatch samples side by side ran
   out of memory (ngspice killed at tt, sample 5): each plot is now destroyed once written.
