@@ -259,24 +259,24 @@ bypass row from its startup bench).
      - LSB
      - <= 0.5
      - extracted
-   * - model IIP3 at the tabled code
-     - 3.06
-     - 12.05
-     - 12.05
+   * - model IIP3 at the tabled code, -25 dBm a tone
+     - 3.34
+     - 12.82
+     - 12.82
      - dBm
      -
      - model
    * - model IIP3, 40 mismatch samples at ss_cold
-     - 2.25
+     - 2.55
      -
-     - 4.41
+     - 4.97
      - dBm
      - 90% >= -8
      - model
    * - model noise figure (.noise beside it)
-     - 2.33 (2.51)
-     - 2.60 (2.71)
-     - 2.80 (2.87)
+     - 2.39 (2.51)
+     - 2.63 (2.71)
+     - 2.83 (2.87)
      - dB
      -
      - model
@@ -425,7 +425,7 @@ NF from each noise source's density through its network function.
 
 The model is held to the transistors at code 0 first (3.53 against 3.82 dBm, 0.29 dB, goal at
 most 1 dB, met) and then at the tabled code (12.82 against 14.33 dBm, 1.51 dB, goal at most
-2 dB, met), both from the benches model and model_code0 and two_tone at tt (RUN_NOTE). Near the
+2 dB, met), both from the benches model and model_code0 and two_tone at tt (sign-off run of 2026-12-24, extracted). Near the
 MDS null the third order is a small difference of large terms, and at -25 dBm the fifth order
 cancels part of it, so the agreement rests on each term's size and phase. ``make im3-orders``
 splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 12 and 0
@@ -621,6 +621,5 @@ from each leaf's GDS).
 ===========
 
 signoff/pending lists what is not met or not built, with its figure and reason: im3_slope at tt
-(measured 4.85 dB/dB, out of reach by analysis and three recorded attempts), the model's goal
-at tt (2.28 dB against 2, three recorded attempts), the plan's 60% swing budget at -20 dBm, and
-the plan's kit-rule script (not built: signoff's drc runs those rules).
+(measured 4.85 dB/dB, out of reach by analysis and three recorded attempts), the plan's 60% swing
+budget at -20 dBm, and the plan's kit-rule script (not built: signoff's drc runs those rules).

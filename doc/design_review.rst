@@ -354,7 +354,8 @@ power-down mode and the last drawn leaves, and enter this table with them.
      - every KLayout run in the Makefile gets a TMPDIR of its own under build/tmp/, one a
        target; the centroid test's run gets the test's folder (design notes)
      - layout/dac4.py 48 times, eight at a time, twice: 4 and 1 failed with the shared folder,
-       none of 48 with a folder each; ``.ci/run`` green in two fresh clones (CI_RESULT)
+       none of 48 with a folder each; ``.ci/run`` green in two fresh clones with an empty HOME
+       (11 min 12 s on 8 cores, 111 tests, rosds SIGNOFF OPEN on its pending rows alone)
 
 7. Not built, and why
 =====================

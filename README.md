@@ -84,9 +84,9 @@ taken after trim (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10).
 | start-up, 20 us ramp | <= 5 us | 0 us (settled before VDD reached 95%) | all | met, extracted |
 | DAC DNL, 20 mismatch samples | <= 0.5 LSB | 0.043 LSB | tt | met, extracted |
 | stretch: IIP3 at typical | >= 2 dBm | 14.33 dBm | tt | met, extracted |
-| stretch: model IIP3 at typical (model_iip3_typ) | | 12.05 dBm | tt | printed, model |
-| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.25 to 4.41 dBm) | ss_cold | met, model |
-| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 2.28 dB (12.05 against 14.33 dBm) | tt | **missed**, pending (three recorded attempts) |
+| stretch: model IIP3 at typical, -25 dBm a tone (model_iip3_typ) | | 12.82 dBm (cubic limit 10.93) | tt | printed, model |
+| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.55 to 4.97 dBm) | ss_cold | met, model |
+| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 1.51 dB (12.82 against 14.33 dBm) | tt | met on the fourth attempt, model against extracted |
 | project: trim table current | = 1 | 1 | all | met, extracted |
 | project: gain delta, trimmed vs aux off | within 0.5 dB | 0.36 dB | tt | met, schematic |
 | project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 9.34 dBm (9.34 to 14.51) | tt | met, extracted |
@@ -95,9 +95,9 @@ taken after trim (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10).
 | project: function's supply current against the settled op | within 5% | -0.44% (-0.44 to +0.09) | ff_hot | met, extracted |
 | project: start-up reaches the conducting point | 0.9 to 1.1 | 1.00 | all | met, extracted |
 | project: start-up after a 200 ns ramp | <= 1 us | 0.22 us | ss_cold | met, extracted |
-| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.95 dB (4.77 against 3.82 dBm) | tt | met, model against extracted |
-| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.06 dBm (3.06 to 12.05) | ss_cold | met, model |
-| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.80 dB (2.33 to 2.80; .noise 2.51 to 2.87) | ff_hot | met, model |
+| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.29 dB (3.53 against 3.82 dBm) | tt | met, model against extracted |
+| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.34 dBm (3.34 to 12.82) | ss_cold | met, model |
+| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.83 dB (2.39 to 2.83; .noise 2.51 to 2.87) | ff_hot | met, model |
 
 Each drawn leaf is signed off in its own configuration (kind analog): zero DRC errors in the kit's
 deck (main and extra rules), an LVS match, and one row on the block alone, on its extraction at the
