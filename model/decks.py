@@ -259,17 +259,23 @@ def joined(local, wide):
             **{term: value for term, value in local.items() if len(term) <= 3}}
 
 
+def local_and_wide(fit, x, first, degree, local):
+    """fit(points, degree) over every point, or with `local` (half range of the first control
+    about `first`, degree) its terms to third order fitted over the middle alone."""
+    wide = fit(np.ones(len(x), bool), degree)
+    if not local:
+        return wide
+    half, local_degree = local
+    return joined(fit(np.abs(x[:, 0] - first) <= half + 1e-9, local_degree), wide)
+
+
 def fit_device(device, x, current, center):
     """The device's polynomial: one fit over the sweep, or with `local` the terms to third order
     fitted over the middle of the first control's range and the rest over the whole."""
     highest = {[name for name, _, _ in device.controls].index(name): power for name, power in device.powers}
     allowed = lambda term: all(term.count(k) <= power for k, power in highest.items())
-    wide = fit_polynomial(x, current, device.degree, center, allowed)
-    if not device.local:
-        return wide
-    half, degree = device.local
-    middle = np.abs(x[:, 0] - center[0]) <= half + 1e-9
-    return joined(fit_polynomial(x[middle], current[middle], degree, center, allowed), wide)
+    fit = lambda keep, degree: fit_polynomial(x[keep], current[keep], degree, center, allowed)
+    return local_and_wide(fit, x, center[0], device.degree, device.local)
 
 
 # --- Terminal charges from .ac on a grid of bias points ---
@@ -394,12 +400,8 @@ def read_charges(run, code, charges):
     polys = {}
     for element, found in gradients.items():
         found = np.array(found)
-        wide = fit_charge(x, found, charges.degree, allowed)
-        if charges.local:
-            half, degree = charges.local
-            middle = np.abs(x[:, 0]) <= half + 1e-9
-            wide = joined(fit_charge(x[middle], found[middle], degree, allowed), wide)
-        polys[element] = wide
+        fit = lambda keep, degree: fit_charge(x[keep], found[keep], degree, allowed)
+        polys[element] = local_and_wide(fit, x, 0.0, charges.degree, charges.local)
     return polys, np.array(gradients[charges.terminals[0].element])[origin][0]
 
 
@@ -426,7 +428,7 @@ class Block:
     code:    int
     current: dict = field(default_factory=dict)   # device -> DC current, A
     poly:    dict = field(default_factory=dict)   # element -> {monomial: coefficient}
-    cgate:   dict = field(default_factory=dict)   # device or node charge -> capacitance as driven, F
+    cgate:   dict = field(default_factory=dict)   # device -> its first charge's capacitance as driven, F
     ac:      dict = field(default_factory=dict)   # (excitation, net) -> {f: complex}
     impedance: dict = field(default_factory=dict) # passive -> impedance at F0, ohm
     nf_ngspice_db: float = float("nan")           # .noise of the same netlist
