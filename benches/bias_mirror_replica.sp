@@ -5,8 +5,12 @@ bias_mirror replica: MPR's current into the M1 replica over I_REF
 
 * --- Reference and cell ---
 IREF  vdd    iref   dc 20u
-XDUT  iref   vg1    vcas   idac   vdd    0      bias_mirror
+XDUT  iref   vg1    vcas   idac   pd     pdb    vdd    0      bias_mirror
 VDD   vdd    0      dc {vdd}
+
+* --- Running: pd low, pdb high, through 1 kohm ---
+RPD   0      pd     1k
+RPDB  vdd    pdb    1k
 
 * --- Loads as in rosds ---
 * vg1: Rb1, M1's gate

@@ -127,12 +127,13 @@ def trim_code(corner):
 
 
 # --- Device under test ---
-# VDD through 1 ohm and 1 nH, trim pins through 1 kohm from supply or ground,
-# RFOUT loaded by the mixer's 150 fF; RFIN is left for the bench's source
-def dut(code, supply="{vdd}", load=CLOAD):
+# VDD through 1 ohm and 1 nH, trim pins through 1 kohm from supply or ground, pd low
+# through 1 kohm unless a bench drives it, RFOUT loaded by the mixer's 150 fF; RFIN is left
+# for the bench's source
+def dut(code, supply="{vdd}", load=CLOAD, pd="0"):
     """rosds as the benches see it."""
     lines = [f"VSUP vsup 0 {supply}", "RSUP vsup vsup1 1", "LSUP vsup1 vdd 1n",
-             "XDUT rfin rfout t0 t1 t2 t3 vdd 0 rosds"]
+             "XDUT rfin rfout t0 t1 t2 t3 pd vdd 0 rosds", f"RPD {pd} pd 1k"]
     for bit in range(4):
         lines.append(f"RT{bit} {'vsup' if code >> bit & 1 else '0'} t{bit} 1k")
     if load:

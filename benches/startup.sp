@@ -11,9 +11,10 @@ Rsup  vs     vl     1
 Lsup  vl     vdd    1n
 
 * --- Blocks, ammeters in the iref and idac lines ---
-XREF  iref   itim   vdd    0      beta_ref
+XREF  iref   itim   pd     pdb    vdd    0      beta_ref
 Vir   iref   irefm  0
-XBIAS irefm  vg1    vcas   idacm  vdd  0  bias_mirror
+XBIAS irefm  vg1    vcas   idacm  pd     pdb    vdd    0      bias_mirror
+RPD   0      pd     1k
 Vid   idac   idacm  0
 
 * --- Loads as in rosds ---
@@ -22,7 +23,7 @@ XRB1  vg1    g1     0      rhigh        w=0.5u   l=85u
 XCG1  g1     0      cap_cmim            w=12u    l=12u
 XCB   g1     0      cap_cmim            w=81.6u  l=81.6u
 * itim: the gate feeds' bypass and its timer; M3's gate side held at VSS
-XBYP  g1     vg1    0      0      itim   vdd    0      feed_bypass
+XBYP  g1     vg1    0      0      itim   pd     vdd    0      feed_bypass
 * vcas: M2's gate MIM
 XCCAS vcas   0      cap_cmim            w=57.7u  l=57.7u
 * idac: dac4's reference unit, diode from VDD

@@ -8,13 +8,16 @@
 VSUP  vsup   0      pwl(0 0 200n {vdd})
 RSUP  vsup   vsup1  1
 LSUP  vsup1  vdd    1n
-XDUT  rfin rfout t0 t1 t2 t3 vdd 0 rosds
+XDUT  rfin rfout t0 t1 t2 t3 pd vdd 0 rosds
 
 * --- Trim pins at VDD: code 15, the most current of any code ---
 RT0   vsup   t0     1k
 RT1   vsup   t1     1k
 RT2   vsup   t2     1k
 RT3   vsup   t3     1k
+
+* --- Power-down low ---
+RPD   0      pd     1k
 
 * --- 50 ohm port, mixer's 150 fF ---
 RS    rfin   0      50

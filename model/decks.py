@@ -49,8 +49,8 @@ INSERTS = {
     "XAUX":  ((1, "g3_sw", "VSWM3 g3_sw g3 dc 0 ac 0"),          # XAUX g s d vb vss sr
               (2, "sn_pr", "VPRM3 sn_pr sn dc 0 ac 0"),
               (3, "mid3_pr", "VPRM3D mid3_pr mid dc 0 ac 0")),
-    "XBUF":  ((1, "d_sw",  "VSWMSF d_sw d dc 0 ac 0"),           # XBUF in out vdd vss
-              (3, "vdd_pr", "VPRMSF vdd vdd_pr dc 0")),
+    "XBUF":  ((1, "d_sw",  "VSWMSF d_sw d dc 0 ac 0"),           # XBUF in out pdb vdd vss
+              (4, "vdd_pr", "VPRMSF vdd vdd_pr dc 0")),
 }
 # The follower's source, its bulk at VSS and its sink all sit inside sf_buf, and a source in its
 # VSS pin moves bulk and sink together (as the gate would): a current into RFOUT moves its source

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * beta_ref.spice    constant-gm current reference with start-up
 * ----------------------------------------------------------------------------
-.subckt beta_ref iref itim vdd vss
+.subckt beta_ref iref itim pd pdb vdd vss
 
 * --- NMOS pair, 2 um x 2 um fingers ---
 * MA diode, through MCA and RC
@@ -29,10 +29,20 @@ XMPO iref pg vdd vdd sg13_lv_pmos w=64u l=4u ng=16
 XMPT itim pg vdd vdd sg13_lv_pmos w=4u  l=4u ng=1
 
 * --- Start-up ---
-* weak pull-up, 1.1 uA at tt
-XMSP x vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
+* weak pull-up, 1.1 uA at tt; its gate on pd, since alone it would draw 1.1 uA in power-down (DR-16)
+XMSP x pd  vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 * sense on MA's gate
 XMSS x  ng vss vss sg13_lv_nmos w=4u   l=2u   ng=1
 * pulls pg down until started
 XMSI pg x  vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* --- Power-down: pdb for the other blocks, the loop held off ---
+XIPP pdb pd  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XIPN pdb pd  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
+* x low: MSI off
+XPDX x   pd  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* PMOS mirror gate to VDD
+XPDP pg  pdb vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+* NMOS pair gate to VSS
+XPDN ng  pd  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
 .ends beta_ref

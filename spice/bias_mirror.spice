@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * bias_mirror.spice    M1 gate bias, M2 cascode bias, DAC current
 * ----------------------------------------------------------------------------
-.subckt bias_mirror iref vg1 vcas idac vdd vss
+.subckt bias_mirror iref vg1 vcas idac pd pdb vdd vss
 
 * --- Input: cascoded NMOS diode, 1 um x 2 um fingers ---
 * lifts iref 0.15 V above bn: cascode bias
@@ -44,4 +44,16 @@ XRS1  sr1 vss vss rppd w=8u l=3.3u b=0
 XM2C vcas vcas yc vss sg13_lv_nmos w=4u l=0.13u ng=2
 * sets mid: 112 uA x 3.6 kohm, near 0.4 V at tt
 XRY  yc vss vss rppd w=1u l=14u b=0
+
+* --- Power-down: every mirror gate to its off rail ---
+* a gate left to its diode falls as C n UT / t below threshold, and its copies draw microamps
+* for microseconds (DR-17)
+XPDI iref pd  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPDN bn   pd  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPDP pb   pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* dac4's unit node: its 16 units off
+XPDU idac pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* M1's and M2's gates to VSS; vg1 takes g1 and Cb through feed_bypass's pass gate
+XPDG vg1  pd  vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XPDC vcas pd  vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends bias_mirror

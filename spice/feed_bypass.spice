@@ -5,12 +5,14 @@
 * Rb3 with Cc + Cgs3): the tones' rectified gate charge and S's step then stay
 * outside the two-tone window (R9, DR-19). From power-up until the timer runs
 * out, switches across both feeds bring g1 and g3 to their bias in tens of ns.
-.subckt feed_bypass g1 vg1 g3 vaux itim vdd vss
+.subckt feed_bypass g1 vg1 g3 vaux itim pd vdd vss
 
 * --- Timer: beta_ref's itim (1/16 of I_REF) charges CT once the reference runs ---
 * 1.5 pF: opens 0.57 to 1.09 us after a 200 ns ramp (startup bench), vg1 within a few mV;
 * held at VDD after
 XCT  itim vss cap_cmim w=31.6u l=31.6u
+* emptied in power-down, so the switches close and the timer runs again from zero (R15)
+XRST itim pd  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * --- Two inverters: byp high, bypb low (switches closed) while itim is low ---
 * long L: itim rises at about 1 V/us, so the crossing current stays near 1 uA

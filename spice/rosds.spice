@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * rosds.spice    top level: LNA core, passives, bias chain, wire loads
 * ----------------------------------------------------------------------------
-.subckt rosds rfin rfout t0 t1 t2 t3 vdd vss
+.subckt rosds rfin rfout t0 t1 t2 t3 pd vdd vss
 
 * --- Input loop, resonant at 2.44 GHz ---
 * DC block, 10 pF
@@ -31,13 +31,13 @@ XAUX g3 sn mid vaux vss sn lna_aux
 XLD  vdd d ind_q8 l=2n
 XCT  d vdd cap_cmim w=33u l=33u
 XRLD d vdd vss rppd w=2u l=3.2u
-XBUF d rfout vdd vss sf_buf
+XBUF d rfout pdb vdd vss sf_buf
 
 * --- Bias chain ---
-XREF  iref itim vdd vss beta_ref
+XREF  iref itim pd pdb vdd vss beta_ref
 * the gate feeds' start-up bypass, closed until itim has charged its timer
-XBYP  g1 vg1 g3 vaux itim vdd vss feed_bypass
-XBIAS iref vg1 vcasb idac vdd vss bias_mirror
+XBYP  g1 vg1 g3 vaux itim pd vdd vss feed_bypass
+XBIAS iref vg1 vcasb idac pd pdb vdd vss bias_mirror
 * M2's gate filter, Ccas 5 pF
 XRCAS vcasb cas vss rppd w=0.5u l=7.5u
 XCCAS cas vss cap_cmim w=57.7u l=57.7u
