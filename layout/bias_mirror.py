@@ -20,10 +20,23 @@ NMOS_CASCODE = {       # above their lower devices, one for one
     "MNP":    "MCP",
     "MND":    "MCD",
 }
+#  switch    w, um    node
+PD_NMOS = {
+    "PDI":    1.0,     # iref to VSS
+    "PDN":    1.0,     # bn
+    "PDG":    4.0,     # vg1
+    "PDC":    2.0,     # vcas
+}
+PD_PMOS = {
+    "PDP":    2.0,     # pb to VDD
+    "PDU":    2.0,     # idac
+}
 #  finger           model           w        l
 P_FINGER      = ("sg13_lv_pmos",   4.0,     2.0)
 N_FINGER      = ("sg13_lv_nmos",   1.0,     2.0)
 M1_FINGER     = ("sg13_lv_nmos",   2.0,     0.13)     # lna_main's M1 finger
+N_SWITCH      = ("sg13_lv_nmos",   1.0,     0.13)     # w from PD_NMOS
+P_SWITCH      = ("sg13_lv_pmos",   2.0,     0.13)     # w from PD_PMOS
 P_ROWS        = 3                                     # PMOS mirror rows (3: least area)
 N_ROWS        = 2                                     # NMOS rows, lower and cascode each
 #  resistor      w        l
@@ -44,8 +57,11 @@ NETS = {
     "M2RC": ("mr",  "vg1",  "vcas"),  "M2RD": ("mr",  "vg1",  "vcas"),
     "M1RA": ("sr1", "mr",   "vg1"),   "M1RB": ("sr1", "mr",   "vg1"),
     "M2CA": ("yc",  "vcas", "vcas"),  "M2CB": ("yc",  "vcas", "vcas"),
+    "PDI":  ("vss", "iref", "pd"),    "PDN":  ("vss", "bn",   "pd"),
+    "PDG":  ("vss", "vg1",  "pd"),    "PDC":  ("vss", "vcas", "pd"),
+    "PDP":  ("vdd", "pb",   "pdb"),   "PDU":  ("vdd", "idac", "pdb"),
 }
-PORTS = ["iref", "vg1", "vcas", "idac", "vdd", "vss"]
+PORTS = ["iref", "vg1", "vcas", "idac", "pd", "pdb", "vdd", "vss"]
 
 # --- Drawing rules, um ---
 STRAP       = 0.16     # M1 on a source or drain
@@ -62,6 +78,11 @@ CH          = 7.00     # riser channel, each column end
 UGAP        = 0.40     # Activ space between fingers
 EDGE        = 1.00     # channel to first finger
 CGAP        = 3.00     # between columns
+SW_PITCH    = 1.40     # switch pitch
+NW_GAP      = 1.00     # NMOS switches to the PMOS ones
+NW_ENC      = 0.40     # NWell round the PMOS switches and their tie
+TIE_GAP     = 0.40     # PMOS switches to their tie
+TIE_W       = 1.00     # their ntap1, square (NBL.a)
 
 # --- Layout, layers and helpers ---
 ly = pya.Layout()
@@ -152,12 +173,13 @@ class Band:
 
 class Row:
     # gates down, sources and drains up
-    def __init__(self, units, finger, pitch=None):
+    def __init__(self, units, finger, pitch=None, widths=None):
         self.units = units
         self.model, self.w, self.l = finger
+        self.widths = widths or [self.w] * len(units)
         self.fpitch = self.l + 0.38                     # PCell strip pitch
         self.pitch = pitch or 0.3 + self.fpitch + UGAP
-        self.height = self.w + 0.56 + 0.18 + 0.6
+        self.height = max(self.widths) + 0.56 + 0.18 + 0.6
 
     def length(self):
         return self.pitch * len(self.units)
@@ -166,11 +188,11 @@ class Row:
         ya = y + 0.3 + 0.56                             # Activ bottom
         kind = "pmos" if "pmos" in self.model else "nmos"
         if kind == "pmos":                              # one pSD a row (pSD.b)
-            box("psd", x0 - 0.18, ya - 0.3, x0 + self.length() - UGAP + 0.18, ya + self.w + 0.3)
-        for i, (s, d, g) in enumerate(self.units):
+            box("psd", x0 - 0.18, ya - 0.3, x0 + self.length() - UGAP + 0.18,
+                ya + max(self.widths) + 0.3)
+        for i, ((s, d, g), w) in enumerate(zip(self.units, self.widths)):
             x = x0 + i * self.pitch
-            pcell(kind, x, ya, model=self.model, w="%gu" % self.w, ws="%gu" % self.w,
-                  l="%gu" % self.l, ng=1)
+            pcell(kind, x, ya, model=self.model, w="%gu" % w, ws="%gu" % w, l="%gu" % self.l, ng=1)
             for k, net in enumerate((s, d)):
                 xs = x + 0.15 + k * self.fpitch
                 yt = above.track[net]
@@ -217,6 +239,30 @@ class ResRow:
             x += l + 1.22 + 2.0
 
 
+class Switches:
+    # NMOS switches, then the PMOS ones in an NWell with their tie
+    def __init__(self):
+        self.n = Row([NETS[k] for k in PD_NMOS], N_SWITCH, SW_PITCH, list(PD_NMOS.values()))
+        self.p = Row([NETS[k] for k in PD_PMOS], P_SWITCH, SW_PITCH, list(PD_PMOS.values()))
+        self.height = max(self.n.height, self.p.height)
+
+    def length(self):
+        return self.n.length() + NW_GAP + self.p.length() + TIE_GAP + TIE_W
+
+    def place(self, x0, y, below, above):
+        self.n.place(x0, y, below, above)
+        xp = x0 + self.n.length() + NW_GAP
+        self.p.place(xp, y, below, above)
+        ya = y + 0.3 + 0.56
+        xt = xp + self.p.length() + TIE_GAP
+        pcell("ntap1", xt, ya, w="%gu" % TIE_W, l="%gu" % TIE_W)
+        xc, yt = xt + TIE_W / 2, above.track["vdd"]
+        box("m1", xc - STRAP / 2, ya + TIE_W / 2, xc + STRAP / 2, yt)
+        via1(xc, yt)
+        box("nwell", xp - NW_ENC, ya - NW_ENC, xt + TIE_W + NW_ENC,
+            ya + max(self.p.widths) + NW_ENC)
+
+
 # --- Units of each row ---
 def units(names, rail):
     return [NETS.get(n, (rail,) * 3) for n in ["D"] + names + ["D"]]
@@ -242,9 +288,9 @@ right_column = [Band(["vss"], tie="ptap"), Band(["vg1", "vcas", "vss"]),
                 ResRow([(R_S1[0], R_S1[1], "sr1", "vss"), (R_Y[0], R_Y[1], "yc", "vss")]),
                 Band(["sr1", "yc", "vss"]), Band(["vss"], tie="ptap"),
                 ResRow([(R_IN[0], R_IN[1], "iref", "bn")]), Band(["iref", "bn"]),
-                Band(["vss"], tie="ptap")]
+                Band(["vss"], tie="ptap"), Band(["pd", "pdb"]), Switches()]
 
-glob = Band(["vss", "iref", "bn", "pb", "vg1", "vcas", "idac", "vdd"], rail=GLOB_RAIL)
+glob = Band(["vss", "pd", "iref", "bn", "pb", "vg1", "vcas", "idac", "pdb", "vdd"], rail=GLOB_RAIL)
 
 pmos_column = [Band(["vdd"], tie="ntap")]
 for i, names in enumerate(p_rows):
@@ -258,25 +304,31 @@ def width(column):
     return max(item.length() for item in column if not isinstance(item, Band)) + 2 * (EDGE + CH)
 
 
-def place(column, x0, x1, y):
+def height(column):
+    return sum(item.height for item in column)
+
+
+def place(column, x0, x1, y, cap=None):
+    # cap: a band placed over the column, for a row at its top
     items = []
     for item in column:
         if isinstance(item, Band):
             item.place(x0, x1, y)
         items.append((item, y))
         y += item.height
+    stack = column + [cap]
     for k, (item, yi) in enumerate(items):
         if not isinstance(item, Band):
-            item.place(x0 + CH + EDGE, yi, column[k - 1], column[k + 1])
+            item.place(x0 + CH + EDGE, yi, stack[k - 1], stack[k + 1])
     return y
 
 
 w_n, w_r, w_p = width(nmos_column), width(right_column), width(pmos_column)
 w_all = max(w_p, w_n + CGAP + w_r)
-y_n = place(nmos_column, 0.0, w_n, 0.0)
-y_r = place(right_column, w_n + CGAP, w_all, 0.0)
-y_g = max(y_n, y_r)
+y_g = max(height(nmos_column), height(right_column))
 glob.place(0.0, w_all, y_g)
+place(nmos_column, 0.0, w_n, 0.0)
+place(right_column, w_n + CGAP, w_all, 0.0, cap=glob)
 y_nw = y_g + glob.height + 2.0
 y_top = place(pmos_column, 0.0, w_all, y_nw)
 box("nwell", -0.5, y_nw - 0.5, w_all + 0.5, y_top + 0.5)
