@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
 # function.py    gain of a -40 dBm tone from power-up (DR-9)
 # ----------------------------------------------------------------------------
-import math
-
 import numpy as np
 
-from measure import raw, spectrum, twotone
+from measure import raw, twotone
 from benches import rf
 
 # --- Power-up and tone ---
@@ -45,18 +43,12 @@ write function.raw v(rfout) i(vsup)
 """
     run.ngspice("function", run.deck("function from power-up", body), minutes=20)
     plot = raw.last_plot(run.dir / "function.raw", "Transient")
+    gain_db = rf.tone_gain_db(plot, stop, emf, PERIODS)
     time, out, idd = plot["time"], plot["v(rfout)"], plot["i(vsup)"]
-    if time[-1] < stop:
-        raise rf.BenchError(f"the run ended at {time[-1]:.6g} s, before {stop:.6g} s")
-    window = PERIODS * period
-    tone = spectrum.coherent(time, out, stop - window, stop, 20 * PERIODS * 8)
-    gain = abs(tone.amplitude(rf.F0)) / (emf / 2)
-    if not gain > 0:
-        raise rf.BenchError("no tone at RFOUT")
     # supply current and RFOUT's settling, the last 50 ns before the tone
     before = (time > TONE_S - 50e-9) & (time < TONE_S)
     drift = np.ptp(out[before])
-    gain_db, idd_ma = 20 * math.log10(gain), -1e3 * float(np.mean(idd[before]))
+    idd_ma = -1e3 * float(np.mean(idd[before]))
     rf.emit("gain_db", gain_db)
     rf.emit("idd_ma", idd_ma)
     rf.emit("gain_settled_db", gain_settled_db)

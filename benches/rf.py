@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import raw
+from measure import raw, spectrum
 
 # --- Files ---
 ROOT   = Path(__file__).resolve().parent.parent
@@ -141,6 +141,15 @@ def dut(code, supply="{vdd}", load=CLOAD, pd="0"):
     return "\n".join(lines)
 
 
+# A run that starts with the bias alone steps coarsely; from start, a sine across an isolated
+# 1 pF holds gear's step through the truncation error (20 GHz: near 2 ps at the header's
+# tolerances). A pulse's corners as breakpoints did not: ngspice stepped over them, 13 ps on
+# average.
+def pacer(start, hz=20e9):
+    """Three lines that keep the step fine from start on."""
+    return "\n".join([f"VPACE pace 0 sin(0 1 {hz:.6g} {start:.6g} 0 0)", "RPACE pace pace1 1", "CPACE pace1 0 1p"])
+
+
 # --- Figures ---
 def ports():
     """50 ohm ports for .sp: RFIN DC-coupled (Cb is inside rosds), RFOUT AC-coupled so the port
@@ -168,6 +177,20 @@ write {name}.raw v(rfout)
     if not gain > 0:
         raise BenchError(f"{name}: no signal at RFOUT")
     return 20 * math.log10(gain), [measured(log, probe) for probe in probes]
+
+
+# a -40 dBm tone's gain: RFOUT's tone over half the source EMF, a coherent DFT over the run's
+# last periods
+def tone_gain_db(plot, stop, emf, periods=20):
+    """The tone's gain in a transient that ran to stop."""
+    time, out = plot["time"], plot["v(rfout)"]
+    if time[-1] < stop:
+        raise BenchError(f"the run ended at {time[-1]:.6g} s, before {stop:.6g} s")
+    tone = spectrum.coherent(time, out, stop - periods / F0, stop, 20 * periods * 8)
+    gain = abs(tone.amplitude(F0)) / (emf / 2)
+    if not gain > 0:
+        raise BenchError("no tone at RFOUT")
+    return 20 * math.log10(gain)
 
 
 def measured(log, name):
