@@ -51,11 +51,8 @@ def probes(run):
 def offset_top():
     """The top cell with a DC source between each swept bias's feed and its net."""
     text = rf.TOP.read_text()
-    body = re.search(r"(?ims)^\.subckt\s+rosds\b.*?^\.ends\b[^\n]*", text)
-    if not body:
-        raise rf.BenchError("spice/rosds.spice holds no .subckt rosds")
     lines, found = [], set()
-    for line in body[0].split("\n"):
+    for line in rf.top_cell(text).split("\n"):
         words = line.split()
         for name, (instance, net, _) in OFFSETS.items():
             if len(words) > 2 and words[0].upper() == instance and words[1] == net:

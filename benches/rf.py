@@ -150,6 +150,14 @@ def pacer(start, hz=20e9):
     return "\n".join([f"VPACE pace 0 sin(0 1 {hz:.6g} {start:.6g} 0 0)", "RPACE pace pace1 1", "CPACE pace1 0 1p"])
 
 
+def top_cell(text):
+    """The .subckt rosds ... .ends block of a netlist's text."""
+    body = re.search(r"(?ims)^\.subckt\s+rosds\b.*?^\.ends\b[^\n]*", text)
+    if not body:
+        raise BenchError("spice/rosds.spice holds no .subckt rosds")
+    return body[0]
+
+
 # --- Figures ---
 def ports():
     """50 ohm ports for .sp: RFIN DC-coupled (Cb is inside rosds), RFOUT AC-coupled so the port

@@ -16,7 +16,9 @@ lna_aux, bias_mirror, dac4) are drawn from the kit's PCells; the lumped Q = 8 in
 MIMs, the rppd and rhigh resistors, the reference, the follower and the gate feeds' start-up
 bypass sit outside the drawn core. M1's and M3's gate feeds are 250 kohm, slow enough that the
 tones' rectified gate charge does not move the bias inside a two-tone window; feed_bypass closes
-switches across both from power-up until a timer on the reference current runs out.
+switches across both from power-up until a timer on the reference current runs out. A static
+pin, pd, puts the amplifier in power-down, where it draws well under 1 uA at tt, and it wakes
+within 2 us (section 6).
 
 The block diagram shows the signal path and the bias chain.
 
@@ -29,12 +31,14 @@ The block diagram shows the signal path and the bias chain.
                                   |       S ------ M3 650 um (drain on mid) -- L2 1.42 nH -- VSS
                                   g3: M3's gate, fed from vaux through Rb3 250 k, Cbt 2 pF vaux to S
   beta_ref (constant-gm, start-up) -> bias_mirror -> vg1 (Rb1 250 k), vcas, dac4 unit current -> vaux (M3r 46 um x2)
-  beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed 0.6 to 1.1 us after power-up
+  beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed 0.6 to 1.1 us after power-up or pd falling
+  pd -> beta_ref (start-up off, loop held off, pdb) -> bias_mirror (every mirror gate to its off rail,
+        vg1 and vcas to VSS), sf_buf (sink open), feed_bypass (timer reset, pass gates closed)
 
 2. Pins
 =======
 
-The top cell ``rosds`` has eight pins.
+The top cell ``rosds`` has nine pins.
 
 .. list-table::
    :header-rows: 1
@@ -53,6 +57,9 @@ The top cell ``rosds`` has eight pins.
    * - t0 to t3
      - static digital
      - trim code, LSB t0, each tied to VDD or VSS through 1 kohm or more; no clock
+   * - pd
+     - static digital
+     - power-down, active high, CMOS levels; high: every current path cut (section 6)
    * - vdd
      - supply
      - 1.08 to 1.32 V
@@ -76,19 +83,19 @@ The leaf cells' ports, in their order, are these.
      - g s d vb vss sr
      - yes, 3032 um2
    * - bias_mirror
-     - iref vg1 vcas idac vdd vss
-     - yes, 15614 um2
+     - iref vg1 vcas idac pd pdb vdd vss
+     - yes, 15819 um2
    * - dac4
      - t0 t1 t2 t3 iunit iout vdd vss
      - yes, 3941 um2 (common-centroid)
    * - beta_ref
-     - iref itim vdd vss
+     - iref itim pd pdb vdd vss
      - no
    * - sf_buf
-     - in out vdd vss
+     - in out pdb vdd vss
      - no
    * - feed_bypass
-     - g1 vg1 g3 vaux itim vdd vss
+     - g1 vg1 g3 vaux itim pd vdd vss
      - no
 
 3. Operating conditions
@@ -139,7 +146,7 @@ corners (tt; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C,
 and, for the small-signal rows, over -40, 27 and 85 C at each corner, after trim. "Extracted"
 means the four drawn leaves' extraction (Magic, capacitance only, fingers folded) inside the
 circuit, whose undrawn parts (beta_ref, sf_buf, feed_bypass, the top's passives) are schematic;
-"schematic" every leaf's schematic; "model" the Python model (section 6). Run: ``signoff run
+"schematic" every leaf's schematic; "model" the Python model (section 7). Run: ``signoff run
 signoff/rosds.toml`` of 2026-12-24 (benches model and model_code0 for the model rows; the
 bypass row from its startup bench).
 
@@ -155,16 +162,16 @@ bypass row from its startup bench).
      - limit
      - source
    * - voltage gain, half the source EMF to RFOUT, 2.44 GHz
-     - 13.26
-     - 14.29
-     - 14.29
+     - 13.28
+     - 14.30
+     - 14.30
      - dB
      - >= 12
      - extracted
    * - noise figure, 2.44 GHz (.noise)
      - 2.27
-     - 2.71
-     - 3.34
+     - 2.72
+     - 3.35
      - dB
      - <= 4.5
      - extracted
@@ -176,28 +183,28 @@ bypass row from its startup bench).
      - <= -8
      - extracted
    * - stability factor mu, 0.1 to 10 GHz (least)
-     - 1.39
-     - 1.59
+     - 1.40
+     - 1.61
      - 1.82
      -
      - > 1
      - extracted
    * - IIP3, tones 2.42 and 2.46 GHz at -25 dBm, worse side
-     - 3.31
-     - 14.33 (least of three powers 9.95)
-     - 14.33
+     - 3.33
+     - 14.15 (least of three powers 9.97)
+     - 14.15
      - dBm
      - >= -6
      - extracted
    * - IIP3, 8 mismatch samples at tt, tabled code
-     - 9.34
+     - 9.88
      -
-     - 14.51
+     - 14.13
      - dBm
      - >= -6
      - extracted
    * - two-tone floor after 10 ns, tabled code
-     - -115.4
+     - -115.8
      - -110.7
      - -107.4
      - dBc
@@ -205,28 +212,28 @@ bypass row from its startup bench).
      - extracted
    * - IM3 slope, -30 to -20 dBm (worst local)
      - 2.86
-     - 4.85
+     - 4.81
      - 3.24
      - dB/dB
      - 2.7 to 3.3
      - extracted; tt out of reach
    * - MDS benefit, IIP3 over aux gate grounded, tt
      -
-     - 7.07
+     - 7.04
      -
      - dB
      - >= 6
      - schematic
    * - supply current, tt (code 15, the most any code draws)
      -
-     - 11.91
+     - 11.80
      -
      - mA
      - <= 14
      - extracted
    * - gain of a -40 dBm tone from power-up
-     - 13.01
-     - 14.15
+     - 13.02
+     - 14.16
      - 14.21
      - dB
      - >= 12
@@ -239,8 +246,8 @@ bypass row from its startup bench).
      - +-0.5 / +-5
      - extracted
    * - reference start-up, 20 us ramp / 200 ns ramp
-     - 0 / 0.12
-     - 0 / 0.12
+     - 0 / 0.11
+     - 0 / 0.11
      - 0 / 0.22
      - us
      - <= 5 / <= 1
@@ -260,23 +267,23 @@ bypass row from its startup bench).
      - <= 0.5
      - extracted
    * - model IIP3 at the tabled code, -25 dBm a tone
-     - 3.34
-     - 12.82
-     - 12.82
+     - 3.37
+     - 12.65
+     - 12.65
      - dBm
      -
      - model
    * - model IIP3, 40 mismatch samples at ss_cold
-     - 2.55
+     - 2.71
      -
-     - 4.97
+     - 4.51
      - dBm
      - 90% >= -8
      - model
    * - model noise figure (.noise beside it)
      - 2.39 (2.51)
-     - 2.63 (2.71)
-     - 2.83 (2.87)
+     - 2.64 (2.72)
+     - 2.83 (2.88)
      - dB
      -
      - model
@@ -299,14 +306,14 @@ dominates. A system that sees stronger interferers should use the least figure.
      - -20
      - least
    * - IIP3 at tt, code 10 (dBm)
-     - 12.06
-     - 14.33
-     - 9.95
-     - 9.95
+     - 11.92
+     - 14.15
+     - 9.97
+     - 9.97
    * - floor of that run (dBc)
-     - -115.6
+     - -116.5
      - -110.7
-     - -102.5
+     - -102.4
      -
 
 A part trimmed once keeps its code as the temperature moves. At tt with code 10 kept (``make
@@ -323,11 +330,11 @@ iip3-temp``, runs/iip3_temp.log, extracted, -25 dBm):
      - 55
      - 85
    * - IIP3 at code 10 (dBm)
-     - 6.55
-     - 9.64
-     - 14.33
-     - 10.80
-     - 7.76
+     - 6.54
+     - 9.58
+     - 14.15
+     - 10.77
+     - 7.73
 
 Every figure stays above -6 dBm, but the MDS peak is narrow in temperature as it is in the code.
 A user who needs the peak sets the code from the table's rule at the die temperature (section
@@ -346,17 +353,17 @@ The benefit of the auxiliary path at each corner, code 0 (vaux at VSS) beside th
      - ss_cold
      - ff_hot
    * - IIP3 at code 0 (dBm)
-     - 3.82
+     - 3.84
      - 0.62
-     - 5.27
+     - 5.32
    * - IIP3 at the tabled code (dBm)
-     - 14.33
-     - 3.31
-     - 5.30
+     - 14.15
+     - 3.33
+     - 5.34
 
 The benefit is large at tt, where the tabled code sits at the MDS optimum, and small at the
 corners whose codes keep IM3 cubic (im3_slope at ss_cold and ff_hot). At tt the slope is
-measured, 4.85 dB/dB, and stands out of reach (review table, DR-11 and R12). The MDS benefit row
+measured, 4.81 dB/dB, and stands out of reach (review table, DR-11 and R12). The MDS benefit row
 is judged by the sign-off on the schematic, as the specification sets it.
 
 5. The trim
@@ -370,7 +377,7 @@ it picks tt's best code and, at ss_cold and ff_hot, codes whose IM3 stays cubic.
 rule, its best IIP3 at -25 dBm among the codes whose predicted slope over -30 to -20 dBm stays
 within 3 +- 0.3, would pick the codes in the last column; it is printed, not tabled, because the
 model's predicted slope does not follow the transistors' (design notes). The table's rows follow
-(``make trim`` of 2026-12-24, extracted, with the model of section 6).
+(``make trim`` of 2026-12-24, extracted, with the model of section 7).
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +417,122 @@ the same earlier circuit:
 plots.datasheet, from runs/trim_slopes.csv, make trim-slopes, recorded before the slow gate
 feeds; its tt points near the optimum carry about +-1.5 dB from that circuit's -86 dBc floor).*
 
-6. The model
+6. Power-down
+=============
+
+pd high puts rosds in power-down. beta_ref turns its start-up off as a whole, pull-up included,
+holds its loop off and makes pdb with an inverter of its own. bias_mirror drives every mirror
+gate to its off rail (pb and dac4's unit node to VDD, the input's gates to VSS) and pulls vg1 and
+vcas to VSS. feed_bypass discharges its timer MIM, so its pass gates close and g1 and g3 follow
+vg1 and vaux down. sf_buf opens its sink with a 120 um NMOS switch gated by pdb, whose 6 ohm
+(15 mV at ss_cold) sit inside the follower's room. When pd falls the reference restarts, the timer
+runs from zero and the bypass opens again 0.6 to 1.1 us later, as after power-up.
+
+The wake-up time runs from pd's fall until M1's and M3's currents, g1, g3 and cas all stay
+within their bounds. Each bound is the change that small_signal's .ac maps to 0.5 dB of gain;
+for M3's current and g3 it is also the change that keeps the two-tone IIP3 within 1 dB at the
+tabled code. That band comes from tt's tabled code and its neighbours (``make iip3-band``,
+runs/iip3_band.csv, extracted): codes 9, 10 and 11 read 10.16, 14.15 and 12.08 dBm at 0.401,
+0.442 and 0.482 mA, so M3 may sit 1.6% below and 3.9% above its settled current. The bounds at
+tt follow (power_down bench, sign-off run of 2026-12-24, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16
+
+   * - quantity
+     - settled
+     - low bound
+     - high bound
+   * - M1's current
+     - 7.03 mA
+     - -2.66 mA
+     - +6.52 mA
+   * - M3's current
+     - 0.442 mA
+     - -7.1 uA
+     - +17.3 uA
+   * - g1
+     - 0.760 V
+     - -77.6 mV
+     - +160 mV (sweep's end)
+   * - g3
+     - 0.409 V
+     - -0.69 mV
+     - +1.62 mV
+   * - cas
+     - 1.060 V
+     - -127 mV
+     - +200 mV (sweep's end)
+
+M3's current and g3 set the wake-up at every corner. The figures in power-down and after it
+follow (sign-off run of 2026-12-24, extracted; tone-free transients at a 2 ns step, which a 1 ns
+step moved by under 1 ns on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 8 12
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+     - limit
+   * - supply current 2 us after pd rises from the running state
+     - 0.019
+     - 0.006
+     - 0.68
+     - uA
+     - <= 1 (tt), <= 10
+   * - wake-up, pd high for 2.2 us from the running state
+     - 0.54
+     - 0.90
+     - 1.30
+     - us
+     - <= 2
+   * - wake-up, 20 us ramp with pd high until VDD reaches 95%
+     - 0.77
+     - 0.91
+     - 0.95
+     - us
+     - <= 2
+   * - gain of a -40 dBm tone 2 us after pd falls, from power-up
+     - 14.30
+     -
+     -
+     - dB
+     - >= 12
+
+The last row runs the whole cycle, a 200 ns supply ramp, pd high from 2 to 3 us and the tone from
+5 us; the settled circuit's .ac reads 14.30 dB as well. Two tones at -25 dBm from 2 us after pd
+falls (``make wake-tones``, runs/wake_tones.log, tt, extracted) read 14.12 dBm against the settled
+circuit's 14.15 dBm.
+
+Power-up sequence
+-----------------
+
+pd must be held high until VDD is within its range, and again after any dip below 1.08 V, as an
+SoC's power-on reset gives. The timer then starts with a full supply, and the bias reaches its
+bounds within the wake-up times above. Without the sequence the bypass opens partway up the
+ramp, while vg1 still follows VDD, and the gate feeds then settle through Rb1 and Rb3 on their
+own. With pd low throughout a 20 us ramp (``make power-up``, runs/ramp_pd_low.log, extracted)
+the bias reaches its bounds this long after VDD reaches 95%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - corner
+     - tt
+     - ss_cold
+     - ff_hot
+   * - time to the bounds, pd low through the ramp (us)
+     - 9.4
+     - 23.4
+     - 1.2
+
+7. The model
 ============
 
 The model (``model/``) reads each device's current as a polynomial in its own controlling
@@ -423,9 +545,11 @@ low-noise amplifier by derivative superposition", section 5 (equations 11 and 12
 circuit's own network), summed at -25 dBm a tone as the two-tone bench drives the transistors;
 NF from each noise source's density through its network function.
 
-The model is held to the transistors at code 0 first (3.53 against 3.82 dBm, 0.29 dB, goal at
-most 1 dB, met) and then at the tabled code (12.82 against 14.33 dBm, 1.51 dB, goal at most
-2 dB, met), both from the benches model and model_code0 and two_tone at tt (sign-off run of 2026-12-24, extracted). Near the
+The model is held to the transistors at code 0 first (3.54 against 3.84 dBm, 0.29 dB, goal at
+most 1 dB, met) and then at the tabled code (12.65 against 14.15 dBm, 1.49 dB, goal at most
+2 dB, met), both from the benches model and model_code0 and two_tone at tt (sign-off run of
+2026-12-24, extracted). The table below is the earlier record of ``make im3-orders``, taken
+before the power-down devices, when code 10 read 14.33 dBm and the model 12.82. Near the
 MDS null the third order is a small difference of large terms, and at -25 dBm the fifth order
 cancels part of it, so the agreement rests on each term's size and phase. ``make im3-orders``
 splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 12 and 0
@@ -477,16 +601,17 @@ splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 
 runs/im3_orders.csv, make im3-orders, extracted).*
 
 The model's noise sources at tt, code 10, and their shares of the added noise are these (model
-bench in the sign-off run, nf_share_* figures): Lg's loss 35%, Ld's loss 19%, M3's channel 13%,
-Rld 10%, M2's channel 9%, M1's channel 6%, L1 3%, the follower 2%, L2 2%, the sink 0.6%, M1's
-induced gate noise 0.4%, Rb1 0.2% and Rb3 0.1% (4% and 2% at 10 and 20 kohm).
+bench in the sign-off run, nf_share_* figures): Lg's loss 34%, Ld's loss 18%, M3's channel 13%,
+Rld 10%, M2's channel 9%, M1's channel 6%, the follower 4%, L1 3%, L2 2%, the sink 0.6%, Rb1
+0.2%, M1's induced gate noise 0.1% and Rb3 0.1% (Rb1 and Rb3 4% and 2% at 10 and 20 kohm).
 
-7. Supply current over the crossings
+8. Supply current over the crossings
 ====================================
 
 The supply current is bounded at tt; the crossings (``make crossings``, runs/crossings.csv,
-extracted, recorded before the slow gate feeds, which draw no static current: the sign-off's
-supply row reads 11.91 mA before and after) print it at the corners' mixed ends.
+extracted, recorded before the slow gate feeds and the power-down devices; the sign-off's supply
+row read 11.91 mA before and after the feeds, and reads 11.80 mA with sf_buf's sink switch, whose
+6 ohm lowers the follower's current) print it at the corners' mixed ends.
 
 .. list-table::
    :header-rows: 1
@@ -514,14 +639,14 @@ supply row reads 11.91 mA before and after) print it at the corners' mixed ends.
      - tt, inductors' DC loss whole
      - 10.81
 
-8. Figure of merit
+9. Figure of merit
 ==================
 
 Equation 13 of "Linearization of a cascode low-noise amplifier by derivative superposition"
 (section 6), FOM = 10 log(f[GHz] G IIP3[mW] / ((F - 1) P_DC[mW])), with G the gain as a voltage
 ratio (10^(dB/20)), the reading that reproduces five of the paper's seven printed figures within
 0.1 dB (its own row and [12] come out 0.9 dB higher than printed). rosds's gain is the voltage
-gain from half the EMF into 150 fF, not S21; its power is 1.2 V x 11.91 mA (sign-off run). The
+gain from half the EMF into 150 fF, not S21; its power is 1.2 V x 11.80 mA (sign-off run). The
 table sets rosds beside the paper's rows.
 
 .. list-table::
@@ -539,27 +664,27 @@ table sets rosds beside the paper's rows.
    * - rosds, tt (extracted)
      - 0.13
      - 2.44
-     - 14.29
-     - 2.71
+     - 14.30
+     - 2.72
+     - 14.2
+     - 14.15
      - 14.3
-     - 14.33
-     - 14.4
    * - rosds, tt, least of three powers
      - 0.13
      - 2.44
-     - 14.29
-     - 2.71
-     - 14.3
-     - 9.95
-     - 10.0
+     - 14.30
+     - 2.72
+     - 14.2
+     - 9.97
+     - 10.1
    * - rosds, worst IIP3 (ss_cold)
      - 0.13
      - 2.44
-     - 14.29
-     - 2.71
-     - 14.3
-     - 3.31
-     - 3.4
+     - 14.30
+     - 2.72
+     - 14.2
+     - 3.33
+     - 3.5
    * - the paper's design
      - 0.18
      - 2.5
@@ -587,8 +712,8 @@ table sets rosds beside the paper's rows.
 
 The last two rosds rows keep tt's gain, noise figure and power.
 
-9. Curves
-=========
+10. Curves
+==========
 
 S11, gain and NF against frequency at the three corners:
 
@@ -605,7 +730,7 @@ IM3 against tone power at each corner, with the slope-1 and slope-3 lines:
 (python3 -m plots.datasheet, from runs/curves_im3_CORNER.csv, make curves of 2026-12-24,
 extracted).*
 
-10. Layout
+11. Layout
 ==========
 
 The four drawn leaves, each signed off on its own (zero DRC errors in the kit's deck, an LVS
@@ -617,9 +742,9 @@ from each leaf's GDS).
 .. image:: plots/bias_mirror_layout.png
 .. image:: plots/dac4_layout.png
 
-11. Not met
+12. Not met
 ===========
 
 signoff/pending lists what is not met or not built, with its figure and reason: im3_slope at tt
-(measured 4.85 dB/dB, out of reach by analysis and three recorded attempts), the plan's 60% swing
+(measured 4.81 dB/dB, out of reach by analysis and three recorded attempts), the plan's 60% swing
 budget at -20 dBm, and the plan's kit-rule script (not built: signoff's drc runs those rules).

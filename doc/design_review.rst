@@ -6,9 +6,9 @@ rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed six times: the plan 
 (first and second reviews), the plan as built by the first circuit (third review, DR-11 to
 DR-15), the first circuit's runs (R1 to R7), the drawn core and model with the plan's new parts
 (fourth review, R8 to R13 and DR-16 to DR-20), and the slow feeds as built (fifth review, R14
-to R18 and DR-21). Each finding below carries its failing case,
-its severity, the fix or the reason for none, and the test or run that answers it with its
-result. "Sign-off run" is ``signoff run signoff/rosds.toml`` of 2026-12-24 on this tree (README's
+to R18 and DR-21). Section 7 gathers the findings that the power-down mode answers. Each finding
+below carries its failing case, its severity, the fix or the reason for none, and the test or
+run that answers it with its result. "Sign-off run" is ``signoff run signoff/rosds.toml`` of 2026-12-24 on this tree (README's
 table); its RF rows are read on the drawn leaves' extraction (fingers folded), mds_benefit on the
 schematic. Severity: *high* breaks a binding row, *medium* a project row or a record, *low* a
 document or a margin.
@@ -73,13 +73,13 @@ what answers them follow.
      - Grounding M3's gate detunes the input
      - high
      - ``mds_benefit`` at code 0 (vaux at VSS, Cc and M3 kept); project row mds_gain_delta
-     - sign-off run: mds_benefit 7.07 dB and mds_gain_delta 0.36 dB, met (schematic, R8)
+     - sign-off run: mds_benefit 7.04 dB and mds_gain_delta 0.36 dB, met (schematic, R8)
    * - DR-8
      - Yield samples miss the bias-chain mismatch
      - medium
      - the ``model`` bench takes its g's in each sample's own whole bias chain (M3r, the DAC's
        units, the reference) at the corner's tabled code; row iip3_yield, 40 samples at ss_cold
-     - sign-off run: the samples' model IIP3 differ, 2.45 to 3.98 dBm (sigma 0.40), all above
+     - sign-off run: the samples' model IIP3 differ, 2.71 to 4.51 dBm (sigma 0.47), all above
        -8 dBm (yield 1.0, model); the recorded run with a smaller replica is not made (a half replica can't be
        drawn, design notes)
    * - DR-9
@@ -165,8 +165,8 @@ The third review read the plan as built by the first circuit; its findings follo
      - medium
      - the model held at code 0 first (rows model_iip3_code0 and iip3_code0, goal
        model_code0_error_db at most 1 dB), then at the tabled code (goal model_iip3_error_db)
-     - sign-off run, tt: code 0 3.53 dBm (model) against 3.82 (extracted), 0.29 dB, met; code 10
-       12.82 against 14.33 dBm, 1.51 dB, met on the fourth attempt, after three that missed
+     - sign-off run, tt: code 0 3.54 dBm (model) against 3.84 (extracted), 0.29 dB, met; code 10
+       12.65 against 14.15 dBm, 1.49 dB, met on the fourth attempt, after three that missed
        once the floor fell (R9, R10): the model's series summed at -25 dBm, with M1's and M3's
        terminal charges from three drives, M3 in vds over its whole swing, the follower in vbs
        and the charges at d (design notes; ``make im3-orders``, runs/im3_orders.csv)
@@ -223,7 +223,7 @@ A review of the first circuit measured seven points; each is answered below.
      - high
      - as DR-11 and DR-12; ``im3_sweep`` now prints each power's floor and fails, naming the
        product, when one stands less than 10 dB above it (measure test)
-     - ss_cold and ff_hot cubic; tt measured at 4.85 dB/dB, out of reach (im3_slope_tt, R12)
+     - ss_cold and ff_hot cubic; tt measured at 4.81 dB/dB, out of reach (im3_slope_tt, R12)
    * - R2
      - sf_buf's sink knee 0.16 to 0.27 V, not 0.1 V
      - medium
@@ -260,8 +260,8 @@ A review of the first circuit measured seven points; each is answered below.
 ==============================================================
 
 The fourth review measured six points on a fresh clone of the landed tree and read the plan's new
-parts; R8 to R13 and DR-19 are answered here. DR-16 to DR-18 and DR-20 belong to the power-down
-mode and enter this table with it.
+parts; R8 to R13 and DR-19 are answered here, DR-16 to DR-18 and DR-20 with the power-down
+mode in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ mode and enter this table with it.
      - medium
      - the bench lists no cell and includes $SIGNOFF_HEADER and the leaves' schematics itself,
        saying why; test tests/test_bench_device.py (a schematic run needs no netlist)
-     - sign-off run: both rows judged by signoff and met, 7.07 dB and 0.36 dB (schematic); the
+     - sign-off run: both rows judged by signoff and met, 7.04 dB and 0.36 dB (schematic); the
        'tool:' rows left signoff/pending; README, datasheet and design notes corrected
    * - R9
      - The two-tone floor at the tabled code is a bias drift (tt, code 10: -86 dBc after 10 ns)
@@ -288,16 +288,16 @@ mode and enter this table with it.
        inductor-DC crossings tell the two apart); fix on the first attempt, both gate feeds
        250 kohm with feed_bypass closing them at power-up; project row iip3_floor_settled (at
        most -100 dBc at every corner)
-     - runs/bias_drift_before.csv and runs/bias_drift.csv (extracted); sign-off run: floor -115.4
+     - runs/bias_drift_before.csv and runs/bias_drift.csv (extracted); sign-off run: floor -115.8
        to -107.4 dBc, row met; im3_sweep prints tt's slope with every product 10 dB above its
-       floor; NF 3.34 dB worst (3.36 before), mds_benefit 7.07 dB
+       floor; NF 3.35 dB worst (3.36 before the slow feeds), mds_benefit 7.04 dB
    * - R10
      - tt's IIP3 is a sweet-spot figure (-25 dBm reads highest)
      - medium
      - im3_sweep prints each power's IIP3 and the least of the three (iip3_least_dbm); the
        datasheet's table gives tt's three figures, the temperature record (``make iip3-temp``)
        and code 0 beside the tabled code at each corner
-     - sign-off run: 12.06, 14.33 and 9.95 dBm at -30, -25 and -20 dBm at tt (least 9.95);
+     - sign-off run: 11.92, 14.15 and 9.97 dBm at -30, -25 and -20 dBm at tt (least 9.97);
        runs/iip3_temp.log, runs/iip3_code0.log (extracted)
    * - R11
      - The kit-rule script is built nowhere and listed nowhere
@@ -334,8 +334,8 @@ mode and enter this table with it.
 ===============================================
 
 The fifth review measured five points on a fresh clone of the landed tree (R14 to R18) and read
-the plan's power-down part (DR-21). R14 is answered here; R15 to R18 and DR-21 belong to the
-power-down mode and the last drawn leaves, and enter this table with them.
+the plan's power-down part (DR-21). R14 is answered here, R15, R16, R18 and DR-21 with the
+power-down mode in section 7; R17 belongs to the last drawn leaves and enters this table with them.
 
 .. list-table::
    :header-rows: 1
@@ -357,7 +357,87 @@ power-down mode and the last drawn leaves, and enter this table with them.
        none of 48 with a folder each; ``.ci/run`` green in two fresh clones with an empty HOME
        (11 min 12 s on 8 cores, 111 tests, rosds SIGNOFF OPEN on its pending rows alone)
 
-7. Not built, and why
+7. The power-down mode (DR-16 to DR-18, DR-20, DR-21, R15, R16, R18)
+=====================================================================
+
+The power-down mode answers the fourth review's DR-16 to DR-18 and DR-20 and the fifth review's
+R15, R16, R18 and DR-21. Its rows are pd_idd (at most 1 uA at tt), pd_idd_leakage (at most
+10 uA at every corner), wake_up (at most 2 us at every corner) and pd_cycle (at least 12 dB at
+tt); the planted fault sf_buf_switch_on_pd is caught by pd_idd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - 
+     - finding and failing case
+     - severity
+     - fix; test or run
+     - result
+   * - DR-16
+     - The start-up's weak pull-up alone breaks a 1 uA power-down row (MSP 1.1 uA at tt)
+     - high
+     - MSP's gate on pd, x held low by an NMOS on pd, pg to VDD and ng to VSS (beta_ref);
+       rows pd_idd and pd_idd_leakage
+     - sign-off run: 0.019 uA at tt, 0.006 uA at ss_cold, 0.68 uA at ff_hot, met
+   * - DR-17
+     - The mirrors run on for microseconds on their own gates' charge (about 1.5 uA at 2 us)
+     - high
+     - bias_mirror takes pd and pdb: iref's node and bn to VSS, pb and dac4's unit node to VDD,
+       vg1 and vcas to VSS; the power_down bench enters power-down from the running state and
+       reads the supply current 2 us later; bias_mirror's layout redrawn with the six switches
+     - sign-off run: pd_idd met (above); ``signoff run signoff/bias_mirror.toml``: DRC clean,
+       LVS matched, replica_ratio 10.67 to 11.51
+   * - DR-18
+     - A drain switch gated by pdb starves the follower (triode at ss_cold)
+     - high
+     - the switch is a 120 um NMOS in the sink, gated by pdb; its drop is inside RFOUT's room,
+       which im3_sweep reads with the switch in; fault sf_buf_switch_on_pd (gated by pd) caught
+       by pd_idd
+     - 6 ohm, 15 mV at ss_cold (operating point, extracted leaves); every RF row met in the
+       sign-off run; with the patch the power_down bench reads 3.75 mA in power-down at tt
+       (signoff sim), and the sign-off run's faults check catches it (3 of 3)
+   * - DR-20
+     - A wake-up judged on an RF tone would be the longest run of CI
+     - medium
+     - tone-free transients at a 2 ns step (power_down bench), judged on M1's and M3's currents,
+       g1, g3 and cas against bounds from op and .ac sweeps of each bias; one tone record at tt
+       (``make wake-tones``); pd_cycle steps coarsely until its tone (design notes)
+     - sign-off run: power_down 50 s and pd_cycle 31 s for their longest run, against function's
+       2 min 31 s (CI prints each bench's time); a 1 ns step moved the wake-up under 1 ns
+       (schematic, tt); runs/wake_tones.log: IIP3 14.12 dBm 2 us after pd falls against 14.15
+   * - DR-21
+     - The timer is armed by the reference, not by the supply: after a slow ramp the feeds settle
+       on their own
+     - high
+     - pd arms the bypass; the datasheet's power-up sequence holds pd high until VDD is within its
+       range and after a dip below it; wake_up's second case is a 20 us ramp with pd high until
+       VDD reaches 95%; the case with pd low is recorded (``make power-up``)
+     - sign-off run: the sequenced ramp wakes in 0.77, 0.91 and 0.95 us (tt, ss_cold, ff_hot);
+       runs/ramp_pd_low.log: with pd low the bias reaches its bounds 9.4, 23.4 and 1.2 us after
+       VDD arrives, in the datasheet's power-down section
+   * - R15
+     - The timer never runs again after pd (about 10 us at ss_cold)
+     - high
+     - an NMOS across the timer MIM gated by pd (feed_bypass takes pd); the pass gates close in
+       pd and the timer runs from zero when pd falls
+     - sign-off run: wake-up from a pd pulse 0.54, 0.90 and 1.30 us (tt, ss_cold, ff_hot); g1
+       under 2 mV 50 ns after pd rises at tt
+   * - R16
+     - The ports table was stale (itim, a seventh leaf)
+     - low
+     - the README's and the datasheet's cell tables list the seven leaves with their pd and pdb
+       ports, and the top with pd
+     - read against spice/*.spice; bias_mirror's LVS matches its eight ports
+   * - R18
+     - A wake-up judged on gain alone can leave IIP3 off (one code moves tt's IIP3 by dB)
+     - high
+     - the bounds on M3's current and g3 are also those that keep the two-tone IIP3 within 1 dB
+       at the tabled code, from codes 9 to 11 at tt (``make iip3-band``, runs/iip3_band.csv)
+     - 10.16, 14.15 and 12.08 dBm at codes 9, 10 and 11: M3 within -1.6 % and +3.9 %, g3 within
+       -0.69 and +1.62 mV at tt; M3's current and g3 set the wake-up at every corner
+
+8. Not built, and why
 =====================
 
 The architecture asks for a rule script of the project's own (LU.b and the wide-line spacings).

@@ -88,11 +88,8 @@ AC_NODE = {"gnd": "gnd", "g1_sw": "g1", "s1_pr": "s1", "d_pr": "d", "cas_sw": "c
 def top_for_model(text):
     """The top cell with the model's sources, probes and one injection source an element;
     renamed rosds_model. Fails if a line it needs is missing."""
-    body = re.search(r"(?ims)^\.subckt\s+rosds\b.*?^\.ends\b[^\n]*", text)
-    if not body:
-        raise rf.BenchError("spice/rosds.spice holds no .subckt rosds")
     lines, found = [], set()
-    for line in body[0].split("\n"):
+    for line in rf.top_cell(text).split("\n"):
         words = line.split()
         name = words[0].upper() if words else ""
         if name not in INSERTS:

@@ -7,7 +7,8 @@ inversion, driven from the main device's gate, with its own smaller share of the
 degeneration, cancels the third-order current of the main device M1, its g3 and the g2 that its
 degeneration feeds back. A 4-bit current DAC on static trim pins sets M3's bias, one code per
 corner from a DC search. It takes a 50 ohm signal at RFIN and drives a mixer's gm input (150 fF)
-at RFOUT. Every block is transistors; the core's four leaves (lna_main, lna_aux, bias_mirror,
+at RFOUT. A static pin, pd, puts it in power-down, where every current path is cut; when pd
+falls the gate feeds' start-up bypass runs again. Every block is transistors; the core's four leaves (lna_main, lna_aux, bias_mirror,
 dac4) are drawn, signed off on their own (DRC, LVS, extraction), and every RF row is read on their
 extraction.
 
@@ -31,7 +32,9 @@ extraction.
          |
         VSS
  beta_ref (constant-gm, start-up) -> bias_mirror -> vg1, vcas, dac4's unit current
- beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed from power-up until its timer runs out
+ beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed from power-up or pd's fall until its timer runs out
+ pd -> beta_ref (start-up and loop off, makes pdb) -> bias_mirror (mirror gates to their off rails, vg1 and vcas
+       to VSS), sf_buf (sink open), feed_bypass (timer reset, pass gates closed)
  Outside the drawn core: the lumped inductors, the MIMs (Cb, Cc, Cbt, Ccas, tank, decoupling),
  the resistors (Rb1, Rb3 rhigh; Rcas, Rld rppd), beta_ref, sf_buf and feed_bypass.
 ```
@@ -42,12 +45,22 @@ Blocks, one file each in `spice/` (ports in order):
 |---|---|---|
 | `lna_main` | `g s d cas vss mid` | `layout/lna_main.py` (M1 and M2 in rows, straps fed from both ends) |
 | `lna_aux` | `g s d vb vss sr` | `layout/lna_aux.py` (M3r in the centre of M3's fingers) |
-| `bias_mirror` | `iref vg1 vcas idac vdd vss` | `layout/bias_mirror.py` |
+| `bias_mirror` | `iref vg1 vcas idac pd pdb vdd vss` | `layout/bias_mirror.py` |
 | `dac4` | `t0 t1 t2 t3 iunit iout vdd vss` | `layout/dac4.py` (18-slot common-centroid row) |
-| `beta_ref` | `iref itim vdd vss` | no |
-| `sf_buf` | `in out vdd vss` | no |
-| `feed_bypass` | `g1 vg1 g3 vaux itim vdd vss` | no: the gate feeds' start-up bypass and its timer |
-| `rosds` (top) | `rfin rfout t0 t1 t2 t3 vdd vss` | no: inductor models, MIMs, rppd, wire loads between blocks |
+| `beta_ref` | `iref itim pd pdb vdd vss` | no |
+| `sf_buf` | `in out pdb vdd vss` | no |
+| `feed_bypass` | `g1 vg1 g3 vaux itim pd vdd vss` | no: the gate feeds' start-up bypass and its timer |
+| `rosds` (top) | `rfin rfout t0 t1 t2 t3 pd vdd vss` | no: inductor models, MIMs, rppd, wire loads between blocks |
+
+The top cell's pins are these.
+
+| pin | function |
+|---|---|
+| `rfin` | 50 ohm RF input, DC-blocked inside |
+| `rfout` | follower output into the mixer's gm input (150 fF) |
+| `t0` to `t3` | static trim code, LSB `t0`, tied to VDD or VSS through 1 kohm or more |
+| `pd` | power-down, active high, CMOS levels; held high until VDD is within its range (datasheet, section 6) |
+| `vdd`, `vss` | 1.08 to 1.32 V supply; ground and substrate |
 
 The reasons for the sizes are beside the devices; what failed on the way is in
 `doc/design_notes.md`, the review findings and what answers them in `doc/design_review.rst`.
@@ -68,36 +81,40 @@ taken after trim (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10).
 
 | row | limit | worst (range) | where | status |
 |---|---|---|---|---|
-| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.26 dB (13.26 to 14.29) | ss_cold, 85 C | met, extracted |
-| noise figure, 2.44 GHz | <= 4.5 dB | 3.34 dB (2.27 to 3.34) | ss_cold, 85 C | met, extracted |
+| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.28 dB (13.28 to 14.30) | ss_cold, 85 C | met, extracted |
+| noise figure, 2.44 GHz | <= 4.5 dB | 3.35 dB (2.27 to 3.35) | ss_cold, 85 C | met, extracted |
 | S11, 2.40 to 2.48 GHz | <= -8 dB | -16.0 dB (-18.6 to -16.0) | ff_hot, -40 C | met, extracted |
-| stability mu, 0.1 to 10 GHz | > 1 | 1.39 (1.39 to 1.82) | ff_hot, -40 C | met, extracted |
-| IIP3, -25 dBm tones, worse side | >= -6 dBm | 3.31 dBm (3.31 to 14.33) | ss_cold | met, extracted |
-| IIP3 at tt over -30, -25, -20 dBm (im3_sweep) | | 12.06, 14.33, 9.95 dBm: least 9.95 beside the row's 14.33 (-25 dBm is tt's sweet spot) | tt | printed, extracted |
-| two-tone numerical floor after 10 ns | <= -80 dBc | -107.4 dBc (-115.4 to -107.4) | ff_hot | met, extracted |
+| stability mu, 0.1 to 10 GHz | > 1 | 1.40 (1.40 to 1.82) | ff_hot, -40 C | met, extracted |
+| IIP3, -25 dBm tones, worse side | >= -6 dBm | 3.33 dBm (3.33 to 14.15) | ss_cold | met, extracted |
+| IIP3 at tt over -30, -25, -20 dBm (im3_sweep) | | 11.92, 14.15, 9.97 dBm: least 9.97 beside the row's 14.15 (-25 dBm is tt's sweet spot) | tt | printed, extracted |
+| two-tone numerical floor after 10 ns | <= -80 dBc | -107.4 dBc (-115.8 to -107.4) | ff_hot | met, extracted |
 | IM3 slope, -30/-25/-20 dBm (worst local), ss_cold and ff_hot | 2.7 to 3.3 dB/dB | 3.24 (2.86 to 3.24) | ff_hot | met, extracted |
-| IM3 slope at tt (im3_slope_tt) | 2.7 to 3.3 dB/dB | 4.85 | tt | **missed**, out of reach (three recorded attempts), pending |
-| MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.07 dB (11.53 against 4.46 dBm) | tt | met, schematic |
-| supply current (code 15, the most any code draws) | <= 14 mA | 11.91 mA | tt | met, extracted |
-| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.15 dB | tt | met, extracted |
-| function, same at every corner | >= 12 dB | 13.01 dB (13.01 to 14.21) | ss_cold | met, extracted |
+| IM3 slope at tt (im3_slope_tt) | 2.7 to 3.3 dB/dB | 4.81 | tt | **missed**, out of reach (three recorded attempts), pending |
+| MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.04 dB (11.52 against 4.48 dBm) | tt | met, schematic |
+| supply current (code 15, the most any code draws) | <= 14 mA | 11.80 mA | tt | met, extracted |
+| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.16 dB | tt | met, extracted |
+| function, same at every corner | >= 12 dB | 13.02 dB (13.02 to 14.21) | ss_cold | met, extracted |
 | start-up, 20 us ramp | <= 5 us | 0 us (settled before VDD reached 95%) | all | met, extracted |
 | DAC DNL, 20 mismatch samples | <= 0.5 LSB | 0.043 LSB | tt | met, extracted |
-| stretch: IIP3 at typical | >= 2 dBm | 14.33 dBm | tt | met, extracted |
-| stretch: model IIP3 at typical, -25 dBm a tone (model_iip3_typ) | | 12.82 dBm (cubic limit 10.93) | tt | printed, model |
-| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.55 to 4.97 dBm) | ss_cold | met, model |
-| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 1.51 dB (12.82 against 14.33 dBm) | tt | met on the fourth attempt, model against extracted |
+| stretch: IIP3 at typical | >= 2 dBm | 14.15 dBm | tt | met, extracted |
+| stretch: model IIP3 at typical, -25 dBm a tone (model_iip3_typ) | | 12.65 dBm (cubic limit 10.86) | tt | printed, model |
+| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.71 to 4.51 dBm) | ss_cold | met, model |
+| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 1.49 dB (12.65 against 14.15 dBm) | tt | met on the fourth attempt, model against extracted |
 | project: trim table current | = 1 | 1 | all | met, extracted |
 | project: gain delta, trimmed vs aux off | within 0.5 dB | 0.36 dB | tt | met, schematic |
-| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 9.34 dBm (9.34 to 14.51) | tt | met, extracted |
+| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 9.88 dBm (9.88 to 14.13) | tt | met, extracted |
 | project: two-tone floor after 10 ns (iip3_floor_settled) | <= -100 dBc | -107.4 dBc | ff_hot | met, extracted |
 | project: function's gain against the settled circuit's .ac | within 0.5 dB | -0.35 dB (-0.35 to +0.04) | ss_cold | met, extracted |
 | project: function's supply current against the settled op | within 5% | -0.44% (-0.44 to +0.09) | ff_hot | met, extracted |
 | project: start-up reaches the conducting point | 0.9 to 1.1 | 1.00 | all | met, extracted |
 | project: start-up after a 200 ns ramp | <= 1 us | 0.22 us | ss_cold | met, extracted |
-| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.29 dB (3.53 against 3.82 dBm) | tt | met, model against extracted |
-| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.34 dBm (3.34 to 12.82) | ss_cold | met, model |
-| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.83 dB (2.39 to 2.83; .noise 2.51 to 2.87) | ff_hot | met, model |
+| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.29 dB (3.54 against 3.84 dBm) | tt | met, model against extracted |
+| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.37 dBm (3.37 to 12.65) | ss_cold | met, model |
+| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.83 dB (2.39 to 2.83; .noise 2.51 to 2.88) | ff_hot | met, model |
+| project: supply current in power-down, 2 us after pd rises (pd_idd) | <= 1 uA | 0.019 uA | tt | met, extracted |
+| project: the same at every corner (pd_idd_leakage) | <= 10 uA | 0.68 uA (0.006 to 0.68) | ff_hot | met, extracted |
+| project: wake-up, pd pulse and sequenced 20 us ramp (wake_up) | <= 2 us | 1.30 us (0.77 to 1.30) | ff_hot | met, extracted |
+| project: gain of a -40 dBm tone after power-up, power-down and wake-up (pd_cycle) | >= 12 dB | 14.30 dB (settled 14.30) | tt | met, extracted |
 
 Each drawn leaf is signed off in its own configuration (kind analog): zero DRC errors in the kit's
 deck (main and extra rules), an LVS match, and one row on the block alone, on its extraction at the
@@ -107,18 +124,21 @@ three corners (same run):
 |---|---|---|---|---|
 | lna_main | M1's current, gate at 0.76 V | 3.5 to 12.5 mA | 3.91 to 11.11 mA | 1470 um2 |
 | lna_aux | M3's current over M3r's | 6.92 to 7.21 | 7.065 | 3032 um2 |
-| bias_mirror | replica current over I_REF | 10 to 12 | 10.67 to 11.52 | 15614 um2 |
+| bias_mirror | replica current over I_REF | 10 to 12 | 10.67 to 11.51 | 15819 um2 |
 | dac4 | worst DNL, 20 samples a corner | <= 0.5 LSB | 0.038 LSB | 3941 um2 |
 
 The planted faults are caught: two of dac4's bit weights swapped (in its schematic and layout
 alike) fail dac_mismatch; M3r's finger count slipped from 46 to 92 (schematic and layout alike)
 halves the replica ratio and fails trim_table, whose search reads M3's current from the model's
-block simulations; one dac4 unit wired to the wrong bit in the layout fails dac4's LVS. What
+block simulations; one dac4 unit wired to the wrong bit in the layout fails dac4's LVS; sf_buf's
+sink switch gated by pd in place of pdb draws milliamps in power-down and fails pd_idd. What
 is not met or not built yet is in `signoff/pending`, printed by CI. Recorded runs are in `runs/`
 (README there): the code sweeps with the IM3 slopes (`make trim-slopes`), the attempts at
 im3_slope, the crossings (`make crossings`), the model at every code (`make trim`), the datasheet's
 curves (`make curves`), the bias nodes through a two-tone run before and after the slow gate feeds
-(`make bias-drift`), and IIP3 over temperature and at code 0 (`make iip3-temp`).
+(`make bias-drift`), IIP3 over temperature and at code 0 (`make iip3-temp`), the band of M3's current that
+bounds the wake-up (`make iip3-band`), the 20 us ramp with pd low (`make power-up`) and two tones
+after a wake-up (`make wake-tones`).
 
 ## The model
 

@@ -462,6 +462,39 @@ netlist, and not kept.
   series at -25 dBm run away to 8.85 dBm at code 10), and the charge grids run their last knob
   forwards and backwards in turn, so that each operating point starts one step from the last.
 
+## The tone after a wake-up read low at a coarse step
+- What failed: pd_cycle's first cut stepped at up to 2 ns before the tone and forced 10 ps steps
+  after it with a pulse source's corners as breakpoints. ngspice stepped over them (13 ps on
+  average, 27 ps at most), and gear's damping read 13.20 dB against the settled circuit's
+  13.66 dB at tt (schematic).
+- Fix: a 20 GHz sine across an isolated 1 pF from the tone's start (benches/rf.py, pacer) holds
+  the truncation error's step near 2 ps without breakpoints: 13.657 against 13.659 dB. Two tones
+  after a wake-up need 30 GHz at the two-tone bench's tighter tolerances, where 20 GHz left
+  2.3 ps steps in the window; that bench fails a window with a step over 2 ps.
+- The function bench keeps its fixed 10 ps step (-0.14 dB at tt against the settled circuit);
+  it was not rerun with the pacer.
+
+## The ramp with pd low outlasted its run at ss_cold
+- What failed: the record of a 20 us ramp with pd low throughout ran 5 us past VDD's arrival,
+  like the wake-up cases, and at ss_cold M1's current was still outside its bound at the end
+  (g1 0.734 V against 0.778 V settled), so the bench failed rather than read a time.
+- Cause: the bypass opens partway up the ramp (DR-21) and g1 then settles through Rb1 and Cb
+  with a time constant near 7 us.
+- Fix: the record runs 60 us past VDD's arrival: 9.4 us at tt, 23.4 us at ss_cold and 1.2 us at
+  ff_hot to the bounds (runs/ramp_pd_low.log). The power-up sequence holds pd high until VDD is
+  within its range, and the sequenced ramp wakes within 0.95 us at every corner.
+
+## sf_buf's sink switch lowered the supply current
+- What failed: sf_buf's netlist called its sink 160 ohm with the switch, but the rppd alone is
+  159 ohm at tt and the 120 um switch adds 6 ohm, so the follower's current fell about 3 % and
+  the supply row went from 11.91 to 11.80 mA (sign-off runs before and after, extracted).
+- Fix: none to the circuit. Every row keeps its margin, RFOUT's level is 0.437 V at ss_cold, and
+  the switch's 15 mV there is inside the follower's room (im3_sweep prints RFOUT's swing with the
+  switch in). The comment now gives both figures.
+- With the power-down devices tt's two-tone IIP3 at code 10 moved from 14.33 to 14.15 dBm and
+  the model's from 12.82 to 12.65 dBm (same sign-off runs); near the MDS null a few tenths of a
+  dB follow any small change of bias, and the code table is unchanged (trim_table met).
+
 ## Sizing figures of the blocks
 The reasons for the sizes, with the figures of the design runs that set them (schematic, first
 cuts, each block's own bench), as the netlists' comments held them before the style pass; the
@@ -512,6 +545,22 @@ netlists now keep a one-line reason beside each device.
   with Cb's 10 pF. g3's pass gate 20 um each: the dead zone at 1.08 V, -40 C (above).
 - Off, every switch has its gate at the far rail: no static current; their leakage times
   250 kohm is under 0.1 mV at ff_hot (g1 sits 27 uV below vg1 at tt from M1's gate leakage).
+
+### Power-down devices
+- Supply current 2 us after pd rises from the running state: 19 nA at tt, 6 nA at ss_cold,
+  0.68 uA at ff_hot (sign-off run, extracted). DR-17's estimate without the rail pulls was
+  about 1.5 uA at tt; vaux decays through M3r and needed no switch of its own.
+- beta_ref: MSP's gate on pd (1.1 uA at tt otherwise, DR-16); x, pg and ng held at their off
+  rails by 0.5 to 2 um switches; the pd inverter (2 um PMOS, 1 um NMOS) drives only gates,
+  sf_buf's switch the largest.
+- bias_mirror: six switches of 1 to 4 um at L = 0.13 um that only hold nodes; the widest, on
+  vg1, also takes g1 and Cb's 10 pF through feed_bypass's pass gate, g1 under 2 mV 50 ns after
+  pd rises (power_down's pulse at tt). g3 then sits 63 mV below VSS, Cc's share of g1's fall
+  held by the closed pass gates, too little for a junction to conduct.
+- feed_bypass: a 1 um NMOS across the 1.5 pF timer MIM empties it in a few ns (by hand, 1.8 pC
+  at about 0.5 mA).
+- sf_buf: the sink switch 120 um at L = 0.13 um, 6 ohm, 15 mV at ss_cold's 2.4 mA, 27 mV at
+  ff_hot's 5.0 mA; in the sink, gated by pdb, it leaves the follower's drain on VDD (DR-18).
 
 ### rosds, ind_q8
 - Cb 6.5 ohm at 2.44 GHz, so Lg stays small (DR-1); Ccas 13 ohm at 2.44 GHz.

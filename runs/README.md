@@ -2,7 +2,9 @@
 
 Made by make targets from signoff's own benches, committed with their generator named here;
 failures are recorded too. Each says whether it ran on the schematic or on the drawn leaves'
-extraction (fingers folded, make extract).
+extraction (fingers folded, make extract). All but the last four entries were made before the
+power-down devices, which moved tt's two-tone IIP3 at code 10 from 14.33 to 14.15 dBm and left the
+code table as it was.
 
 - `trim_sweep.csv`, `trim_sweep.log`: `make trim-sweep` (bench trim_sweep, `python3 -m trim.check
   --all`), two tones at -25 dBm at every code at tt, ss_cold and ff_hot; schematic, first circuit,
@@ -46,5 +48,17 @@ extraction (fingers folded, make extract).
 - `bias_drift.csv`, `bias_drift.log`: `make bias-drift` with the slow gate feeds, extracted,
   2026-12-24: tt, ss_cold, ff_hot and the two crossings; the floor after 10 ns -110.7, -115.4
   and -107.4 dBc at the corners' tabled codes (the first attempt, which met the floor).
-- `iip3_temp.log`, `iip3_code0.log`: `make iip3-temp`, extracted, 2026-12-24: two_tone at tt's
-  code 10 at -40, 0, 27, 55 and 85 C, and two_tone_code0 at the three corners.
+- `iip3_temp.log`, `iip3_code0.log`: `make iip3-temp`, extracted, 2026-12-24, with the power-down
+  devices: two_tone at tt's code 10 at -40, 0, 27, 55 and 85 C, and two_tone_code0 at the three
+  corners.
+- `iip3_band.csv`, `iip3_band.log`: `make iip3-band` (bench iip3_band, `python3 -m
+  benches.power_down --band`), extracted, 2026-12-24: two tones at -25 dBm at tt's tabled code and
+  its neighbours, and M3's drain current at each operating point. The power_down bench reads it
+  for the IIP3 band of its bounds on M3's current and g3.
+- `ramp_pd_low.log`: `make power-up` (bench ramp_pd_low, `python3 -m benches.power_down
+  --pd-low`), extracted, 2026-12-24: a 20 us supply ramp with pd low throughout, the time after
+  VDD reaches 95% until M1's and M3's currents, g1, g3 and cas hold within the wake-up's bounds,
+  at each corner.
+- `wake_tones.log`: `make wake-tones` (bench wake_tones, `python3 -m benches.power_down --tones`),
+  extracted, 2026-12-24: two tones at -25 dBm from 2 us after pd falls, at tt, against the
+  settled circuit's.
