@@ -601,7 +601,7 @@ splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 
 runs/im3_orders.csv, make im3-orders, extracted).*
 
 The model's noise sources at tt, code 10, and their shares of the added noise are these (model
-bench in the sign-off run, nf_share_* figures): Lg's loss 34%, Ld's loss 18%, M3's channel 13%,
+bench in the sign-off run, ``nf_share_*`` figures): Lg's loss 34%, Ld's loss 18%, M3's channel 13%,
 Rld 10%, M2's channel 9%, M1's channel 6%, the follower 4%, L1 3%, L2 2%, the sink 0.6%, Rb1
 0.2%, M1's induced gate noise 0.1% and Rb3 0.1% (Rb1 and Rb3 4% and 2% at 10 and 20 kohm).
 
