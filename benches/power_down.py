@@ -150,7 +150,7 @@ write {name}.raw {' '.join(saved)}
 def trace(plot, expression):
     """A saved vector; ngspice writes a device's current (@dev[ids]) as i(@dev[ids])."""
     for name in (expression, f"i({expression})"):
-        if name.lower() in plot.data:
+        if name in plot:
             return plot[name]
     raise rf.BenchError(f"the transient holds no vector for {expression}")
 

@@ -26,7 +26,7 @@ def run_tones(run, code, pin_dbm, name, nodes=("v(rfout)",), extra="", stop=SETT
     emf = twotone.available_power_emf(pin_dbm, rf.RS)
     saved = " ".join(nodes)
     if start:
-        extra += f"\nVPD vpd 0 {pd}\n{rf.pacer(start, PACER_HZ)}" if pd else f"\n{rf.pacer(start, PACER_HZ)}"
+        extra += (f"\nVPD vpd 0 {pd}" if pd else "") + f"\n{rf.pacer(start, PACER_HZ)}"
         analysis = f"tran {STEP:.3g} {start + stop:.6g} 0 {COARSE:.3g}"
     else:
         analysis = f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}"

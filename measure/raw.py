@@ -33,6 +33,9 @@ class Plot:
                                f"vector '{name}' (has {', '.join(self.names)})")
         return self.data[key]
 
+    def __contains__(self, name):
+        return name.lower() in self.data
+
     def __repr__(self):
         n = len(next(iter(self.data.values())))
         return f"Plot({self.plotname!r}, {self.flags}, {len(self.names)} vars, {n} points)"

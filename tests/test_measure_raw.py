@@ -40,6 +40,7 @@ def test_unknown_plot_or_vector(run_deck):
         last_plot(raw, "Noise Spectral")
     with pytest.raises(MeasureError, match="no vector"):
         last_plot(raw, "Transient")["v(nowhere)"]
+    assert "V(OUT)" in last_plot(raw, "Transient") and "v(nowhere)" not in last_plot(raw, "Transient")
 
 
 # --- Bad files ---
