@@ -13,7 +13,7 @@ Vpdb   pdb    0      {vdd}
 Xdut   in out pdb vsup 0 sf_buf
 Cmix   out    0      150f
 
-* --- DC level, then the gain at 2.44 GHz ---
+* --- DC level, then the gain and the load on the tank at 2.44 GHz ---
 .control
 op
 let out_dc_v = v(out)
@@ -22,6 +22,8 @@ echo "out_dc_v = $&out_dc_v"
 echo "idd_ma = $&idd_ma"
 ac lin 1 2.44g 2.44g
 let gain_db = db(v(out)/v(in))
+let cin_ff = 1e15*imag(-i(vin)/v(in))/(2*pi*2.44e9)
 echo "gain_db = $&gain_db"
+echo "cin_ff = $&cin_ff"
 .endc
 .end

@@ -13,13 +13,11 @@ CELL      = "sf_buf"
 W_F       = 2.0      # follower finger width, um
 L_F       = 0.13     # finger length, um
 NF_SF     = 225      # follower fingers in all
-ROWS      = 3        # follower rows
-NF_ROW    = NF_SF // ROWS
+NF_ROWS   = (113, 112)  # lower row gate above, upper row gate below
 NF_DUM    = 2        # end dummy fingers
-GATE_W    = 2.0      # in strap width (Metal1 to Metal3)
-NC_G      = 2        # gate contacts a finger
-DBUS_W    = 1.0      # vdd strap width
-ROW_GAP   = 1.0      # vdd strap to the next row's in strap
+GBUS_W    = 1.4      # shared in bus, Metal1, between the rows
+GSTRAP_W  = 0.8      # in strap, Metal2 and Metal3, centred on the bus
+DBUS_W    = 1.0      # vdd straps, below and above the pair
 LEG_W     = 3.0      # in and out feed legs, Metal4
 LEG_WD    = 2.0      # vdd feed legs
 BAR_W     = 3.0      # in and out feed bars, Metal5
@@ -34,7 +32,7 @@ SW_GATE_W = 1.0      # pdb bus width
 PAD_H     = 1.4      # out pad past the resistor's head
 SINK_GAP  = 1.2      # out leg to the resistor's pSD
 
-assert NF_ROW * ROWS == NF_SF
+assert sum(NF_ROWS) == NF_SF
 
 # --- Cell ---
 core = rf.Core(CELL, W_F, L_F, NF_DUM)
@@ -42,17 +40,20 @@ rect, place, cuts, column = core.rect, core.place, core.cuts, core.column
 label, mos, gate_bar, dummy = core.label, core.mos, core.gate_bar, core.dummy
 
 # --- Follower rows ---
-# in strap below, out over the active, vdd strap above
-ROW_PITCH = W_F + 0.25 + DBUS_W + ROW_GAP + GATE_W + 0.27
+# one in bus between the two rows, gates facing it; vdd straps outside, out over each active
+Y_B = W_F + 0.27 + GBUS_W + 0.27
 rows = []
-for r in range(ROWS):
-    ya = r * ROW_PITCH
-    st, po = mos(0.0, ya, NF_ROW)
-    gb = gate_bar(po, ya, True, GATE_W, NC_G)
-    db = (st[1] - 0.3, ya + W_F + 0.25, st[-1 if NF_ROW % 2 else -2] + 0.3, ya + W_F + 0.25 + DBUS_W)
-    rows.append({"ya": ya, "st": st, "po": po, "gate": gb, "drain": db})
+for ya, nf, up in ((0.0, NF_ROWS[0], True), (Y_B, NF_ROWS[1], False)):
+    st, po = mos(0.0, ya, nf)
+    gb = gate_bar(po, ya + W_F if up else ya, not up, GBUS_W)
+    last = st[-1 if nf % 2 else -2] + 0.3
+    db = (st[1] - 0.3, ya - 0.25 - DBUS_W, last, ya - 0.25) if up else \
+         (st[1] - 0.3, ya + W_F + 0.25, last, ya + W_F + 0.25 + DBUS_W)
+    rows.append({"ya": ya, "up": up, "st": st, "po": po, "bus": gb, "drain": db})
 XC = (rows[0]["st"][0] + rows[0]["st"][-1]) / 2
 X_LO = rows[0]["st"][0]
+BUS = (min(r["bus"][0] for r in rows), rows[0]["bus"][1],
+       max(r["bus"][2] for r in rows), rows[0]["bus"][3])
 
 
 def mirror(x0, x1):
@@ -66,19 +67,30 @@ LEG_D = (LEG_G[0] - 1.0 - LEG_WD, LEG_G[0] - 1.0)
 LEG_S = (LEG_D[0] - 1.0 - LEG_W, LEG_D[0] - 1.0)
 
 # --- Straps ---
+# in: Metal1 bus over both rows' poly, a narrower Metal2 and Metal3 strap on its centre line,
+# away from the out straps
+gy = (BUS[1] + BUS[3]) / 2
+GATE = (LEG_G[0], gy - GSTRAP_W / 2, mirror(*LEG_G)[1], gy + GSTRAP_W / 2)
+rect("Metal1", *BUS)
+cuts("Via1", max(r["bus"][0] for r in rows), GATE[1], min(r["bus"][2] for r in rows), GATE[3])
+for m in ("Metal2", "Metal3"):
+    rect(m, *GATE)
+cuts("Via2", LEG_G[1] + 0.3, GATE[1], mirror(*LEG_G)[0] - 0.3, GATE[3])
+
 n_s1 = []
 for row in rows:
-    ya, st, gb, db = row["ya"], row["st"], row["gate"], row["drain"]
+    ya, st, db = row["ya"], row["st"], row["drain"]
     row["src"] = (LEG_S[0], ya + 0.15, mirror(*LEG_S)[1], ya + W_F - 0.15)
     n_s1 += [column(x, ya + 0.15, ya + W_F - 0.15) for x in st[0::2]]
     for x in st[1::2]:
-        rect("Metal1", x - 0.08, ya + W_F, x + 0.08, db[1])
+        if row["up"]:
+            rect("Metal1", x - 0.08, db[3], x + 0.08, ya)
+        else:
+            rect("Metal1", x - 0.08, ya + W_F, x + 0.08, db[1])
     rect("Metal1", *db)
-    cuts("Via1", gb[0], gb[1], gb[2], gb[3] - 0.35 - (NC_G - 1) * 0.34)
     cuts("Via1", *db)
-    row["gate"] = (LEG_G[0], gb[1], mirror(*LEG_G)[1], gb[3])
     row["drain"] = (LEG_D[0], db[1], mirror(*LEG_D)[1], db[3])
-    for b in (row["gate"], row["drain"], row["src"]):
+    for b in (row["drain"], row["src"]):
         rect("Metal2", *b)
         rect("Metal3", *b)
         cuts("Via2", *b)
@@ -88,26 +100,44 @@ DUM_W = NF_DUM * PITCH + ACT_END
 dums = []
 for row in rows:
     st = row["st"]
-    dums.append(dummy(st[0] - SD_OFF - 2 * PITCH - DUM_W + ACT_END, row["ya"], True))
-    dums.append(dummy(st[-1] - SD_OFF + 2 * PITCH, row["ya"], True))
+    dums.append(dummy(st[0] - SD_OFF - 2 * PITCH - DUM_W + ACT_END, row["ya"], not row["up"]))
+    dums.append(dummy(st[-1] - SD_OFF + 2 * PITCH, row["ya"], not row["up"]))
 TIE_L = min(b[0] for b in dums) - TAP_GAP - TAP_W
 TIE_R = max(b[2] for b in dums) + TAP_GAP
 
 # --- Feed bars: in and out below, vdd above ---
-Y_BOT = rows[0]["gate"][1]
+Y_BOT = rows[0]["drain"][1]
 Y_TOP = rows[-1]["drain"][3]
 BAR_G = (Y_BOT - 1.0 - BAR_W, Y_BOT - 1.0)
 BAR_S = (BAR_G[0] - 1.0 - BAR_W, BAR_G[0] - 1.0)
 BAR_D = (Y_TOP + 1.0, Y_TOP + 1.0 + BAR_WD)
 
-# --- Sink: resistor, switch below it ---
-# the resistor's out head level with the top row's out strap
+# --- Sink: switch at the bottom, resistor above it ---
 XS = mirror(*LEG_S)[1] + SINK_GAP + 0.2
-YR = rows[-1]["src"][1] - 9.63 + 0.05
+sw_len = NF_SW * PITCH + ACT_END
+XW = XS + (R_SINK[0] - sw_len) / 2
+YW = BAR_S[0] + 0.27 + SW_GATE_W
+# mos() draws the core's finger width: the switch's for this one call
+core.w_f = W_SW
+sw_st, sw_po = mos(XW, YW, NF_SW)
+core.w_f = W_F
+
+# pdb: gate bus below, Metal2 over it
+pdb = gate_bar(sw_po, YW, True, SW_GATE_W)
+rect("Metal2", *pdb)
+cuts("Via1", pdb[0], pdb[1], pdb[2], pdb[3] - 0.35)
+
+# sk: drains up to the resistor's lower head
+YR = YW + W_SW + 0.25 + 1.0 + 0.43
 place("rppd", XS, YR, w="%gu" % R_SINK[0], l="%gu" % R_SINK[1], b=0)
 HEAD_OUT = (XS + 0.02, YR + R_SINK[1] + 0.13, XS + R_SINK[0] - 0.02, YR + R_SINK[1] + 0.43)
 HEAD_SK = (XS + 0.02, YR - 0.43, XS + R_SINK[0] - 0.02, YR - 0.13)
+sk = (sw_st[1] - 0.3, YW + W_SW + 0.25, sw_st[-2] + 0.3, HEAD_SK[3])
+for x in sw_st[1::2]:
+    rect("Metal1", x - 0.08, YW + W_SW, x + 0.08, sk[1])
+rect("Metal1", *sk)
 
+# out: a pad past the upper head, Metal1 to Metal4, linked to the right out leg
 pad = (HEAD_OUT[0], HEAD_OUT[1], HEAD_OUT[2], HEAD_OUT[3] + PAD_H)
 for m in ("Metal1", "Metal2", "Metal3", "Metal4"):
     rect(m, *pad)
@@ -116,29 +146,11 @@ n_pad = [cuts(c, *via_box) for c in ("Via1", "Via2", "Via3")]
 out_link = (mirror(*LEG_S)[0], pad[1], pad[2], pad[3])
 rect("Metal4", *out_link)
 
-sw_len = NF_SW * PITCH + ACT_END
-XW = XS + (R_SINK[0] - sw_len) / 2
-YW = HEAD_SK[1] - 1.0 - 0.25 - W_SW
-core.w_f = W_SW
-sw_st, sw_po = mos(XW, YW, NF_SW)
-core.w_f = W_F
-
-# sk: drains up to the resistor's lower head
-sk = (sw_st[1] - 0.3, YW + W_SW + 0.25, sw_st[-2] + 0.3, HEAD_SK[3])
-for x in sw_st[1::2]:
-    rect("Metal1", x - 0.08, YW + W_SW, x + 0.08, sk[1])
-rect("Metal1", *sk)
-
-# pdb: gate bus below, Metal2 over it
-pdb = gate_bar(sw_po, YW, True, SW_GATE_W)
-rect("Metal2", *pdb)
-cuts("Via1", pdb[0], pdb[1], pdb[2], pdb[3] - 0.35)
-
 # --- Substrate ring, tie strips joined to it ---
 RING_X0 = LEG_S[0] - TAP_GAP - TAP_W
 RING_X1 = XS + R_SINK[0] + 0.2 + TAP_GAP
 RING_Y0 = min(BAR_S[0], pdb[1]) - TAP_GAP - TAP_W
-RING_Y1 = BAR_D[1] + TAP_GAP
+RING_Y1 = max(BAR_D[1], pad[3]) + TAP_GAP
 ring_m1 = core.ring(RING_X0, RING_Y0, RING_X1, RING_Y1, TAP_W)
 ties = []
 for x in (TIE_L, TIE_R):
@@ -162,16 +174,20 @@ cuts("Via1", ring_m1[3][0], vss_sw[1], ring_m1[3][2], vss_sw[3], margin=0.05)
 # --- Feeds: legs at both ends ---
 n_g3, n_s3, n_d3 = [], [], []
 for lg, ls, ld in ((LEG_G, LEG_S, LEG_D), (mirror(*LEG_G), mirror(*LEG_S), mirror(*LEG_D))):
-    rect("Metal4", lg[0], BAR_G[0], lg[1], rows[-1]["gate"][3])
+    rect("Metal4", lg[0], BAR_G[0], lg[1], BUS[3])
     rect("Metal4", ls[0], BAR_S[0], ls[1], max(rows[-1]["src"][3], pad[3]))
     rect("Metal4", ld[0], rows[0]["drain"][1], ld[1], BAR_D[1])
     n_g4 = cuts("Via4", lg[0], BAR_G[0], lg[1], BAR_G[1])
     n_s4 = cuts("Via4", ls[0], BAR_S[0], ls[1], BAR_S[1])
-    n_d4 = cuts("Via4", ld[0], BAR_D[0], ld[1], BAR_D[1])
+    cuts("Via4", ld[0], BAR_D[0], ld[1], BAR_D[1])
+    # the in strap as wide as the bus under the leg
+    for m in ("Metal2", "Metal3"):
+        rect(m, lg[0], BUS[1], lg[1], BUS[3])
+    cuts("Via2", lg[0], BUS[1], lg[1], BUS[3])
+    n_g3 = cuts("Via3", lg[0], BUS[1], lg[1], BUS[3])
     for row in rows:
-        n_g3.append(cuts("Via3", lg[0], row["gate"][1], lg[1], row["gate"][3]))
         n_s3.append(cuts("Via3", ls[0], row["src"][1], ls[1], row["src"][3]))
-        n_d3.append(cuts("Via3", ld[0], row["drain"][1], ld[1], row["drain"][3]))
+        cuts("Via3", ld[0], row["drain"][1], ld[1], row["drain"][3])
 rect("Metal5", LEG_G[0], BAR_G[0], mirror(*LEG_G)[1], BAR_G[1])
 rect("Metal5", LEG_S[0], BAR_S[0], mirror(*LEG_S)[1], BAR_S[1])
 rect("Metal5", LEG_D[0], BAR_D[0], mirror(*LEG_D)[1], BAR_D[1])
@@ -194,13 +210,15 @@ def feed(bar, leg, n4, n3, bus_y, bar_w, leg_w):
     return rf.feed(XC, bar, leg, n4, n3, bus_y, bar_w, leg_w)
 
 
-def gate_path(r):
-    """Row r's centre finger, fed from both legs."""
-    gb = rows[r]["gate"]
-    path = feed(BAR_G, LEG_G, n_g4, n_g3[r], mid(gb), BAR_W, LEG_W)
-    x_m1 = rows[r]["po"][0] - 0.1
-    path += [rf.strap(x_m1 - (LEG_G[0] + LEG_G[1]) / 2, GATE_W, ("Metal2", "Metal3")),
-             rf.strap(XC - x_m1, GATE_W, ("Metal1", "Metal2", "Metal3"))]
+def gate_path():
+    """The rows' centre fingers, on the shared bus, fed from both legs."""
+    path = feed(BAR_G, LEG_G, n_g4, n_g3, mid(GATE), BAR_W, LEG_W)
+    x_m1 = rows[0]["po"][0] - 0.1
+    path += [rf.strap(x_m1 - (LEG_G[0] + LEG_G[1]) / 2, GSTRAP_W, ("Metal2", "Metal3"))]
+    length = XC - x_m1
+    sheet = 1.0 / (GBUS_W / rf.RS["Metal1"] + GSTRAP_W / rf.RS["Metal2"] + GSTRAP_W / rf.RS["Metal3"])
+    path += [("strap, Metal1 %.1f | Metal2, Metal3 %.1f, %.1f um" % (GBUS_W, GSTRAP_W, length),
+              sheet * length)]
     return path
 
 
@@ -212,15 +230,16 @@ def source_path(r):
     return path
 
 
-local = {"in": rf.gate_local(NC_G), "out": rf.source_local(min(n_s1), W_F)}
+local = {"in": rf.gate_local(1), "out": rf.source_local(min(n_s1), W_F)}
 txt = rf.header(CELL) + [
-    "# in and out are fed from both ends: each row's farthest finger is its centre one, two equal feeds",
+    "# in and out are fed from both ends: a row's farthest finger is its centre one, two equal feeds",
+    "# in: one bus between the two rows, both rows' gates on it",
     "",
     "%-4s %-4s %-10s %-10s %-10s" % ("net", "row", "strap", "finger", "total")]
 worst = {}
-for net, fn in (("in", gate_path), ("out", source_path)):
-    for r in range(ROWS):
-        path = fn(r)
+for net in ("in", "out"):
+    for r in range(len(rows)):
+        path = gate_path() if net == "in" else source_path(r)
         strap = sum(v for _, v in path) / 2
         fin = sum(v for _, v in local[net])
         txt.append("%-4s %-4d %-10.3f %-10.3f %-10.3f" % (net, r + 1, strap, fin, strap + fin))
