@@ -15,7 +15,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER_LIST := tt,ss_cold,ff_hot
-LEAVES := lna_main lna_aux bias_mirror dac4
+LEAVES := lna_main lna_aux bias_mirror dac4 sf_buf beta_ref feed_bypass
 CROSSINGS := crossings/rosds_crossings.toml
 CROSSING_LIST := ff_lowv_hot,ss_highv_cold,ss_cold_bcs,ff_hot_wcs,tt_ind_dc_tenth,tt_ind_dc_whole
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
