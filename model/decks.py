@@ -462,10 +462,13 @@ def simulate(run, code, top_text, noise=True):
     noise_control = f"noise v(rfout) vs lin 1 {F0:.6g} {F0:.6g}\nsetplot noise1\nwrite noise_{code}.raw"
     # Nodesets on every node make most operating points converge at once; where one fell back
     # to the transient operating point (ss_cold, code 0), the decks run again with nodesets on
-    # the top cell's nets alone, then with none: slower (gmin stepping), converged (design notes).
-    tries = (nodes, [(n, v) for n, v in nodes if re.fullmatch(r"xdut\.\w+", n)], [])
-    for attempt, keep in enumerate(tries):
-        nodeset = "\n".join(f".nodeset v({name})={value}" for name, value in keep)
+    # the top cell's nets alone, then with none and 10 pS from every node to ground: at ss_cold's
+    # code 0 vaux is held by picoamperes, and with the drawn feed_bypass the deck with neither
+    # nodesets nor the shunts fell back too (design notes).
+    tries = ((nodes, []), ([(n, v) for n, v in nodes if re.fullmatch(r"xdut\.\w+", n)], []),
+             ([], [".options rshunt=1e11"]))
+    for attempt, (keep, options) in enumerate(tries):
+        nodeset = "\n".join([f".nodeset v({name})={value}" for name, value in keep] + options)
         try:
             log = run.ngspice(f"model_{code}", run.deck(f"model block simulations, code {code}",
                                                         f"{netlist}\n{nodeset}\n.control\n" + "\n".join(control) + "\n.endc"), stepping=True)
@@ -479,7 +482,8 @@ def simulate(run, code, top_text, noise=True):
         except rf.BenchError as error:
             if attempt == len(tries) - 1 or "transient op" not in str(error).lower() and "source stepping failed" not in str(error).lower():
                 raise
-            print(f"model code {code}: {error}; again with {len(tries[attempt + 1])} nodesets", file=sys.stderr)
+            keep, options = tries[attempt + 1]
+            print(f"model code {code}: {error}; again with {len(keep)} nodesets {' '.join(options)}", file=sys.stderr)
     return read_block(run, code, noise)
 
 
