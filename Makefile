@@ -36,7 +36,8 @@ build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	$(call KLAYOUT_TMP,$*) $(KLAYOUT) -r $< -rd out=$@
 
-build/layout/lna_main.gds build/layout/lna_aux.gds: layout/rfcore.py
+build/layout/lna_main.gds build/layout/lna_aux.gds build/layout/sf_buf.gds: layout/rfcore.py
+build/layout/bias_mirror.gds build/layout/beta_ref.gds: layout/biascore.py
 
 # Magic's extraction (signoff extract), then the fingers folded: the netlist that rosds.toml's
 # benches simulate (extracted = ...); signoff holds it to the schematic and to Magic's capacitance.

@@ -123,6 +123,10 @@ def strips(x, ng, l):
     return [x + 0.15 + (l + 0.38) * k for k in range(ng + 1)]
 
 
+def finger_width(params):
+    return float(params['w'][:-1]) / params['ng']
+
+
 def mos(kind, params, x, y):
     place(pcell(kind, params), x, y)
     return strips(x, params['ng'], float(params['l'][:-1]))
@@ -135,6 +139,21 @@ def gate_bar(x, ng, y_edge, below, x_contact):
     rect('GatPoly', x + 0.34, y0, x_contact + 0.15, y1)
     gate_contact(x_contact, (y0 + y1) / 2)
     return (y0 + y1) / 2
+
+
+def pass_gate(lower, upper):
+    """N and P in one column, stripes joined across, a gate bar each between the two Activs.
+
+    lower, upper: (kind, size, Activ bottom); returns the stripes and the two gate bars' y.
+    """
+    (kind_lo, size_lo, y_lo), (kind_up, size_up, y_up) = lower, upper
+    stripes = mos(kind_lo, size_lo, X_SW, y_lo)
+    mos(kind_up, size_up, X_SW, y_up)
+    for x in stripes:
+        rect('Metal1', x - 0.08, y_lo, x + 0.08, y_up + finger_width(size_up))
+    y_gate_lo = gate_bar(X_SW, size_lo['ng'], y_lo + finger_width(size_lo), False, X_GC)
+    y_gate_up = gate_bar(X_SW, size_up['ng'], y_up, True, X_GC)
+    return stripes, y_gate_lo, y_gate_up
 
 
 # --- Substrate ring: ptap1 strips, joined in Metal1 at the corners ---
@@ -150,12 +169,7 @@ for x in (0, W_CELL - TIE):
 # --- g3's pass gate: N below P, stripes in line, g3 on the inner two ---
 # The inner stripes carry 3.8 um2 of junction a device against 5.3 for the outer three, so
 # they take g3, the RF node; the stripes run unbroken from N to P to keep g3's wire short.
-s3 = mos('nmos', S3, X_SW, Y_S3N)
-mos('pmos', S3, X_SW, Y_S3P)
-for x in s3:
-    rect('Metal1', x - 0.08, Y_S3N, x + 0.08, Y_S3P + 5.0)
-y_byp3 = gate_bar(X_SW, 4, Y_S3N + 5.0, False, X_GC)
-y_bypb3 = gate_bar(X_SW, 4, Y_S3P, True, X_GC)
+s3, y_byp3, y_bypb3 = pass_gate(('nmos', S3, Y_S3N), ('pmos', S3, Y_S3P))
 for x in s3[0::2]:
     via1(x, PIN_Y['vaux'])
 for x in s3[1::2]:
@@ -164,12 +178,7 @@ hbus(PIN_Y['vaux'], 0.15, s3[-1])
 hbus(PIN_Y['g3'], 0.15, s3[-2])
 
 # --- g1's pass gate: P below N, g1 on the left stripe ---
-s1 = mos('pmos', S1P, X_SW, Y_S1P)
-mos('nmos', S1N, X_SW, Y_S1N)
-for x in s1:
-    rect('Metal1', x - 0.08, Y_S1P, x + 0.08, Y_S1N + 2.0)
-y_bypb1 = gate_bar(X_SW, 1, Y_S1P + 4.0, False, X_GC)
-y_byp1 = gate_bar(X_SW, 1, Y_S1N, True, X_GC)
+s1, y_bypb1, y_byp1 = pass_gate(('pmos', S1P, Y_S1P), ('nmos', S1N, Y_S1N))
 via1(s1[0], PIN_Y['g1'])
 via1(s1[1], PIN_Y['vg1'])
 hbus(PIN_Y['g1'], 0.15, s1[0])

@@ -232,33 +232,14 @@ def replica_path(r):
 
 local = {"g": rf.gate_local(NC_G), "s": rf.source_local(min(n_s1), W_F)}
 local["sr"] = local["s"]
-txt = rf.header(CELL) + [
-    "# g and s are fed from both ends; a row split by M3r feeds each side from its own end",
-    "# sr, M3r's source: its own strap, fed from its label between M3r's two rows",
-    "",
-    "%-4s %-4s %-10s %-10s %-10s" % ("net", "row", "strap", "finger", "total")]
-worst = {}
-for net, fn in (("g", gate_path), ("s", source_path), ("sr", replica_path)):
-    for r in range(len(rows)):
-        if net == "sr" and "sr" not in rows[r]:
-            continue
-        path, feeds = fn(r)
-        strap = sum(v for _, v in path) / feeds
-        fin = sum(v for _, v in local[net])
-        txt.append("%-4s %-4d %-10.3f %-10.3f %-10.3f" % (net, r + 1, strap, fin, strap + fin))
-        if strap > worst.get(net, (0,))[0]:
-            worst[net] = (strap, r, path, feeds)
+notes = ["# g and s are fed from both ends; a row split by M3r feeds each side from its own end",
+         "# sr, M3r's source: its own strap, fed from its label between M3r's two rows"]
+paths = [(net, r) + fn(r) for net, fn in (("g", gate_path), ("s", source_path), ("sr", replica_path))
+         for r in range(len(rows)) if net != "sr" or "sr" in rows[r]]
+txt, worst = rf.row_table(CELL, notes, paths, local)
 for net in ("g", "s", "sr"):
     strap, r, path, feeds = worst[net]
     txt += ["", "# %s, row %d: %s" % (net, r + 1, "two equal feeds" if feeds == 2 else "one feed")]
-    for what, v in path:
-        txt.append("%-4s %-48s %8.3f" % (net, what, v))
-    txt.append("%-4s %-48s %8.3f" % (net, "label to the finger's strap", strap))
-    for what, v in local[net]:
-        txt.append("%-4s %-48s %8.3f" % (net, what, v))
-    txt.append("%-4s %-48s %8.3f" % (net, "total, label to the farthest finger",
-                                     strap + sum(v for _, v in local[net])))
-    if net == "g":
-        what, v = rf.poly_finger(W_F, L_F)
-        txt.append("%-4s %-48s %8.3f" % (net, what + " (inside the device)", v))
+    txt += rf.finger_path(net, path, [("label to the finger's strap", strap)], local[net],
+                          rf.poly_finger(W_F, L_F) if net == "g" else None)
 core.write(out, txt)

@@ -163,14 +163,6 @@ txt.append("# each net is fed from both ends: the farthest finger is the centre 
 for net, path, local, extra in rows:
     one = sum(r for _, r in path)
     txt.append("")
-    for what, r in path:
-        txt.append("%-4s %-48s %8.3f" % (net, what, r))
-    txt.append("%-4s %-48s %8.3f" % (net, "one feed", one))
-    txt.append("%-4s %-48s %8.3f" % (net, "both feeds, label to the finger's strap", one / 2))
-    for what, r in local:
-        txt.append("%-4s %-48s %8.3f" % (net, what, r))
-    txt.append("%-4s %-48s %8.3f" % (net, "total, label to the farthest finger",
-                                     one / 2 + sum(r for _, r in local)))
-    if extra:
-        txt.append("%-4s %-48s %8.3f" % (net, extra[0] + " (inside the device)", extra[1]))
+    straps = [("one feed", one), ("both feeds, label to the finger's strap", one / 2)]
+    txt += rf.finger_path(net, path, straps, local, extra)
 core.write(out, txt)

@@ -155,6 +155,38 @@ def header(cell):
             "# sheet and via resistance: the kit's typical interconnect table (ITF)"]
 
 
+def row_table(cell, notes, rows, local):
+    """Strap, finger and total of each net's rows; returns the text and each net's worst row.
+
+    rows: (net, row, path, feeds) in the table's order; the strap is the path over its feeds.
+    """
+    txt = header(cell) + notes + [
+        "",
+        "%-4s %-4s %-10s %-10s %-10s" % ("net", "row", "strap", "finger", "total")]
+    worst = {}
+    for net, r, path, feeds in rows:
+        strap = sum(v for _, v in path) / feeds
+        fin = sum(v for _, v in local[net])
+        txt.append("%-4s %-4d %-10.3f %-10.3f %-10.3f" % (net, r + 1, strap, fin, strap + fin))
+        if strap > worst.get(net, (0,))[0]:
+            worst[net] = (strap, r, path, feeds)
+    return txt, worst
+
+
+def line(net, what, value):
+    return "%-4s %-48s %8.3f" % (net, what, value)
+
+
+def finger_path(net, path, straps, local, poly=None):
+    """A path's lines, its strap sums (the last one counts), the finger's own, the total."""
+    txt = [line(net, what, v) for what, v in path + straps + local]
+    txt.append(line(net, "total, label to the farthest finger",
+                    straps[-1][1] + sum(v for _, v in local)))
+    if poly:
+        txt.append(line(net, poly[0] + " (inside the device)", poly[1]))
+    return txt
+
+
 def sheet(*metals):
     return 1.0 / sum(1.0 / RS[m] for m in metals)
 

@@ -231,39 +231,22 @@ def source_path(r):
 
 
 local = {"in": rf.gate_local(1), "out": rf.source_local(min(n_s1), W_F)}
-txt = rf.header(CELL) + [
-    "# in and out are fed from both ends: a row's farthest finger is its centre one, two equal feeds",
-    "# in: one bus between the two rows, both rows' gates on it",
-    "",
-    "%-4s %-4s %-10s %-10s %-10s" % ("net", "row", "strap", "finger", "total")]
-worst = {}
+notes = ["# in and out are fed from both ends: a row's farthest finger is its centre one, two equal feeds",
+         "# in: one bus between the two rows, both rows' gates on it"]
+paths = [("in", r, gate_path(), 2) for r in range(len(rows))] + \
+        [("out", r, source_path(r), 2) for r in range(len(rows))]
+txt, worst = rf.row_table(CELL, notes, paths, local)
 for net in ("in", "out"):
-    for r in range(len(rows)):
-        path = gate_path() if net == "in" else source_path(r)
-        strap = sum(v for _, v in path) / 2
-        fin = sum(v for _, v in local[net])
-        txt.append("%-4s %-4d %-10.3f %-10.3f %-10.3f" % (net, r + 1, strap, fin, strap + fin))
-        if strap > worst.get(net, (0,))[0]:
-            worst[net] = (strap, r, path)
-for net in ("in", "out"):
-    strap, r, path = worst[net]
+    strap, r, path, _ = worst[net]
     txt += ["", "# %s, row %d: one of two equal feeds" % (net, r + 1)]
-    for what, v in path:
-        txt.append("%-4s %-48s %8.3f" % (net, what, v))
-    txt.append("%-4s %-48s %8.3f" % (net, "both feeds, label to the finger's strap", strap))
-    for what, v in local[net]:
-        txt.append("%-4s %-48s %8.3f" % (net, what, v))
-    txt.append("%-4s %-48s %8.3f" % (net, "total, label to the farthest finger",
-                                     strap + sum(v for _, v in local[net])))
-    if net == "in":
-        what, v = rf.poly_finger(W_F, L_F)
-        txt.append("%-4s %-48s %8.3f" % (net, what + " (inside the device)", v))
+    txt += rf.finger_path(net, path, [("both feeds, label to the finger's strap", strap)], local[net],
+                          rf.poly_finger(W_F, L_F) if net == "in" else None)
 
 # out leg to the sink resistor's head
 lk = (pad[0] + pad[2]) / 2 - (mirror(*LEG_S)[0] + mirror(*LEG_S)[1]) / 2
 txt += ["", "# out, right leg to the sink resistor's head (DC only: the sink current)",
-        "%-4s %-48s %8.3f" % ("out", "link, Metal4, %.1f um x %.1f um" % (lk, pad[3] - pad[1]),
-                              rf.RS["Metal4"] * lk / (pad[3] - pad[1])),
-        "%-4s %-48s %8.3f" % ("out", "Via1 to Via3, %d cuts each" % min(n_pad),
-                              sum(rf.RV[c] / n for c, n in zip(rf.CUTS[:3], n_pad)))]
+        rf.line("out", "link, Metal4, %.1f um x %.1f um" % (lk, pad[3] - pad[1]),
+                rf.RS["Metal4"] * lk / (pad[3] - pad[1])),
+        rf.line("out", "Via1 to Via3, %d cuts each" % min(n_pad),
+                sum(rf.RV[c] / n for c, n in zip(rf.CUTS[:3], n_pad)))]
 core.write(out, txt)
