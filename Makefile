@@ -38,6 +38,7 @@ build/layout/%.gds: layout/%.py
 
 build/layout/lna_main.gds build/layout/lna_aux.gds build/layout/sf_buf.gds: layout/rfcore.py
 build/layout/bias_mirror.gds build/layout/beta_ref.gds: layout/biascore.py
+build/layout/dac4.gds build/layout/feed_bypass.gds: layout/kitcell.py
 
 # Magic's extraction (signoff extract), then the fingers folded: the netlist that rosds.toml's
 # benches simulate (extracted = ...); signoff holds it to the schematic and to Magic's capacitance.

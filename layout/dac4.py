@@ -1,7 +1,13 @@
 # ----------------------------------------------------------------------------
 # dac4.py    4-bit current DAC, common-centroid row
 # ----------------------------------------------------------------------------
+import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kitcell import Cell                                    # noqa: E402
 
 # --- Slot table: common-centroid plan, slot -> bit ---
 SLOTS = "D 3 2 3 1 3 2 3 0 R 3 2 3 1 3 2 3 D".split()
@@ -41,31 +47,11 @@ X_VSS    = -3.10    # vss strap, Metal1
 W_LINE   = 0.30     # Metal1 line, Metal2 bus
 
 # --- Layout and layers ---
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = 'sg13g2'
-top = ly.create_cell('dac4')
 LAYER = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Metal1': (8, 0), 'Metal2': (10, 0),
          'NWell': (31, 0), 'M1text': (8, 25), 'M2text': (10, 25)}
-L = {k: ly.layer(*v) for k, v in LAYER.items()}
-pcells = {}
-
-
-def pcell(name, params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(name, 'SG13_dev', dict(params))
-        if pcells[key] is None:
-            raise RuntimeError(f'SG13_dev has no PCell {name}')
-    return pcells[key]
-
-
-def place(cell, x, y, rot=0):
-    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rot, False, x, y)))
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+leaf = Cell('dac4', LAYER)
+ly, top, L = leaf.ly, leaf.top, leaf.L
+pcell, place, rect = leaf.pcell, leaf.place, leaf.rect
 
 
 def vline(x, y1, y2, w=W_LINE):

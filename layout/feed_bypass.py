@@ -1,7 +1,13 @@
 # ----------------------------------------------------------------------------
 # feed_bypass.py    gate feeds' start-up bypass and its timer
 # ----------------------------------------------------------------------------
+import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kitcell import Cell                                    # noqa: E402
 
 # --- Devices, as in the schematic ---
 S3       = {'w': '20u',  'l': '0.13u', 'ng': 4}   # g3's pass gate, N and P alike
@@ -52,32 +58,12 @@ VIA      = 0.19
 PIN_Y    = {'vaux': 2.60, 'g3': 7.70, 'g1': 20.30, 'vg1': 22.40}
 
 # --- Layout and layers ---
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = 'sg13g2'
-top = ly.create_cell('feed_bypass')
 LAYER = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Via1': (19, 0),
          'Metal2': (10, 0), 'NWell': (31, 0), 'TopMetal1': (126, 0),
          'M1pin': (8, 2), 'M2pin': (10, 2), 'M1text': (8, 25), 'M2text': (10, 25)}
-L = {k: ly.layer(*v) for k, v in LAYER.items()}
-pcells = {}
-
-
-def pcell(name, params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(name, 'SG13_dev', dict(params))
-        if pcells[key] is None:
-            raise RuntimeError(f'SG13_dev has no PCell {name}')
-    return pcells[key]
-
-
-def place(cell, x, y):
-    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+leaf = Cell('feed_bypass', LAYER)
+ly, top, L = leaf.ly, leaf.top, leaf.L
+pcell, place, rect = leaf.pcell, leaf.place, leaf.rect
 
 
 def vline(x, y1, y2, w=W_LINE):

@@ -31,6 +31,7 @@ def draw(folder, swap=None):
         assert n == 1
     script, gds = folder / "dac4.py", folder / "dac4.gds"
     script.write_text(text)
+    shutil.copy(SCRIPT.parent / "kitcell.py", folder)         # dac4.py imports it from its folder
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     # a temporary folder of its own: the kit's PCell library writes a fixed file there (R14)
     env = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(folder))

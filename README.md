@@ -174,7 +174,8 @@ While designing: `signoff sim signoff/rosds.toml BENCH --corner tt` runs one ben
 ## Files
 
 `spice/` cells, `layout/` (one KLayout script a drawn leaf, `rfcore.py` shared by lna_main,
-lna_aux and sf_buf, `biascore.py` by bias_mirror and beta_ref), `extract/` (the finger folding), `benches/` decks and command benches, `measure/` (raw
+lna_aux and sf_buf, `biascore.py` by bias_mirror and beta_ref, `kitcell.py` by dac4 and
+feed_bypass), `extract/` (the finger folding), `benches/` decks and command benches, `measure/` (raw
 files, coherent spectra, IIP3, floor, IM3 slope, S-parameters, noise figure), `trim/` (the DC
 search and the trim table), `model/` (block simulations, Volterra IIP3, noise, the bench),
 `signoff/` (rosds.toml, the copied lock, one configuration a drawn
