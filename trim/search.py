@@ -13,10 +13,10 @@ from measure import twotone
 from model import bench as model_bench, decks, harmonic
 
 # --- The rule in the table ---
-# the code whose in-circuit M3 current is nearest a target that rises as T^4
+# the code whose in-circuit M3 current is nearest a target that rises as T^6
 # (calibrated on runs/trim_slopes.csv; design notes, "The trim target follows temperature")
-TARGET_M3_A     = 0.45e-3
-TARGET_EXPONENT = 4
+TARGET_M3_A     = 0.44e-3
+TARGET_EXPONENT = 6
 
 # --- The model's rule, printed beside it ---
 # the best model IIP3 among codes whose predicted slope stays within 3 +- 0.3
