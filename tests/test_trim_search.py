@@ -10,9 +10,9 @@ from measure.twotone import IIP3
 from trim import search
 
 
-def test_target_rises_as_the_fourth_power_of_temperature():
-    assert search.target_m3(27.0) == pytest.approx(0.45e-3)
-    assert search.target_m3(-40.0) == pytest.approx(0.45e-3 * (233.15 / 300.15) ** 4)
+def test_target_rises_as_the_sixth_power_of_temperature():
+    assert search.target_m3(27.0) == pytest.approx(0.44e-3)
+    assert search.target_m3(-40.0) == pytest.approx(0.44e-3 * (233.15 / 300.15) ** 6)
     assert search.target_m3(85.0) > search.target_m3(27.0) > search.target_m3(-40.0)
 
 
