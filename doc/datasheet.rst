@@ -11,10 +11,10 @@ is raised by modified derivative superposition (MDS): an auxiliary device M3, bi
 threshold from a 4-bit current DAC and driven from the main device's gate through Cc, has its
 own share L2 of the source degeneration, which rotates M3's third-order current onto the main
 device's g3 and onto the g2 that M1's degeneration feeds back. One trim code per corner sets M3's
-bias. A source follower drives a mixer's gm input (150 fF). The core's four leaves (lna_main,
-lna_aux, bias_mirror, dac4) are drawn from the kit's PCells; the lumped Q = 8 inductors, the
-MIMs, the rppd and rhigh resistors, the reference, the follower and the gate feeds' start-up
-bypass sit outside the drawn core. M1's and M3's gate feeds are 250 kohm, slow enough that the
+bias. A source follower drives a mixer's gm input (150 fF). All seven leaves (lna_main,
+lna_aux, bias_mirror, dac4, beta_ref, sf_buf, feed_bypass) are drawn from the kit's PCells and
+extracted; the lumped Q = 8 inductors, the MIMs and the rppd and rhigh resistors of the top cell
+are not drawn, and the top's wiring between the leaves is an estimate (eight wire loads). M1's and M3's gate feeds are 250 kohm, slow enough that the
 tones' rectified gate charge does not move the bias inside a two-tone window; feed_bypass closes
 switches across both from power-up until a timer on the reference current runs out. A static
 pin, pd, puts the amplifier in power-down, where it draws well under 1 uA at tt, and it wakes
@@ -31,7 +31,7 @@ The block diagram shows the signal path and the bias chain.
                                   |       S ------ M3 650 um (drain on mid) -- L2 1.42 nH -- VSS
                                   g3: M3's gate, fed from vaux through Rb3 250 k, Cbt 2 pF vaux to S
   beta_ref (constant-gm, start-up) -> bias_mirror -> vg1 (Rb1 250 k), vcas, dac4 unit current -> vaux (M3r 46 um x2)
-  beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed 0.6 to 1.1 us after power-up or pd falling
+  beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed 0.7 to 1.1 us after power-up or pd falling
   pd -> beta_ref (start-up off, loop held off, pdb) -> bias_mirror (every mirror gate to its off rail,
         vg1 and vcas to VSS), sf_buf (sink open), feed_bypass (timer reset, pass gates closed)
 
@@ -90,13 +90,13 @@ The leaf cells' ports, in their order, are these.
      - yes, 3941 um2 (common-centroid)
    * - beta_ref
      - iref itim pd pdb vdd vss
-     - no
+     - yes, 11985 um2 (MA and MB 1:4 common-centroid)
    * - sf_buf
      - in out pdb vdd vss
-     - no
+     - yes, 2322 um2
    * - feed_bypass
      - g1 vg1 g3 vaux itim pd vdd vss
-     - no
+     - yes, 1395 um2
 
 3. Operating conditions
 =======================
@@ -144,10 +144,10 @@ The figures below hold over these conditions; the three sign-off corners sit at 
 The table gives each figure's least, typical (tt, 1.2 V, 27 C) and greatest value over the three
 corners (tt; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives)
 and, for the small-signal rows, over -40, 27 and 85 C at each corner, after trim. "Extracted"
-means the four drawn leaves' extraction (Magic, capacitance only, fingers folded) inside the
-circuit, whose undrawn parts (beta_ref, sf_buf, feed_bypass, the top's passives) are schematic;
-"schematic" every leaf's schematic; "model" the Python model (section 7). Run: ``signoff run
-signoff/rosds.toml`` of 2026-12-24 (benches model and model_code0 for the model rows; the
+means the seven leaves' extraction (Magic, capacitance only, fingers folded) inside the top
+cell, whose passives and wiring between the leaves are not drawn; "schematic" every leaf's
+schematic; "model" the Python model (section 7). Run: ``signoff run signoff/rosds.toml`` of
+2026-12-25 (benches model and model_code0 for the model rows; the
 bypass row from its startup bench).
 
 .. list-table::
@@ -162,57 +162,57 @@ bypass row from its startup bench).
      - limit
      - source
    * - voltage gain, half the source EMF to RFOUT, 2.44 GHz
-     - 13.28
+     - 13.26
      - 14.30
-     - 14.30
+     - 14.35
      - dB
      - >= 12
      - extracted
    * - noise figure, 2.44 GHz (.noise)
-     - 2.27
-     - 2.72
+     - 2.23
+     - 2.69
      - 3.35
      - dB
      - <= 4.5
      - extracted
    * - S11, 2.40 to 2.48 GHz (largest)
-     - -18.6
-     - -18.6
-     - -16.0
+     - -17.7
+     - -17.7
+     - -15.6
      - dB
      - <= -8
      - extracted
    * - stability factor mu, 0.1 to 10 GHz (least)
-     - 1.40
-     - 1.61
-     - 1.82
+     - 1.44
+     - 1.65
+     - 1.70
      -
      - > 1
      - extracted
    * - IIP3, tones 2.42 and 2.46 GHz at -25 dBm, worse side
-     - 3.33
-     - 14.15 (least of three powers 9.97)
-     - 14.15
+     - 1.91
+     - 10.67 (least of three powers 6.98)
+     - 10.67
      - dBm
      - >= -6
      - extracted
    * - IIP3, 8 mismatch samples at tt, tabled code
-     - 9.88
+     - 8.33
      -
-     - 14.13
+     - 14.59
      - dBm
      - >= -6
      - extracted
    * - two-tone floor after 10 ns, tabled code
-     - -115.8
-     - -110.7
-     - -107.4
+     - -116.6
+     - -111.9
+     - -108.0
      - dBc
      - <= -80 (project: <= -100)
      - extracted
    * - IM3 slope, -30 to -20 dBm (worst local)
-     - 2.86
-     - 4.81
+     - 3.20
+     - 4.90
      - 3.24
      - dB/dB
      - 2.7 to 3.3
@@ -226,36 +226,36 @@ bypass row from its startup bench).
      - schematic
    * - supply current, tt (code 15, the most any code draws)
      -
-     - 11.80
+     - 11.79
      -
      - mA
      - <= 14
      - extracted
    * - gain of a -40 dBm tone from power-up
-     - 13.02
-     - 14.16
-     - 14.21
+     - 13.14
+     - 14.20
+     - 14.42
      - dB
      - >= 12
      - extracted
    * - the same against the settled circuit: gain / supply current
-     - -0.35 / -0.44
-     - -0.14 / +0.03
-     - +0.04 / +0.09
+     - -0.33 / -1.75
+     - -0.10 / -0.12
+     - +0.06 / +0.03
      - dB / %
      - +-0.5 / +-5
      - extracted
    * - reference start-up, 20 us ramp / 200 ns ramp
-     - 0 / 0.11
-     - 0 / 0.11
-     - 0 / 0.22
+     - 0 / 0.28
+     - 0 / 0.30
+     - 0 / 0.48
      - us
      - <= 5 / <= 1
      - extracted
    * - gate feeds' bypass opens, from a 200 ns ramp's start
-     - 0.57
-     - 0.74
-     - 1.09
+     - 0.72
+     - 0.80
+     - 1.05
      - us
      -
      - extracted (startup bench)
@@ -267,23 +267,23 @@ bypass row from its startup bench).
      - <= 0.5
      - extracted
    * - model IIP3 at the tabled code, -25 dBm a tone
-     - 3.37
-     - 12.65
-     - 12.65
+     - 2.08
+     - 10.43
+     - 10.43
      - dBm
      -
      - model
    * - model IIP3, 40 mismatch samples at ss_cold
-     - 2.71
+     - 1.60
      -
-     - 4.51
+     - 2.75
      - dBm
      - 90% >= -8
      - model
    * - model noise figure (.noise beside it)
-     - 2.39 (2.51)
-     - 2.64 (2.72)
-     - 2.83 (2.88)
+     - 2.36 (2.49)
+     - 2.63 (2.69)
+     - 2.79 (2.79)
      - dB
      -
      - model
@@ -292,9 +292,10 @@ Linearity at tt and over temperature
 ------------------------------------
 
 tt's IIP3 at the tabled code depends on the tone power (im3_sweep in the sign-off run,
-extracted). At -25 dBm, the row's power, the auxiliary device's fifth order partly cancels the
-third-order residual that MDS leaves, so -25 dBm reads highest; at -20 dBm the fifth order
-dominates. A system that sees stronger interferers should use the least figure.
+extracted). At -30 and -25 dBm the third-order residual that MDS leaves sets IM3, and the two
+read within 0.3 dB. At -20 dBm the auxiliary device's fifth order and the follower's own higher
+orders add, and IIP3 falls by 3.7 dB. A system that sees stronger interferers should use the
+least figure.
 
 .. list-table::
    :header-rows: 1
@@ -306,14 +307,14 @@ dominates. A system that sees stronger interferers should use the least figure.
      - -20
      - least
    * - IIP3 at tt, code 10 (dBm)
-     - 11.92
-     - 14.15
-     - 9.97
-     - 9.97
+     - 10.95
+     - 10.67
+     - 6.98
+     - 6.98
    * - floor of that run (dBc)
-     - -116.5
-     - -110.7
-     - -102.4
+     - -116.6
+     - -111.9
+     - -103.8
      -
 
 A part trimmed once keeps its code as the temperature moves. At tt with code 10 kept (``make
@@ -330,11 +331,11 @@ iip3-temp``, runs/iip3_temp.log, extracted, -25 dBm):
      - 55
      - 85
    * - IIP3 at code 10 (dBm)
-     - 6.54
-     - 9.58
-     - 14.15
-     - 10.77
-     - 7.73
+     - 7.71
+     - 13.15
+     - 10.67
+     - 7.97
+     - 6.08
 
 Every figure stays above -6 dBm, but the MDS peak is narrow in temperature as it is in the code.
 A user who needs the peak sets the code from the table's rule at the die temperature (section
@@ -353,17 +354,17 @@ The benefit of the auxiliary path at each corner, code 0 (vaux at VSS) beside th
      - ss_cold
      - ff_hot
    * - IIP3 at code 0 (dBm)
-     - 3.84
-     - 0.62
-     - 5.32
+     - 3.13
+     - -0.18
+     - 5.07
    * - IIP3 at the tabled code (dBm)
-     - 14.15
-     - 3.33
-     - 5.34
+     - 10.67
+     - 1.91
+     - 3.43
 
 The benefit is large at tt, where the tabled code sits at the MDS optimum, and small at the
 corners whose codes keep IM3 cubic (im3_slope at ss_cold and ff_hot). At tt the slope is
-measured, 4.81 dB/dB, and stands out of reach (review table, DR-11 and R12). The MDS benefit row
+measured, 4.90 dB/dB, and stands out of reach (review table, DR-11 and R12). The MDS benefit row
 is judged by the sign-off on the schematic, as the specification sets it.
 
 5. The trim
@@ -371,13 +372,16 @@ is judged by the sign-off on the schematic, as the specification sets it.
 
 The 4-bit code sets M3's bias through dac4 and the replica M3r. The trim bench (``python3 -m
 trim.search``) runs the model's block simulations at every code, the bias chain live, and tables
-the code whose M3 current is nearest 0.45 mA x (T / 300 K)^4; ``make trim`` writes the table.
+the code whose M3 current is nearest 0.44 mA x (T / 300 K)^6; ``make trim`` writes the table.
 The target is calibrated on the recorded two-tone sweeps over every code (runs/trim_slopes.csv):
-it picks tt's best code and, at ss_cold and ff_hot, codes whose IM3 stays cubic. The model's own
+it picks the schematic's MDS optimum at tt, where mds_benefit is judged, and, at ss_cold and
+ff_hot, codes whose IM3 stays cubic. On the drawn circuit tt's best code is one lower (9, 13.84
+against 10.67 dBm at 10); the design notes give the trade. The model's own
 rule, its best IIP3 at -25 dBm among the codes whose predicted slope over -30 to -20 dBm stays
-within 3 +- 0.3, would pick the codes in the last column; it is printed, not tabled, because the
-model's predicted slope does not follow the transistors' (design notes). The table's rows follow
-(``make trim`` of 2026-12-24, extracted, with the model of section 7).
+within 3 +- 0.3, would pick the codes in the last column ("none" where no code qualifies); it is
+printed, not tabled, because the model's predicted slope does not follow the transistors' (design
+notes). The table's rows follow (``make trim`` of 2026-12-25, seven leaves extracted, with the
+model of section 7).
 
 .. list-table::
    :header-rows: 1
@@ -391,31 +395,31 @@ model's predicted slope does not follow the transistors' (design notes). The tab
    * - tt
      - 10
      - 0.442
-     - 12.82
+     - 10.43
      - 12
    * - ss_cold
-     - 9
-     - 0.171
-     - 3.34
-     - 11
+     - 5
+     - 0.097
+     - 2.08
+     - none
    * - ff_hot
-     - 10
-     - 0.912
-     - 4.90
+     - 15
+     - 1.301
+     - 3.25
      - 8
 
 trim/codes.csv (generated, with its generator named in its header) holds these and the six
-crossings; the slow gate feeds left every code as it was. ``make trim-check`` (runs/trim_check.csv,
-extracted, recorded on the circuit before the slow gate feeds: Rb1 10 kohm, Rb3 20 kohm) holds the
-tabled code against its neighbours at -30, -25 and -20 dBm: at tt code 10 is the best of 9 to 11;
-at ss_cold code 10 reads 0.51 dB above the tabled 9. IIP3 against the code at each corner, from
-the same earlier circuit:
+crossings. ``make trim-check`` (runs/trim_check.csv, extracted) holds the tabled code against its
+neighbours at -30, -25 and -20 dBm: at tt code 10 reads 10.67 dBm against
+13.84 dBm at code 9, the drawn circuit's best, and 8.65 dBm at code 11; at ss_cold code 5 reads
+1.91 dBm with a worst local slope of 3.24 dB/dB, against 1.58 dBm and 3.19 at code 4 and
+2.29 dBm and 3.33 at code 6. IIP3 against the code at each corner:
 
 .. image:: plots/iip3_vs_code.png
 
 *IIP3 at -25 dBm against the trim code, extracted, the tabled codes marked (python3 -m
-plots.datasheet, from runs/trim_slopes.csv, make trim-slopes, recorded before the slow gate
-feeds; its tt points near the optimum carry about +-1.5 dB from that circuit's -86 dBc floor).*
+plots.datasheet, from runs/trim_slopes.csv, make trim-slopes of 2026-12-25, seven leaves
+extracted).*
 
 6. Power-down
 =============
@@ -426,15 +430,15 @@ gate to its off rail (pb and dac4's unit node to VDD, the input's gates to VSS) 
 vcas to VSS. feed_bypass discharges its timer MIM, so its pass gates close and g1 and g3 follow
 vg1 and vaux down. sf_buf opens its sink with a 120 um NMOS switch gated by pdb, whose 6 ohm
 (15 mV at ss_cold) sit inside the follower's room. When pd falls the reference restarts, the timer
-runs from zero and the bypass opens again 0.6 to 1.1 us later, as after power-up.
+runs from zero and the bypass opens again 0.7 to 1.1 us later, as after power-up.
 
 The wake-up time runs from pd's fall until M1's and M3's currents, g1, g3 and cas all stay
 within their bounds. Each bound is the change that small_signal's .ac maps to 0.5 dB of gain;
 for M3's current and g3 it is also the change that keeps the two-tone IIP3 within 1 dB at the
 tabled code. That band comes from tt's tabled code and its neighbours (``make iip3-band``,
-runs/iip3_band.csv, extracted): codes 9, 10 and 11 read 10.16, 14.15 and 12.08 dBm at 0.401,
-0.442 and 0.482 mA, so M3 may sit 1.6% below and 3.9% above its settled current. The bounds at
-tt follow (power_down bench, sign-off run of 2026-12-24, extracted).
+runs/iip3_band.csv, extracted): codes 9, 10 and 11 read 13.84, 10.67 and 8.65 dBm at 0.401,
+0.442 and 0.482 mA, so M3 may sit 9.3% below and 4.0% above its settled current. The bounds at
+tt follow (power_down bench, sign-off run of 2026-12-25, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -446,27 +450,27 @@ tt follow (power_down bench, sign-off run of 2026-12-24, extracted).
      - high bound
    * - M1's current
      - 7.03 mA
-     - -2.66 mA
+     - -2.67 mA
      - +6.52 mA
    * - M3's current
      - 0.442 mA
-     - -7.1 uA
-     - +17.3 uA
+     - -41.0 uA
+     - +17.8 uA
    * - g1
      - 0.760 V
-     - -77.6 mV
+     - -78.1 mV
      - +160 mV (sweep's end)
    * - g3
      - 0.409 V
-     - -0.69 mV
-     - +1.62 mV
+     - -4.09 mV
+     - +1.66 mV
    * - cas
      - 1.060 V
-     - -127 mV
+     - -125 mV
      - +200 mV (sweep's end)
 
 M3's current and g3 set the wake-up at every corner. The figures in power-down and after it
-follow (sign-off run of 2026-12-24, extracted; tone-free transients at a 2 ns step, which a 1 ns
+follow (sign-off run of 2026-12-25, extracted; tone-free transients at a 2 ns step, which a 1 ns
 step moved by under 1 ns on the schematic).
 
 .. list-table::
@@ -480,21 +484,21 @@ step moved by under 1 ns on the schematic).
      - unit
      - limit
    * - supply current 2 us after pd rises from the running state
-     - 0.019
+     - 0.016
      - 0.006
-     - 0.68
+     - 0.69
      - uA
      - <= 1 (tt), <= 10
    * - wake-up, pd high for 2.2 us from the running state
-     - 0.54
-     - 0.90
-     - 1.30
+     - 0.38
+     - 0.44
+     - 0.35
      - us
      - <= 2
    * - wake-up, 20 us ramp with pd high until VDD reaches 95%
-     - 0.77
-     - 0.91
-     - 0.95
+     - 0.43
+     - 0.48
+     - 0.40
      - us
      - <= 2
    * - gain of a -40 dBm tone 2 us after pd falls, from power-up
@@ -506,8 +510,8 @@ step moved by under 1 ns on the schematic).
 
 The last row runs the whole cycle, a 200 ns supply ramp, pd high from 2 to 3 us and the tone from
 5 us; the settled circuit's .ac reads 14.30 dB as well. Two tones at -25 dBm from 2 us after pd
-falls (``make wake-tones``, runs/wake_tones.log, tt, extracted) read 14.12 dBm against the settled
-circuit's 14.15 dBm.
+falls (``make wake-tones``, runs/wake_tones.log, tt, extracted) read 10.87 dBm against the settled
+circuit's 10.67 dBm.
 
 Power-up sequence
 -----------------
@@ -528,8 +532,8 @@ the bias reaches its bounds this long after VDD reaches 95%.
      - ss_cold
      - ff_hot
    * - time to the bounds, pd low through the ramp (us)
-     - 9.4
-     - 23.4
+     - 8.8
+     - 22.5
      - 1.2
 
 7. The model
@@ -545,15 +549,14 @@ low-noise amplifier by derivative superposition", section 5 (equations 11 and 12
 circuit's own network), summed at -25 dBm a tone as the two-tone bench drives the transistors;
 NF from each noise source's density through its network function.
 
-The model is held to the transistors at code 0 first (3.54 against 3.84 dBm, 0.29 dB, goal at
-most 1 dB, met) and then at the tabled code (12.65 against 14.15 dBm, 1.49 dB, goal at most
+The model is held to the transistors at code 0 first (2.91 against 3.13 dBm, 0.22 dB, goal at
+most 1 dB, met) and then at the tabled code (10.43 against 10.67 dBm, 0.24 dB, goal at most
 2 dB, met), both from the benches model and model_code0 and two_tone at tt (sign-off run of
-2026-12-24, extracted). The table below is the earlier record of ``make im3-orders``, taken
-before the power-down devices, when code 10 read 14.33 dBm and the model 12.82. Near the
-MDS null the third order is a small difference of large terms, and at -25 dBm the fifth order
-cancels part of it, so the agreement rests on each term's size and phase. ``make im3-orders``
-splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 12 and 0
-(runs/im3_orders.csv); the next table gives the worse side of each at tt.
+2026-12-25, extracted). Near the MDS null the third order is a small difference of large
+terms, and at -25 dBm the fifth order cancels part of it, so the agreement rests on each term's
+size and phase. ``make im3-orders`` splits both into their A^3, A^5 and A^7 terms over -35 to
+-20 dBm at tt's tabled code, two codes either side, and code 0 (runs/im3_orders.csv, seven leaves
+extracted, 2026-12-25); the next table gives the worse side of each at tt.
 
 .. list-table::
    :header-rows: 1
@@ -565,35 +568,35 @@ splits both into their A^3, A^5 and A^7 terms over -35 to -20 dBm at codes 8 to 
      - transistors, A^3 term (dBm)
      - model, cubic limit (dBm)
    * - 0
-     - 3.82
-     - 3.53
-     - 4.04
-     - 3.56
+     - 3.13
+     - 2.91
+     - 3.35
+     - 2.93
    * - 8
-     - 7.92
-     - 8.48
-     - 6.98
-     - 8.17
-   * - 9
-     - 10.19
-     - 11.26
-     - 8.96
-     - 10.44
-   * - 10
-     - 14.33
-     - 12.82
-     - 11.32
-     - 10.93
-   * - 11
-     - 12.11
-     - 11.11
-     - 10.94
-     - 9.72
-   * - 12
-     - 9.93
+     - 10.50
+     - 11.51
      - 9.35
-     - 9.45
-     - 8.41
+     - 11.50
+   * - 9
+     - 13.84
+     - 13.97
+     - 12.96
+     - 11.94
+   * - 10
+     - 10.67
+     - 10.43
+     - 10.83
+     - 9.55
+   * - 11
+     - 8.65
+     - 8.51
+     - 8.77
+     - 7.90
+   * - 12
+     - 7.38
+     - 7.28
+     - 7.42
+     - 6.79
 
 .. image:: plots/model_vs_code.png
 
@@ -602,16 +605,15 @@ runs/im3_orders.csv, make im3-orders, extracted).*
 
 The model's noise sources at tt, code 10, and their shares of the added noise are these (model
 bench in the sign-off run, ``nf_share_*`` figures): Lg's loss 34%, Ld's loss 18%, M3's channel 13%,
-Rld 10%, M2's channel 9%, M1's channel 6%, the follower 4%, L1 3%, L2 2%, the sink 0.6%, Rb1
+Rld 10%, M2's channel 9%, M1's channel 6%, the follower 4%, L1 3%, L2 2%, the sink 0.5%, Rb1
 0.2%, M1's induced gate noise 0.1% and Rb3 0.1% (Rb1 and Rb3 4% and 2% at 10 and 20 kohm).
 
 8. Supply current over the crossings
 ====================================
 
-The supply current is bounded at tt; the crossings (``make crossings``, runs/crossings.csv,
-extracted, recorded before the slow gate feeds and the power-down devices; the sign-off's supply
-row read 11.91 mA before and after the feeds, and reads 11.80 mA with sf_buf's sink switch, whose
-6 ohm lowers the follower's current) print it at the corners' mixed ends.
+The supply current is bounded at tt (11.79 mA at code 15); the crossings (``make crossings``,
+runs/crossings.csv, seven leaves extracted, 2026-12-25, each at its tabled code) print it at the
+corners' mixed ends.
 
 .. list-table::
    :header-rows: 1
@@ -622,22 +624,22 @@ row read 11.91 mA before and after the feeds, and reads 11.80 mA with sf_buf's s
      - idd (mA)
    * - ff_lowv_hot
      - ff, 1.08 V, 85 C, bcs
-     - 15.69
+     - 15.21
    * - ss_highv_cold
      - ss, 1.32 V, -40 C, wcs
-     - 9.03
+     - 8.95
    * - ss_cold_bcs
      - ss, 1.08 V, -40 C, bcs
-     - 9.56
+     - 9.45
    * - ff_hot_wcs
      - ff, 1.32 V, 85 C, wcs
-     - 14.08
+     - 13.92
    * - tt_ind_dc_tenth
      - tt, inductors' DC loss a tenth
-     - 13.21
+     - 13.09
    * - tt_ind_dc_whole
      - tt, inductors' DC loss whole
-     - 10.81
+     - 10.69
 
 9. Figure of merit
 ==================
@@ -646,7 +648,7 @@ Equation 13 of "Linearization of a cascode low-noise amplifier by derivative sup
 (section 6), FOM = 10 log(f[GHz] G IIP3[mW] / ((F - 1) P_DC[mW])), with G the gain as a voltage
 ratio (10^(dB/20)), the reading that reproduces five of the paper's seven printed figures within
 0.1 dB (its own row and [12] come out 0.9 dB higher than printed). rosds's gain is the voltage
-gain from half the EMF into 150 fF, not S21; its power is 1.2 V x 11.80 mA (sign-off run). The
+gain from half the EMF into 150 fF, not S21; its power is 1.2 V x 11.79 mA (sign-off run). The
 table sets rosds beside the paper's rows.
 
 .. list-table::
@@ -665,26 +667,26 @@ table sets rosds beside the paper's rows.
      - 0.13
      - 2.44
      - 14.30
-     - 2.72
-     - 14.2
-     - 14.15
-     - 14.3
+     - 2.69
+     - 14.1
+     - 10.67
+     - 10.9
    * - rosds, tt, least of three powers
      - 0.13
      - 2.44
      - 14.30
-     - 2.72
-     - 14.2
-     - 9.97
-     - 10.1
+     - 2.69
+     - 14.1
+     - 6.98
+     - 7.2
    * - rosds, worst IIP3 (ss_cold)
      - 0.13
      - 2.44
      - 14.30
-     - 2.72
-     - 14.2
-     - 3.33
-     - 3.5
+     - 2.69
+     - 14.1
+     - 1.91
+     - 2.1
    * - the paper's design
      - 0.18
      - 2.5
@@ -720,31 +722,36 @@ S11, gain and NF against frequency at the three corners:
 .. image:: plots/small_signal.png
 
 *Each corner at its own supply, temperature and tabled code (python3 -m plots.datasheet, from
-runs/curves_small_signal_CORNER.csv, make curves of 2026-12-24, extracted).*
+runs/curves_small_signal_CORNER.csv, make curves of 2026-12-25, extracted).*
 
 IM3 against tone power at each corner, with the slope-1 and slope-3 lines:
 
 .. image:: plots/im3_vs_pin.png
 
 *Fundamental and worse-side IM3 at RFOUT; open points stand within 10 dB of their run's floor
-(python3 -m plots.datasheet, from runs/curves_im3_CORNER.csv, make curves of 2026-12-24,
+(python3 -m plots.datasheet, from runs/curves_im3_CORNER.csv, make curves of 2026-12-25,
 extracted).*
 
 11. Layout
 ==========
 
-The four drawn leaves, each signed off on its own (zero DRC errors in the kit's deck, an LVS
+The seven drawn leaves, each signed off on its own (zero DRC errors in the kit's deck, an LVS
 match, one row on its extraction at the three corners), are pictured below (make layout-plots,
-from each leaf's GDS).
+from each leaf's GDS). Their areas, from each GDS's bounding box: lna_main 1470 um2, lna_aux
+3032 um2, bias_mirror 15819 um2, dac4 3941 um2, beta_ref 11985 um2, sf_buf 2322 um2, feed_bypass
+1395 um2; 39964 um2 of leaves in all, the inductors and MIMs of the top cell not counted.
 
 .. image:: plots/lna_main_layout.png
 .. image:: plots/lna_aux_layout.png
 .. image:: plots/bias_mirror_layout.png
 .. image:: plots/dac4_layout.png
+.. image:: plots/beta_ref_layout.png
+.. image:: plots/sf_buf_layout.png
+.. image:: plots/feed_bypass_layout.png
 
 12. Not met
 ===========
 
 signoff/pending lists what is not met or not built, with its figure and reason: im3_slope at tt
-(measured 4.81 dB/dB, out of reach by analysis and three recorded attempts), the plan's 60% swing
+(measured 4.90 dB/dB, out of reach by analysis and three recorded attempts), the plan's 60% swing
 budget at -20 dBm, and the plan's kit-rule script (not built: signoff's drc runs those rules).

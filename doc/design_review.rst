@@ -8,9 +8,10 @@ DR-15), the first circuit's runs (R1 to R7), the drawn core and model with the p
 (fourth review, R8 to R13 and DR-16 to DR-20), and the slow feeds as built (fifth review, R14
 to R18 and DR-21). Section 7 gathers the findings that the power-down mode answers. Each finding
 below carries its failing case, its severity, the fix or the reason for none, and the test or
-run that answers it with its result. "Sign-off run" is ``signoff run signoff/rosds.toml`` of 2026-12-24 on this tree (README's
-table); its RF rows are read on the drawn leaves' extraction (fingers folded), mds_benefit on the
-schematic. Severity: *high* breaks a binding row, *medium* a project row or a record, *low* a
+run that answers it with its result. In sections 1 to 5 and R14, "sign-off run" is ``signoff
+run signoff/rosds.toml`` of 2026-12-24, with four leaves drawn; R17 and section 7 cite the run of
+2026-12-25 with seven leaves drawn, which README's table holds. RF rows are read on the drawn
+leaves' extraction (fingers folded), mds_benefit on the schematic. Severity: *high* breaks a binding row, *medium* a project row or a record, *low* a
 document or a margin.
 
 1. First review (DR-1 to DR-10)
@@ -334,8 +335,8 @@ mode in section 7.
 ===============================================
 
 The fifth review measured five points on a fresh clone of the landed tree (R14 to R18) and read
-the plan's power-down part (DR-21). R14 is answered here, R15, R16, R18 and DR-21 with the
-power-down mode in section 7; R17 belongs to the last drawn leaves and enters this table with them.
+the plan's power-down part (DR-21). R14 and R17 are answered here, R15, R16, R18 and DR-21 with
+the power-down mode in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +357,20 @@ power-down mode in section 7; R17 belongs to the last drawn leaves and enters th
      - layout/dac4.py 48 times, eight at a time, twice: 4 and 1 failed with the shared folder,
        none of 48 with a folder each; ``.ci/run`` green in two fresh clones with an empty HOME
        (11 min 12 s on 8 cores, 111 tests, rosds SIGNOFF OPEN on its pending rows alone)
+   * - R17
+     - feed_bypass's switches sit on RF nodes and are not drawn: g3's pass gate (20 um a side)
+       hangs its junctions on g3, and the schematic's estimate cost 0.12 dB of gain
+     - medium
+     - feed_bypass drawn with sf_buf and beta_ref (layout/feed_bypass.py: the pass gates at the
+       cell's edge facing lna_main and lna_aux); its own configuration holds the opening time
+       after pd falls; every RF row read again with seven of seven leaves extracted
+     - ``signoff run signoff/feed_bypass.toml``: DRC clean, LVS matched, the switches open
+       0.363 to 0.958 us after pd falls; extracted wiring on g1 1.5 fF and on g3 5.6 fF (4.8 fF of
+       it to vaux); with feed_bypass alone put back to its schematic tt's two-tone IIP3 at code 10
+       reads 10.62 against 10.67 dBm drawn (signoff sim, two_tone); sign-off run of
+       2026-12-25: gain 13.26 dB at worst (13.28 with four leaves drawn), every RF row but the
+       out-of-reach im3_slope_tt met. The drawn follower's load moved ss_cold's IM3 slope to
+       3.79 at its old code; the trim rule was calibrated again (design notes)
 
 7. The power-down mode (DR-16 to DR-18, DR-20, DR-21, R15, R16, R18)
 =====================================================================
@@ -379,7 +394,7 @@ tt); the planted fault sf_buf_switch_on_pd is caught by pd_idd.
      - high
      - MSP's gate on pd, x held low by an NMOS on pd, pg to VDD and ng to VSS (beta_ref);
        rows pd_idd and pd_idd_leakage
-     - sign-off run: 0.019 uA at tt, 0.006 uA at ss_cold, 0.68 uA at ff_hot, met
+     - sign-off run: 0.016 uA at tt, 0.006 uA at ss_cold, 0.69 uA at ff_hot, met
    * - DR-17
      - The mirrors run on for microseconds on their own gates' charge (about 1.5 uA at 2 us)
      - high
@@ -394,18 +409,19 @@ tt); the planted fault sf_buf_switch_on_pd is caught by pd_idd.
      - the switch is a 120 um NMOS in the sink, gated by pdb; its drop is inside RFOUT's room,
        which im3_sweep reads with the switch in; fault sf_buf_switch_on_pd (gated by pd) caught
        by pd_idd
-     - 6 ohm, 15 mV at ss_cold (operating point, extracted leaves); every RF row met in the
-       sign-off run; with the patch the power_down bench reads 3.75 mA in power-down at tt
-       (signoff sim), and the sign-off run's faults check catches it (3 of 3)
+     - 6 ohm, 15 mV at ss_cold (operating point, extracted leaves); every RF row but the
+       out-of-reach im3_slope_tt met in the sign-off run; with the patch the power_down bench
+       reads 3.75 mA in power-down at tt (signoff sim, 2026-12-24), and the sign-off run's faults
+       check catches it (3 of 3)
    * - DR-20
      - A wake-up judged on an RF tone would be the longest run of CI
      - medium
      - tone-free transients at a 2 ns step (power_down bench), judged on M1's and M3's currents,
        g1, g3 and cas against bounds from op and .ac sweeps of each bias; one tone record at tt
        (``make wake-tones``); pd_cycle steps coarsely until its tone (design notes)
-     - sign-off run: power_down 50 s and pd_cycle 31 s for their longest run, against function's
-       2 min 31 s (CI prints each bench's time); a 1 ns step moved the wake-up under 1 ns
-       (schematic, tt); runs/wake_tones.log: IIP3 14.12 dBm 2 us after pd falls against 14.15
+     - sign-off run of 2026-12-24: power_down 50 s and pd_cycle 31 s for their longest run,
+       against function's 2 min 31 s (CI prints each bench's time); a 1 ns step moved the wake-up under 1 ns
+       (schematic, tt); runs/wake_tones.log: IIP3 10.87 dBm 2 us after pd falls against 10.67
    * - DR-21
      - The timer is armed by the reference, not by the supply: after a slow ramp the feeds settle
        on their own
@@ -413,16 +429,16 @@ tt); the planted fault sf_buf_switch_on_pd is caught by pd_idd.
      - pd arms the bypass; the datasheet's power-up sequence holds pd high until VDD is within its
        range and after a dip below it; wake_up's second case is a 20 us ramp with pd high until
        VDD reaches 95%; the case with pd low is recorded (``make power-up``)
-     - sign-off run: the sequenced ramp wakes in 0.77, 0.91 and 0.95 us (tt, ss_cold, ff_hot);
-       runs/ramp_pd_low.log: with pd low the bias reaches its bounds 9.4, 23.4 and 1.2 us after
+     - sign-off run: the sequenced ramp wakes in 0.43, 0.48 and 0.40 us (tt, ss_cold, ff_hot);
+       runs/ramp_pd_low.log: with pd low the bias reaches its bounds 8.8, 22.5 and 1.2 us after
        VDD arrives, in the datasheet's power-down section
    * - R15
      - The timer never runs again after pd (about 10 us at ss_cold)
      - high
      - an NMOS across the timer MIM gated by pd (feed_bypass takes pd); the pass gates close in
        pd and the timer runs from zero when pd falls
-     - sign-off run: wake-up from a pd pulse 0.54, 0.90 and 1.30 us (tt, ss_cold, ff_hot); g1
-       under 2 mV 50 ns after pd rises at tt
+     - sign-off run: wake-up from a pd pulse 0.38, 0.44 and 0.35 us (tt, ss_cold, ff_hot);
+       sign-off run of 2026-12-24: g1 under 2 mV 50 ns after pd rises at tt
    * - R16
      - The ports table was stale (itim, a seventh leaf)
      - low
@@ -434,8 +450,8 @@ tt); the planted fault sf_buf_switch_on_pd is caught by pd_idd.
      - high
      - the bounds on M3's current and g3 are also those that keep the two-tone IIP3 within 1 dB
        at the tabled code, from codes 9 to 11 at tt (``make iip3-band``, runs/iip3_band.csv)
-     - 10.16, 14.15 and 12.08 dBm at codes 9, 10 and 11: M3 within -1.6 % and +3.9 %, g3 within
-       -0.69 and +1.62 mV at tt; M3's current and g3 set the wake-up at every corner
+     - 13.84, 10.67 and 8.65 dBm at codes 9, 10 and 11: M3 within -9.3 % and +4.0 %, g3 within
+       -4.09 and +1.66 mV at tt; M3's current and g3 set the wake-up at every corner
 
 8. Not built, and why
 =====================

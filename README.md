@@ -8,15 +8,15 @@ degeneration, cancels the third-order current of the main device M1, its g3 and 
 degeneration feeds back. A 4-bit current DAC on static trim pins sets M3's bias, one code per
 corner from a DC search. It takes a 50 ohm signal at RFIN and drives a mixer's gm input (150 fF)
 at RFOUT. A static pin, pd, puts it in power-down, where every current path is cut; when pd
-falls the gate feeds' start-up bypass runs again. Every block is transistors; the core's four leaves (lna_main, lna_aux, bias_mirror,
-dac4) are drawn, signed off on their own (DRC, LVS, extraction), and every RF row is read on their
-extraction.
+falls the gate feeds' start-up bypass runs again. Every block is transistors; all seven leaves
+(lna_main, lna_aux, bias_mirror, dac4, beta_ref, sf_buf, feed_bypass) are drawn, signed off on
+their own (DRC, LVS, extraction), and every RF row is read on their extraction.
 
 ```
  RFIN (50 ohm port)                              VDD --+-- Ld 2 nH (Q=8) || tank MIM || Rld 430 ohm
    |                                                   |
    Cb 10 pF (MIM, DC block)                            d ------------------ sf_buf ---> RFOUT (150 fF)
-   |                                                   |             (NMOS follower, 160 ohm sink)
+   |                                                   |             (drawn: NMOS follower, 160 ohm sink)
    Lg 7.2 nH (Q=8)                                     |
    |                             +==================== | ======= drawn core ==================+
    g1 ---+-- Rb1 250 k - vg1 <---| bias_mirror        M2 cascode 256 um, gate vcas (Rcas, 5 pF) |
@@ -35,8 +35,10 @@ extraction.
  beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed from power-up or pd's fall until its timer runs out
  pd -> beta_ref (start-up and loop off, makes pdb) -> bias_mirror (mirror gates to their off rails, vg1 and vcas
        to VSS), sf_buf (sink open), feed_bypass (timer reset, pass gates closed)
- Outside the drawn core: the lumped inductors, the MIMs (Cb, Cc, Cbt, Ccas, tank, decoupling),
- the resistors (Rb1, Rb3 rhigh; Rcas, Rld rppd), beta_ref, sf_buf and feed_bypass.
+ beta_ref, sf_buf and feed_bypass are drawn too, each a cell of its own beside the core.
+ Not drawn: the top cell, whose wiring between the leaves is estimated (eight wire loads), the
+ lumped inductors, the MIMs (Cb, Cc, Cbt, Ccas, tank, decoupling) and the resistors (Rb1, Rb3
+ rhigh; Rcas, Rld rppd).
 ```
 
 Blocks, one file each in `spice/` (ports in order):
@@ -47,9 +49,9 @@ Blocks, one file each in `spice/` (ports in order):
 | `lna_aux` | `g s d vb vss sr` | `layout/lna_aux.py` (M3r in the centre of M3's fingers) |
 | `bias_mirror` | `iref vg1 vcas idac pd pdb vdd vss` | `layout/bias_mirror.py` |
 | `dac4` | `t0 t1 t2 t3 iunit iout vdd vss` | `layout/dac4.py` (18-slot common-centroid row) |
-| `beta_ref` | `iref itim pd pdb vdd vss` | no |
-| `sf_buf` | `in out pdb vdd vss` | no |
-| `feed_bypass` | `g1 vg1 g3 vaux itim pd vdd vss` | no: the gate feeds' start-up bypass and its timer |
+| `beta_ref` | `iref itim pd pdb vdd vss` | `layout/beta_ref.py` (MA and MB 1:4 in common-centroid rows, the PMOS mirror in one row) |
+| `sf_buf` | `in out pdb vdd vss` | `layout/sf_buf.py` (two rows on one in bus, in and out fed from both ends) |
+| `feed_bypass` | `g1 vg1 g3 vaux itim pd vdd vss` | `layout/feed_bypass.py` (the gate feeds' start-up bypass and its timer; pass gates at the edge) |
 | `rosds` (top) | `rfin rfout t0 t1 t2 t3 pd vdd vss` | no: inductor models, MIMs, rppd, wire loads between blocks |
 
 The top cell's pins are these.
@@ -68,52 +70,50 @@ Layout pictures: `doc/plots/CELL_layout.png` (`make layout-plots`, from each lea
 
 ## Results
 
-From `signoff run signoff/rosds.toml` of 2026-12-24 on this tree (configuration rosds, kind
-models). Every RF row and every whole-circuit row is read on the drawn leaves' **extraction**
-(Magic's, capacitance only, fingers folded by `make extract`); beta_ref, sf_buf and feed_bypass,
-which are not drawn, are their schematics in every run; mds_benefit and mds_gain_delta are on the
-**schematic**, as the specification sets them. signoff's own table (spec/table.md) marks the
-whole-circuit rows "on the schematic", since the top cell and the undrawn leaves are schematic;
-"extracted" below means the four leaves' extraction inside that circuit. Each row is the worst
-over its corners (tt; ss_cold = ss, 1.08 V, -40 C, wcs passives; ff_hot = ff, 1.32 V, 85 C, bcs
-passives) and, for the small-signal rows, over -40, 27 and 85 C at each corner; every RF row is
-taken after trim (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10).
+From `signoff run signoff/rosds.toml` of 2026-12-25 on this tree (configuration rosds, kind
+models). Every RF row and every whole-circuit row is read on the seven leaves' **extraction**
+(Magic's, capacitance only, fingers folded by `make extract`) inside the top cell, whose
+passives and wiring between the leaves are not drawn; mds_benefit and mds_gain_delta are on the
+**schematic**, as the specification sets them. Each row is the worst over its corners (tt;
+ss_cold = ss, 1.08 V, -40 C, wcs passives; ff_hot = ff, 1.32 V, 85 C, bcs passives) and, for
+the small-signal rows, over -40, 27 and 85 C at each corner; every RF row is taken after trim
+(trim/codes.csv: tt 10, ss_cold 5, ff_hot 15).
 
 | row | limit | worst (range) | where | status |
 |---|---|---|---|---|
-| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.28 dB (13.28 to 14.30) | ss_cold, 85 C | met, extracted |
-| noise figure, 2.44 GHz | <= 4.5 dB | 3.35 dB (2.27 to 3.35) | ss_cold, 85 C | met, extracted |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -16.0 dB (-18.6 to -16.0) | ff_hot, -40 C | met, extracted |
-| stability mu, 0.1 to 10 GHz | > 1 | 1.40 (1.40 to 1.82) | ff_hot, -40 C | met, extracted |
-| IIP3, -25 dBm tones, worse side | >= -6 dBm | 3.33 dBm (3.33 to 14.15) | ss_cold | met, extracted |
-| IIP3 at tt over -30, -25, -20 dBm (im3_sweep) | | 11.92, 14.15, 9.97 dBm: least 9.97 beside the row's 14.15 (-25 dBm is tt's sweet spot) | tt | printed, extracted |
-| two-tone numerical floor after 10 ns | <= -80 dBc | -107.4 dBc (-115.8 to -107.4) | ff_hot | met, extracted |
-| IM3 slope, -30/-25/-20 dBm (worst local), ss_cold and ff_hot | 2.7 to 3.3 dB/dB | 3.24 (2.86 to 3.24) | ff_hot | met, extracted |
-| IM3 slope at tt (im3_slope_tt) | 2.7 to 3.3 dB/dB | 4.81 | tt | **missed**, out of reach (three recorded attempts), pending |
+| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.26 dB (13.26 to 14.35) | ss_cold, 85 C | met, extracted |
+| noise figure, 2.44 GHz | <= 4.5 dB | 3.35 dB (2.23 to 3.35) | ss_cold, 85 C | met, extracted |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -15.6 dB (-17.7 to -15.6) | ff_hot, -40 C | met, extracted |
+| stability mu, 0.1 to 10 GHz | > 1 | 1.44 (1.44 to 1.70) | ff_hot, -40 C | met, extracted |
+| IIP3, -25 dBm tones, worse side | >= -6 dBm | 1.91 dBm (1.91 to 10.67) | ss_cold | met, extracted |
+| IIP3 at tt over -30, -25, -20 dBm (im3_sweep) | | 10.95, 10.67, 6.98 dBm: least 6.98 | tt | printed, extracted |
+| two-tone numerical floor after 10 ns | <= -80 dBc | -108.0 dBc (-116.6 to -108.0) | ff_hot | met, extracted |
+| IM3 slope, -30/-25/-20 dBm (worst local), ss_cold and ff_hot | 2.7 to 3.3 dB/dB | 3.24 (3.20 to 3.24) | ss_cold | met, extracted |
+| IM3 slope at tt (im3_slope_tt) | 2.7 to 3.3 dB/dB | 4.90 | tt | **missed**, out of reach (three recorded attempts), pending |
 | MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.04 dB (11.52 against 4.48 dBm) | tt | met, schematic |
-| supply current (code 15, the most any code draws) | <= 14 mA | 11.80 mA | tt | met, extracted |
-| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.16 dB | tt | met, extracted |
-| function, same at every corner | >= 12 dB | 13.02 dB (13.02 to 14.21) | ss_cold | met, extracted |
+| supply current (code 15, the most any code draws) | <= 14 mA | 11.79 mA | tt | met, extracted |
+| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.20 dB | tt | met, extracted |
+| function, same at every corner | >= 12 dB | 13.14 dB (13.14 to 14.42) | ss_cold | met, extracted |
 | start-up, 20 us ramp | <= 5 us | 0 us (settled before VDD reached 95%) | all | met, extracted |
 | DAC DNL, 20 mismatch samples | <= 0.5 LSB | 0.043 LSB | tt | met, extracted |
-| stretch: IIP3 at typical | >= 2 dBm | 14.15 dBm | tt | met, extracted |
-| stretch: model IIP3 at typical, -25 dBm a tone (model_iip3_typ) | | 12.65 dBm (cubic limit 10.86) | tt | printed, model |
-| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.71 to 4.51 dBm) | ss_cold | met, model |
-| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 1.49 dB (12.65 against 14.15 dBm) | tt | met on the fourth attempt, model against extracted |
+| stretch: IIP3 at typical | >= 2 dBm | 10.67 dBm | tt | met, extracted |
+| stretch: model IIP3 at typical, -25 dBm a tone (model_iip3_typ) | | 10.43 dBm (cubic limit 9.55) | tt | printed, model |
+| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (1.60 to 2.75 dBm) | ss_cold | met, model |
+| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 0.24 dB (10.43 against 10.67 dBm) | tt | met, model against extracted |
 | project: trim table current | = 1 | 1 | all | met, extracted |
 | project: gain delta, trimmed vs aux off | within 0.5 dB | 0.36 dB | tt | met, schematic |
-| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 9.88 dBm (9.88 to 14.13) | tt | met, extracted |
-| project: two-tone floor after 10 ns (iip3_floor_settled) | <= -100 dBc | -107.4 dBc | ff_hot | met, extracted |
-| project: function's gain against the settled circuit's .ac | within 0.5 dB | -0.35 dB (-0.35 to +0.04) | ss_cold | met, extracted |
-| project: function's supply current against the settled op | within 5% | -0.44% (-0.44 to +0.09) | ff_hot | met, extracted |
+| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 8.33 dBm (8.33 to 14.59) | tt | met, extracted |
+| project: two-tone floor after 10 ns (iip3_floor_settled) | <= -100 dBc | -108.0 dBc | ff_hot | met, extracted |
+| project: function's gain against the settled circuit's .ac | within 0.5 dB | -0.33 dB (-0.33 to +0.06) | ss_cold | met, extracted |
+| project: function's supply current against the settled op | within 5% | -1.75% (-1.75 to +0.03) | ff_hot | met, extracted |
 | project: start-up reaches the conducting point | 0.9 to 1.1 | 1.00 | all | met, extracted |
-| project: start-up after a 200 ns ramp | <= 1 us | 0.22 us | ss_cold | met, extracted |
-| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.29 dB (3.54 against 3.84 dBm) | tt | met, model against extracted |
-| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.37 dBm (3.37 to 12.65) | ss_cold | met, model |
-| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.83 dB (2.39 to 2.83; .noise 2.51 to 2.88) | ff_hot | met, model |
-| project: supply current in power-down, 2 us after pd rises (pd_idd) | <= 1 uA | 0.019 uA | tt | met, extracted |
-| project: the same at every corner (pd_idd_leakage) | <= 10 uA | 0.68 uA (0.006 to 0.68) | ff_hot | met, extracted |
-| project: wake-up, pd pulse and sequenced 20 us ramp (wake_up) | <= 2 us | 1.30 us (0.77 to 1.30) | ff_hot | met, extracted |
+| project: start-up after a 200 ns ramp | <= 1 us | 0.48 us | ff_hot | met, extracted |
+| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.22 dB (2.91 against 3.13 dBm) | tt | met, model against extracted |
+| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 2.08 dBm (2.08 to 10.43) | ss_cold | met, model |
+| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.79 dB (2.36 to 2.79; .noise 2.49 to 2.79) | ff_hot | met, model |
+| project: supply current in power-down, 2 us after pd rises (pd_idd) | <= 1 uA | 0.016 uA | tt | met, extracted |
+| project: the same at every corner (pd_idd_leakage) | <= 10 uA | 0.69 uA (0.006 to 0.69) | ff_hot | met, extracted |
+| project: wake-up, pd pulse and sequenced 20 us ramp (wake_up) | <= 2 us | 0.48 us (0.40 to 0.48) | ss_cold | met, extracted |
 | project: gain of a -40 dBm tone after power-up, power-down and wake-up (pd_cycle) | >= 12 dB | 14.30 dB (settled 14.30) | tt | met, extracted |
 
 Each drawn leaf is signed off in its own configuration (kind analog): zero DRC errors in the kit's
@@ -126,6 +126,9 @@ three corners (same run):
 | lna_aux | M3's current over M3r's | 6.92 to 7.21 | 7.065 | 3032 um2 |
 | bias_mirror | replica current over I_REF | 10 to 12 | 10.67 to 11.51 | 15819 um2 |
 | dac4 | worst DNL, 20 samples a corner | <= 0.5 LSB | 0.038 LSB | 3941 um2 |
+| beta_ref | I_REF into bias_mirror's input | 12.2 to 31.8 uA | 12.87 to 30.30 uA | 11985 um2 |
+| sf_buf | gain into 150 fF at 2.44 GHz | -2.5 to -2.0 dB | -2.29 to -2.24 dB | 2322 um2 |
+| feed_bypass | pd falling to the pass gates open | 0.3 to 1.5 us | 0.363 to 0.958 us | 1395 um2 |
 
 The planted faults are caught: two of dac4's bit weights swapped (in its schematic and layout
 alike) fail dac_mismatch; M3r's finger count slipped from 46 to 92 (schematic and layout alike)
@@ -151,9 +154,9 @@ from .ac at the tone, difference and sum frequencies. IIP3 comes from the Volter
 MDS analysis (`model/volterra.py`, one function a term), summed at -25 dBm a tone as two_tone
 reads the transistors (`model/harmonic.py`), with the cubic limit printed beside it; NF from
 per-device noise densities (`model/noise.py`), printed beside .noise's total. `make im3-orders`
-records both split into their A^3, A^5 and A^7 terms at codes 8 to 12 and 0. The datasheet,
-`doc/datasheet.rst`, gathers the figures, the trim, the model against the transistors, the
-curves (`make plots`) and the layout.
+records both split into their A^3, A^5 and A^7 terms at tt's tabled code, two codes either side,
+and code 0. The datasheet, `doc/datasheet.rst`, gathers the figures, the trim, the model against
+the transistors, the curves (`make plots`) and the layout.
 
 ## Commands
 

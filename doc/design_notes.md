@@ -171,10 +171,24 @@ netlist, and not kept.
 
 ## The trim target follows temperature
 - The two-tone optimum and the cubic codes lie at different M3 currents at each corner
-  (runs/trim_slopes.csv, extracted): the target is now 0.45 mA at 27 C times (T / 300 K)^4
-  (0.16 mA at ss_cold, 0.91 mA at ff_hot). It picks tt's best code (10, 13.30 dBm) and, at ss_cold
-  and ff_hot, codes whose slopes stay cubic (9: 2.84, 3.39 dBm; 10: 3.25, 5.30 dBm). A rule
-  calibrated on the record, until the model's residual replaces it (pending trim_mds_residual).
+  (runs/trim_slopes.csv, extracted). The first rule, 0.45 mA at 27 C times (T / 300 K)^4
+  (0.16 mA at ss_cold, 0.91 mA at ff_hot), was calibrated on the record of the circuit before
+  the slow gate feeds: it picked tt's best code (10, 13.30 dBm) and, at ss_cold and ff_hot, codes
+  whose slopes stayed cubic (9: 2.84, 3.39 dBm; 10: 3.25, 5.30 dBm).
+- With seven leaves drawn the rule missed at ss_cold (runs/trim_slopes.csv remade on that
+  circuit): every code from 6 up reads a slope above 3.3 there (code 9: 3.79), because the drawn
+  follower's load makes its own higher orders at -20 dBm. Codes 0 to 5 stay within 3.24 there,
+  and at ff_hot codes 8 to 15 within 3.23.
+- First try: 0.40 mA at 27 C times (T / 300 K)^5.5, which tables tt 9, the drawn circuit's best
+  code (13.84 dBm against 10.67 at 10), ss_cold 5 and ff_hot 12. The sign-off run (2026-12-25)
+  met im3_slope (3.24) but missed mds_benefit, 4.80 dB against at least 6: that row is set on the
+  schematic, whose optimum stays at code 10 (7.04 dB there).
+- The rule is now 0.44 mA at 27 C times (T / 300 K)^6 (0.097 mA at ss_cold, 1.27 mA at ff_hot):
+  tt 10, where the schematic's MDS benefit is, ss_cold 5 (3.24 dB/dB, 1.91 dBm) and ff_hot 15
+  (3.20 dB/dB, 3.43 dBm) on that record. The drawn circuit's tt optimum, one code lower, is given
+  up for the binding row. The worst corner's IIP3 falls from 3.55 to 1.91 dBm, far above
+  -6 dBm. It is a rule calibrated on the record; the model's own rule is printed beside it by the
+  trim bench (model_code).
 - The trim bench's probe in S's return now carries M3's current alone: M3r's source reaches S
   through its own pin, outside the probe.
 
@@ -223,6 +237,14 @@ netlist, and not kept.
 - dac4: only n0a kept its name in the extraction (units of one bit can't be told apart): each unit's
   drain is labelled with the schematic's name. Bit 0 sits alone in slot 8 beside the reference in
   slot 9, so its centroid is 5 um off the row's centre; bit 0 and the reference straddle it.
+- sf_buf: the first cut, three rows of 75 fingers, ran the in straps beside the out straps (in to
+  ground 69 fF, extracted); two rows facing one shared in bus, vdd straps outside, bring it to
+  40 fF. The first cut's Via2 and Via3 arrays on the straps failed DRC and were redrawn.
+- beta_ref: the first floorplan took 13459 um2, the drawn one 11985 um2. itim's track beside iref
+  coupled 88 fF into it; with the tracks reordered, 4 fF.
+- feed_bypass: the pass gates' stripes at the kit's minimum pitch shorted source to drain in LVS;
+  the stripe pitch is the gate length plus 0.38 um. The gate pads are sized for M1.d, and the timer
+  MIM's top plate is reached by a TopMetal1 strap.
 - The project writes no rule script of its own: signoff's drc runs the kit's deck, main and extra
   rules, which hold LU.b (latch-up tie distance) and the wide-line spacings (M1.e, M1.f, Mn.e,
   Mn.f, TM2.bR).
@@ -315,7 +337,7 @@ netlist, and not kept.
   between im3_slope and mds_benefit at tt is for the design review (DR-11).
 - What stands: the table keeps the temperature-scaled M3-current target; the trim bench prints
   the model's IIP3 at the tabled code, the model's own rule and its code (model_code), and writes
-  both per code (runs/model_codes.csv). Pending trim_mds_residual.
+  both per code (runs/model_codes.csv).
 
 ## The replica fault needed an upward slip
 - What failed: M3r typed as 23 or 22 fingers (half) could not be drawn: with 11 or 12 fingers a
@@ -494,6 +516,73 @@ netlist, and not kept.
 - With the power-down devices tt's two-tone IIP3 at code 10 moved from 14.33 to 14.15 dBm and
   the model's from 12.82 to 12.65 dBm (same sign-off runs); near the MDS null a few tenths of a
   dB follow any small change of bias, and the code table is unchanged (trim_table met).
+
+## What the drawn sf_buf, beta_ref and feed_bypass changed
+- Runs at tt: `signoff sim signoff/rosds.toml small_signal two_tone --corner tt` on the tree with
+  four leaves drawn (before) and with seven (after), same day, code 10 both.
+
+| figure at tt | four leaves drawn | seven leaves drawn |
+|---|---|---|
+| gain at 2.44 GHz, 27 C | 14.302 dB | 14.297 dB |
+| S11 worst in band, -40 to 85 C | -17.52 dB | -16.85 dB |
+| NF at 2.44 GHz, 85 C | 3.046 dB | 3.022 dB |
+| two-tone IIP3, -25 dBm a tone | 14.15 dBm | 10.67 dBm |
+| IIP3 of 8 mismatch samples, least | 9.88 dBm | 8.33 dBm |
+| the tank's peak, gain into 150 fF, 27 C | 2.430 GHz | 2.450 GHz |
+
+- The tank's peak (an .ac sweep of small_signal's own deck, 1.9 to 2.9 GHz in 5 MHz steps) moved
+  up by 20 MHz: the folded follower with its wiring (in to VSS 27.6 fF, to VDD 12.7 fF) loads d
+  with 235 fF against its schematic's 271 fF (bench sf_buf_gain's input capacitance); the top's
+  20 fF estimate on d stays, as the wiring between leaves is not drawn. Lg and the tank
+  MIM stay: 2.45 GHz is 0.4% from the band centre, and 90 fF more on d (what the per-finger form
+  of the follower would add, below) moves the peak to 2.405 GHz and the gain at 2.44 GHz by
+  -0.04 dB (the same deck).
+- What failed: tt's two-tone IIP3 at code 10 fell from 14.15 to 10.67 dBm. Each new leaf put back
+  to its schematic in turn (`signoff sim` of a configuration without its [[cell]] entry, two_tone
+  at tt): sf_buf 14.23 dBm, beta_ref 10.68, feed_bypass 10.62. Cause: the drawn follower's out
+  carries 96 fF to VDD and 19 fF to VSS (its source and drain stripes of 225 fingers and the
+  straps over them; the share of each was not split), 77% on top of the mixer's 150 fF; the
+  schematic follower with 115 fF more on RFOUT reads 11.47 dBm (a copy of the tree, two_tone at
+  tt). Near the MDS null the follower's own third order, which M3 does not cancel, grows with the
+  current it drives into its load: runs/im5_nodes.csv (make im5-nodes, seven leaves extracted),
+  -20 dBm a tone at tt's code 10, reads IM3 at -59.6 and -65.8 dBc at d and at -55.0 and
+  -53.9 dBc at RFOUT. Every row keeps its limit, and the datasheet's tt figure is the drawn one.
+  Not done: a follower layout with less of out facing VDD; every record in runs/ would be
+  made again on it.
+- Over the corners (sign-off runs of 2026-12-24 and 2026-12-25, four and seven leaves drawn):
+  worst gain 13.28 and 13.26 dB, NF 3.35 and 3.35 dB, S11 -16.0 and -15.6 dB, mu 1.40 and 1.44,
+  supply current 11.80 and 11.79 mA; worst IIP3 3.33 dBm at ss_cold's code 9 and 1.91 dBm at its
+  new code 5.
+- The trim search reads M3's DC current, which the drawn leaves left where it was (`make trim`
+  with the old rule: tt 10, ss_cold 9, ff_hot 10 as before). The rule itself had to move, for
+  ss_cold's slope (below, "The trim target follows temperature").
+
+## Gate capacitance by netlist form (sf_buf)
+- What was seen: the follower's input capacitance at 2.44 GHz (bench sf_buf_gain) is 271 fF on the
+  schematic, 235 fF on the folded extraction with its wiring and 345 fF on Magic's netlist of one
+  device a finger with the same wiring.
+- Cause: the kit's model card divides the outer fringe capacitance by the finger count (cfrw is
+  2e-16/ng), so one device of 225 fingers carries one finger's fringe and 225 devices of one
+  finger carry it 225 times. With equal widths and junction areas, a 450 um device's drain-side
+  capacitance is 234 fF as one device of 225 fingers and 325 fF as 225 devices (tt, 2.44 GHz, gate
+  and drain at 1.2 V, source at 0.6 V, one deck with both forms).
+- Fix: none. The folded netlist keeps the kit's form of the schematic (DR-14); the gate to contact
+  fringe that a full extraction would add lies between the two. Its weight on the tank is above:
+  90 fF on d costs 0.04 dB at 2.44 GHz. lna_main's and lna_aux's folded netlists carry the same
+  form; their gates sit in the input match, which small_signal reads on the extraction.
+
+## The model's operating points at ss_cold's code 0 with feed_bypass drawn
+- What failed: `make trim` stopped at ss_cold (and at the crossing ss_cold_bcs): the model's decks
+  of code 0 fell back to the transient operating point in every try (all nodesets, the top's nets,
+  none), in the sweeps of M3's gate below its operating point.
+- Cause: at code 0 vaux is held by picoamperes (M3r's diode with the DAC off; 85 mV at ss_cold),
+  and g3 follows it through 250 kohm. feed_bypass's extraction is the schematic's devices with
+  the same junction areas; in DC it differs only in the order of its devices and nodes. With it
+  drawn the ill-conditioned node tipped the solver: the deck with feed_bypass's schematic
+  converged, the drawn one fell back six times.
+- Fix: the model's last try adds 10 pS from every node to ground (ngspice's rshunt 1e11) and no
+  nodesets: all 20 sweeps of M3 at ss_cold's code 0 converged directly. 10 pS moves g3 by about
+  1 uV through Rb3; 1e12 and 1e13 still fell back three times. The try with neither is gone.
 
 ## Sizing figures of the blocks
 The reasons for the sizes, with the figures of the design runs that set them (schematic, first

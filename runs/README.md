@@ -2,9 +2,10 @@
 
 Made by make targets from signoff's own benches, committed with their generator named here;
 failures are recorded too. Each says whether it ran on the schematic or on the drawn leaves'
-extraction (fingers folded, make extract). All but the last four entries were made before the
-power-down devices, which moved tt's two-tone IIP3 at code 10 from 14.33 to 14.15 dBm and left the
-code table as it was.
+extraction (fingers folded, make extract). "Seven leaves" means the final circuit, every leaf
+drawn and extracted, with the trim table of 2026-12-25 (tt 10, ss_cold 5, ff_hot 15). The first
+four entries are im3_slope's attempts on earlier circuits, and bias_drift_before.csv the run that
+located the bias drift; they describe the circuits they name.
 
 - `trim_sweep.csv`, `trim_sweep.log`: `make trim-sweep` (bench trim_sweep, `python3 -m trim.check
   --all`), two tones at -25 dBm at every code at tt, ss_cold and ff_hot; schematic, first circuit,
@@ -14,51 +15,49 @@ code table as it was.
   (a cubic product reads 2), as the file's header says.
 - `im3_attempt3.csv`: the same bench at the three corners, schematic, 2026-12-24: the follower with
   its resistive sink.
-- `trim_slopes.csv`, `trim_slopes.log`: `make trim-slopes`, extracted, 2026-12-24, on the circuit
-  before the slow gate feeds (Rb1 10 kohm, Rb3 20 kohm; floor near -86 dBc at tt's optimum): IIP3 at -25 dBm and each side's local IM3 slopes at every code and corner ('floor'
-  where a product stands within 10 dB of its run's floor). The trim target is calibrated on it.
-- `crossings.csv`, `crossings.log`: `make crossings` (crossings/rosds_crossings.toml, recorded by
-  `python3 -m crossings.record`), extracted, 2026-12-24, before the slow gate feeds.
-- `im5_nodes.csv`, `im5_nodes.log`: `make im5-nodes`, IM3 and IM5 of the core's nodes at -20 dBm
-  per tone, at the tabled code and at code 0; extracted, 2026-12-24, before the slow gate feeds.
-- `curves_small_signal_CORNER.csv`, `curves_im3_CORNER.csv`, `curves.log`: `make curves` (bench curves, `python3 -m
-  benches.curves`), tt, ss_cold, ff_hot at the tabled codes, extracted, 2026-12-24, with the slow gate feeds.
-- `model_codes.csv`: `make trim` (bench trim, `python3 -m trim.search --bench`), extracted,
-  2026-12-24: the model at every code and corner (M1's and M3's currents and g1 to g3, the model's
-  IIP3 at -25 dBm of both sides and its predicted IM3 slope). Remade with the model's fourth
-  attempt (the codes did not move).
-- `im3_orders.csv`, `im3_orders_points.csv`, `im3_orders.log`: `make im3-orders` (benches
-  im3_orders and im3_orders_code0, `python3 -m benches.im3_orders`), extracted, 2026-12-24, at tt:
-  two tones at seven powers from -35 to -20 dBm at codes 8 to 12 and 0, each IM3 phasor turned by
-  the output tones' phases, the transistors' and the model's, fitted as A^3, A^5 and A^7 terms
-  (`im3_orders.csv`: the A^3 term's IIP3 and angle, the higher terms' share of it at -25 dBm,
-  and the IIP3 at -25 dBm; `model_cubic` is the cubic Volterra product). The model's side of
-  the datasheet's model against transistors plot, and the decomposition of the model's fourth
-  attempt (design notes).
-- `trim_check.csv`, `trim_check.log`: `make trim-check` (bench trim_check, `python3 -m trim.check
-  --neighbours --slopes`), extracted, 2026-12-24, before the slow gate feeds: the tabled code and its neighbours at -30, -25
-  and -20 dBm at tt and ss_cold. tt's code 10 is the best of 9 to 11 (the products within 10 dB of
-  the floor at -30 dBm give no slope); at ss_cold code 10 reads 0.51 dB above the tabled 9
-  (3.90 against 3.39 dBm, slopes 2.87 and 2.84).
 - `bias_drift_before.csv`: the bias_drift bench (`python3 -m benches.bias_drift`, the commands of
   `make bias-drift` at tt and the two inductor-DC crossings), extracted, 2026-12-24, before the
   slow gate feeds: the DC of g1, vg1, g3, vaux, S, mid, cas, d and RFOUT, each the mean of a
   coherent 50 ns window slid through a 310 ns two-tone run at -25 dBm, with each window's floor,
   at the tabled code and code 0. It located the drift (design notes, R9).
-- `bias_drift.csv`, `bias_drift.log`: `make bias-drift` with the slow gate feeds, extracted,
-  2026-12-24: tt, ss_cold, ff_hot and the two crossings; the floor after 10 ns -110.7, -115.4
-  and -107.4 dBc at the corners' tabled codes (the first attempt, which met the floor).
-- `iip3_temp.log`, `iip3_code0.log`: `make iip3-temp`, extracted, 2026-12-24, with the power-down
-  devices: two_tone at tt's code 10 at -40, 0, 27, 55 and 85 C, and two_tone_code0 at the three
-  corners.
+- `trim_slopes.csv`, `trim_slopes.log`: `make trim-slopes`, seven leaves, 2026-12-25: IIP3 at
+  -25 dBm and each side's local IM3 slopes at every code and corner ('floor' where a product
+  stands within 10 dB of its run's floor). The trim target is calibrated on it, so its 'tabled'
+  column marks the table it ran with (tt 10, ss_cold 9, ff_hot 10); every code's figures are the
+  final circuit's.
+- `model_codes.csv`: `make trim` (bench trim, `python3 -m trim.search --bench`), seven leaves,
+  2026-12-25: the model at every code and corner (M1's and M3's currents and g1 to g3, the model's
+  IIP3 at -25 dBm of both sides and its predicted IM3 slope).
+- `trim_check.csv`, `trim_check.log`: `make trim-check` (bench trim_check, `python3 -m trim.check
+  --neighbours --slopes`), seven leaves, 2026-12-25: the tabled code and its neighbours at -30,
+  -25 and -20 dBm at tt and ss_cold.
+- `im5_nodes.csv`, `im5_nodes.log`: `make im5-nodes`, IM3 and IM5 of the core's nodes at -20 dBm
+  per tone, at the tabled code and at code 0; seven leaves, 2026-12-25.
+- `crossings.csv`, `crossings.log`: `make crossings` (crossings/rosds_crossings.toml, recorded by
+  `python3 -m crossings.record`), seven leaves, 2026-12-25.
+- `curves_small_signal_CORNER.csv`, `curves_im3_CORNER.csv`, `curves.log`: `make curves` (bench
+  curves, `python3 -m benches.curves`), tt, ss_cold, ff_hot at the tabled codes, seven leaves,
+  2026-12-25.
+- `im3_orders.csv`, `im3_orders_points.csv`, `im3_orders.log`: `make im3-orders` (benches
+  im3_orders and im3_orders_code0, `python3 -m benches.im3_orders`), seven leaves, 2026-12-25, at
+  tt: two tones at seven powers from -35 to -20 dBm at the tabled code and two codes either side
+  and at code 0, each IM3 phasor turned by the output tones' phases, the transistors' and the
+  model's, fitted as A^3, A^5 and A^7 terms (`im3_orders.csv`: the A^3 term's IIP3 and angle, the
+  higher terms' share of it at -25 dBm, and the IIP3 at -25 dBm; `model_cubic` is the cubic
+  Volterra product). The model's side of the datasheet's model against transistors plot.
+- `bias_drift.csv`, `bias_drift.log`: `make bias-drift`, seven leaves, 2026-12-25: tt, ss_cold,
+  ff_hot and the two inductor-DC crossings, the DC of the bias nodes through a two-tone run and
+  each window's floor.
+- `iip3_temp.log`, `iip3_code0.log`: `make iip3-temp`, seven leaves, 2026-12-25: two_tone at tt's
+  code 10 at -40, 0, 27, 55 and 85 C, and two_tone_code0 at the three corners.
 - `iip3_band.csv`, `iip3_band.log`: `make iip3-band` (bench iip3_band, `python3 -m
-  benches.power_down --band`), extracted, 2026-12-24: two tones at -25 dBm at tt's tabled code and
-  its neighbours, and M3's drain current at each operating point. The power_down bench reads it
-  for the IIP3 band of its bounds on M3's current and g3.
+  benches.power_down --band`), seven leaves, 2026-12-25: two tones at -25 dBm at tt's tabled code
+  and its neighbours, and M3's drain current at each operating point. The power_down bench reads
+  it for the IIP3 band of its bounds on M3's current and g3.
 - `ramp_pd_low.log`: `make power-up` (bench ramp_pd_low, `python3 -m benches.power_down
-  --pd-low`), extracted, 2026-12-24: a 20 us supply ramp with pd low throughout, the time after
+  --pd-low`), seven leaves, 2026-12-25: a 20 us supply ramp with pd low throughout, the time after
   VDD reaches 95% until M1's and M3's currents, g1, g3 and cas hold within the wake-up's bounds,
   at each corner.
 - `wake_tones.log`: `make wake-tones` (bench wake_tones, `python3 -m benches.power_down --tones`),
-  extracted, 2026-12-24: two tones at -25 dBm from 2 us after pd falls, at tt, against the
+  seven leaves, 2026-12-25: two tones at -25 dBm from 2 us after pd falls, at tt, against the
   settled circuit's.
