@@ -112,10 +112,12 @@ bias-drift: deps layout extract
 	  cat build/signoff/rosds.sim.bias_drift/spec/bias_drift/*/bias_drift.csv \
 	      build/signoff/rosds_crossings.sim.bias_drift/spec/bias_drift/*/bias_drift.csv | awk 'NR==1 || !/^corner/' ) > runs/bias_drift.csv
 
-# IIP3 at tt's tabled code over temperature, the code kept as trimmed at 27 C (a record)
+# IIP3 at tt's tabled code over temperature, the code kept as trimmed at 27 C, and the tabled
+# code against code 0 at each corner (a record). mds_corners runs 2 ngspice side by side itself,
+# so signoff runs its corners one at a time (-j 1).
 iip3-temp: deps layout extract
 	set -o pipefail; signoff sim signoff/rosds.toml two_tone --corner tt --at temp=-40,0,27,55,85 --samples 0 | tee runs/iip3_temp.log
-	set -o pipefail; signoff sim signoff/rosds.toml two_tone_code0 --corner tt,ss_cold,ff_hot --samples 0 | tee runs/iip3_code0.log
+	set -o pipefail; signoff sim -j 1 signoff/rosds.toml mds_corners --corner $(CORNER_LIST) --samples 0 | tee runs/iip3_code0.log
 
 # IM3 at tt split into its A^3, A^5 and A^7 terms, transistors and model, at codes 8 to 12 and 0.
 # Each bench runs seven ngspice side by side itself, so signoff runs them one at a time (-j 1).

@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
 # pd_cycle.py    gain of a -40 dBm tone after a power-down cycle
 # ----------------------------------------------------------------------------
+import numpy as np
+
 from measure import raw, twotone
 from benches import rf
 
 # --- Power-up, power-down, wake-up, tone ---
-RAMP_S      = 200e-9     # VDD ramp from 0 V, pd low
-ENTER_S     = 2.0e-6     # pd rises
+RAMP_S      = 200e-9     # VDD ramp from 0 V, pd high with it
+RELEASE_S   = 300e-9     # pd falls, VDD within its range (the datasheet's power-up sequence)
+ENTER_S     = 2.0e-6     # pd rises from the running state
 LEAVE_S     = 3.0e-6     # pd falls
 EDGE_S      = 1e-9
 TONE_S      = 5.0e-6     # the wake-up's 2 us after pd falls
@@ -14,6 +17,7 @@ PERIODS     = 20         # DFT over the last 20 periods
 RUN_PERIODS = 60
 PIN_DBM     = -40.0
 COARSE_S    = 2e-9       # largest step: before the tone only the bias moves
+RUNNING_A   = 5e-3       # the supply current that shows the circuit running before pd rises
 
 
 # --- Bench ---
@@ -26,7 +30,8 @@ def bench():
     emf = twotone.available_power_emf(PIN_DBM, rf.RS)
     stop = TONE_S + RUN_PERIODS / rf.F0
     supply = f"pwl(0 0 {RAMP_S:.4g} {{vdd}})"
-    pd = f"pwl(0 0 {ENTER_S:.6g} 0 {ENTER_S + EDGE_S:.6g} {{vdd}} {LEAVE_S:.6g} {{vdd}} {LEAVE_S + EDGE_S:.6g} 0)"
+    pd = (f"pwl(0 0 {RAMP_S:.6g} {{vdd}} {RELEASE_S:.6g} {{vdd}} {RELEASE_S + EDGE_S:.6g} 0 "
+          f"{ENTER_S:.6g} 0 {ENTER_S + EDGE_S:.6g} {{vdd}} {LEAVE_S:.6g} {{vdd}} {LEAVE_S + EDGE_S:.6g} 0)")
     body = f"""
 {rf.dut(code, supply=supply, pd="vpd")}
 VPD vpd 0 {pd}
@@ -41,7 +46,13 @@ write pd_cycle.raw v(rfout) i(vsup)
 """
     run.ngspice("pd_cycle", run.deck("power-up, power-down and wake-up, then a tone", body), minutes=20)
     plot = raw.last_plot(run.dir / "pd_cycle.raw", "Transient")
+    time = plot["time"]
+    before = (time > ENTER_S - 0.1e-6) & (time <= ENTER_S)
+    running = -float(np.mean(plot["i(vsup)"][before]))
+    if not running > RUNNING_A:
+        raise rf.BenchError(f"the circuit was not running before pd rose ({1e3 * running:.3g} mA)")
     gain_db = rf.tone_gain_db(plot, stop, emf, PERIODS)
+    rf.emit("idd_running_ma", 1e3 * running)
     rf.emit("gain_db", gain_db)
     rf.emit("gain_settled_db", gain_settled_db)
     rf.emit("gain_error_db", gain_db - gain_settled_db)

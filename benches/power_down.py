@@ -16,6 +16,7 @@ from benches import rf, tones
 ENTER_S  = 0.1e-6     # pd rises, the circuit settled
 READ_S   = 2.0e-6     # the supply current is read this long after
 HELD_S   = 2.2e-6     # pd falls this long after it rose
+LONG_S   = 100e-6     # pd held this long in the long power-down (R23)
 AFTER_S  = 5.0e-6     # run on after pd falls; a bias still outside its bounds at the end fails
 LOW_S    = 60e-6      # the ramp with pd low: the gate feeds settle on their own (DR-21)
 WAKE_S   = 2.0e-6     # the wake-up's limit: two tones start this long after pd falls
@@ -23,6 +24,9 @@ RAMP_S   = 20e-6      # slow supply ramp from 0 V
 ARRIVE   = 0.95       # pd released when VDD reaches this share of its value
 EDGE_S   = 1e-9
 STEP_S   = 2e-9       # no tone: the bias is all that moves
+HOLD_S   = 100e-9     # largest step through the long power-down
+PACE_HZ  = 50e6       # holds the step near STEP_S from LEAD_S before pd falls
+LEAD_S   = 0.2e-6
 RUNNING  = 5e-3       # the supply current, A, that shows the circuit running before pd
 
 # --- Bounds ---
@@ -126,24 +130,34 @@ def bounds(run, code):
 
 
 # --- Transients ---
-def transient(run, code, name, supply, pd, stop, expressions):
+# paced: the step may grow to HOLD_S until the pacer starts, and must stay within STEP_S from
+# pd's fall on, so a long power-down costs little more than a short one
+def transient(run, code, name, supply, pd, stop, expressions, paced=None):
     """A tone-free run from the operating point (supply a constant) or from 0 V (a ramp)."""
-    saved = ["i(vsup)", "v(vdd)", *(expressions[q] for q in QUANTITIES)]
+    saved = ["i(vsup)", "v(vdd)", "v(rfout)", *(expressions[q] for q in QUANTITIES)]
     start = "" if supply == "{vdd}" else " uic"
+    largest = STEP_S if paced is None else HOLD_S
+    pacer = "" if paced is None else rf.pacer(paced - LEAD_S, PACE_HZ)
     body = f"""
 {rf.dut(code, supply=supply, pd="vpd")}
 VPD vpd 0 {pd}
 RS rfin 0 {rf.RS}
+{pacer}
 .control
 save {' '.join(saved)}
-tran {STEP_S:.3g} {stop:.6g} 0 {STEP_S:.3g}{start}
+tran {STEP_S:.3g} {stop:.6g} 0 {largest:.3g}{start}
 write {name}.raw {' '.join(saved)}
 .endc
 """
     run.ngspice(name, run.deck(f"{name}: power-down transient at code {code}", body), minutes=20)
     plot = raw.last_plot(run.dir / f"{name}.raw", "Transient")
-    if plot["time"][-1] < stop * (1 - 1e-6):
-        raise rf.BenchError(f"{name}: the run ended at {plot['time'][-1]:.6g} s, before {stop:.6g} s")
+    time = plot["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise rf.BenchError(f"{name}: the run ended at {time[-1]:.6g} s, before {stop:.6g} s")
+    if paced is not None:
+        step = np.max(np.diff(time[time >= paced]))
+        if step > STEP_S * (1 + 1e-6):
+            raise rf.BenchError(f"{name}: a step of {step:.3g} s after pd fell, over {STEP_S:.3g} s")
     return plot
 
 
@@ -166,22 +180,36 @@ def wake(plot, expressions, settled, found, start, label):
     return times
 
 
-def pd_pulse(vdd):
-    """pd high for HELD_S from ENTER_S, 1 ns edges."""
-    fall = ENTER_S + HELD_S
+def pd_pulse(vdd, held=HELD_S):
+    """pd high for held from ENTER_S, 1 ns edges."""
+    fall = ENTER_S + held
     return f"pwl(0 0 {ENTER_S:.6g} 0 {ENTER_S + EDGE_S:.6g} {vdd:.6g} {fall:.6g} {vdd:.6g} {fall + EDGE_S:.6g} 0)"
 
 
-def pulse(run, code, expressions, settled, found):
-    """From the running state: pd high for HELD_S, then low."""
-    fall = ENTER_S + HELD_S
-    plot = transient(run, code, "pulse", "{vdd}", pd_pulse(run.vdd), fall + AFTER_S, expressions)
+def mean_before(plot, vector, end, span=0.1e-6):
+    """A vector's mean over span up to end."""
+    time = plot["time"]
+    read = (time > end - span) & (time <= end)
+    if not np.any(read):
+        raise rf.BenchError(f"no point of {vector} between {end - span:.6g} and {end:.6g} s")
+    return float(np.mean(plot[vector][read]))
+
+
+def pulse(run, code, expressions, settled, found, held=HELD_S, name="pulse", coarse=False):
+    """From the running state: pd high for held, then low. The supply current and RFOUT READ_S
+    after pd rises, and at the end of the hold."""
+    fall = ENTER_S + held
+    plot = transient(run, code, name, "{vdd}", pd_pulse(run.vdd, held), fall + AFTER_S, expressions,
+                     paced=fall if coarse else None)
     time, idd = plot["time"], -plot["i(vsup)"]
     before = time < ENTER_S
     if not np.mean(idd[before]) > RUNNING:
-        raise rf.BenchError(f"the circuit was not running before pd rose ({1e3 * np.mean(idd[before]):.3g} mA)")
-    read = (time > ENTER_S + READ_S - 0.1e-6) & (time <= ENTER_S + READ_S)
-    return float(np.mean(idd[read])), wake(plot, expressions, settled, found, fall, "pd pulse")
+        raise rf.BenchError(f"{name}: the circuit was not running before pd rose ({1e3 * np.mean(idd[before]):.3g} mA)")
+    levels = {"idd_a": -mean_before(plot, "i(vsup)", ENTER_S + READ_S),
+              "rfout_v": mean_before(plot, "v(rfout)", ENTER_S + READ_S),
+              "idd_end_a": -mean_before(plot, "i(vsup)", fall),
+              "rfout_end_v": mean_before(plot, "v(rfout)", fall)}
+    return levels, wake(plot, expressions, settled, found, fall, name)
 
 
 def ramp(run, code, expressions, settled, found, sequenced=True):
@@ -213,15 +241,22 @@ def bench(sequenced):
         rf.emit("ramp_pd_low_us", max(times.values()))
         rf.emit("trim_code", code)
         return
-    idd, pulse_times = pulse(run, code, expressions, settled, found)
+    levels, pulse_times = pulse(run, code, expressions, settled, found)
     ramp_times = ramp(run, code, expressions, settled, found)
-    rf.emit("idd_ua", 1e6 * idd)
-    for q in QUANTITIES:
-        rf.emit(f"pulse_{q}_us", pulse_times[q])
-        rf.emit(f"ramp_{q}_us", ramp_times[q])
-    rf.emit("pulse_us", max(pulse_times.values()))
-    rf.emit("ramp_us", max(ramp_times.values()))
-    rf.emit("wake_us", max(*pulse_times.values(), *ramp_times.values()))
+    long_levels, long_times = pulse(run, code, expressions, settled, found, held=LONG_S, name="long",
+                                     coarse=True)
+    rf.emit("idd_ua", 1e6 * levels["idd_a"])
+    rf.emit("rfout_pd_v", levels["rfout_v"])
+    # the leakage and RFOUT at the end of the long power-down, beside the 2 us figures
+    rf.emit("long_idd_end_ua", 1e6 * long_levels["idd_end_a"])
+    rf.emit("long_rfout_end_v", long_levels["rfout_end_v"])
+    cases = {"pulse": pulse_times, "ramp": ramp_times, "long": long_times}
+    for case, times in cases.items():
+        for q in QUANTITIES:
+            rf.emit(f"{case}_{q}_us", times[q])
+    for case, times in cases.items():
+        rf.emit(f"{case}_us", max(times.values()))
+    rf.emit("wake_us", max(max(times.values()) for times in cases.values()))
     rf.emit("trim_code", code)
 
 

@@ -49,7 +49,8 @@ located the bias drift; they describe the circuits they name.
   ff_hot and the two inductor-DC crossings, the DC of the bias nodes through a two-tone run and
   each window's floor.
 - `iip3_temp.log`, `iip3_code0.log`: `make iip3-temp`, seven leaves, 2026-12-25: two_tone at tt's
-  code 10 at -40, 0, 27, 55 and 85 C, and two_tone_code0 at the three corners.
+  code 10 at -40, 0, 27, 55 and 85 C, and mds_corners (`python3 -m benches.two_tone --code0`) at
+  the three corners: the tabled code and code 0 side by side, and their difference.
 - `iip3_band.csv`, `iip3_band.log`: `make iip3-band` (bench iip3_band, `python3 -m
   benches.power_down --band`), seven leaves, 2026-12-25: two tones at -25 dBm at tt's tabled code
   and its neighbours, and M3's drain current at each operating point. The power_down bench reads
