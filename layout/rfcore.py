@@ -7,7 +7,7 @@ import re
 import pya
 
 # --- Kit geometry, as the nmos PCell draws ---
-PITCH     = 0.51     # contact 0.16 + 2 x 0.11 + 0.13
+PITCH     = 0.51     # contact 0.16 + 2 x 0.11 + 0.13, at l = 0.13 um
 SD_OFF    = 0.15     # first stripe centre from the PCell origin
 PO_OFF    = 0.34     # first poly edge from the PCell origin
 PO_END    = 0.18     # poly past active
@@ -19,7 +19,7 @@ CNT       = 0.16     # contact
 
 LY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
       "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-      "Via4": (66, 0), "Metal5": (67, 0)}
+      "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0)}
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
@@ -86,11 +86,16 @@ class Core:
         shapes.insert(pya.Box(g5(x0), g5(y0), g5(x1), g5(y1)))
         shapes.insert(pya.Text(name, pya.Trans(g5((x0 + x1) / 2), g5((y0 + y1) / 2))))
 
+    def pitch(self):
+        """Stripe pitch of the PCell at the core's finger length."""
+        return round(PITCH + self.l_f - 0.13, 3)
+
     def mos(self, x, y, ng):
         """nmos PCell of ng fingers; returns stripe centres and poly left edges."""
         self.place("nmos", x, y, w="%gu" % (ng * self.w_f), l="%gu" % self.l_f, ng=ng)
-        stripes = [x + SD_OFF + k * PITCH for k in range(ng + 1)]
-        polys = [x + PO_OFF + k * PITCH for k in range(ng)]
+        pitch = self.pitch()
+        stripes = [x + SD_OFF + k * pitch for k in range(ng + 1)]
+        polys = [x + PO_OFF + k * pitch for k in range(ng)]
         return stripes, polys
 
     def gate_bar(self, polys, ya, below, bus_w, nc=1):

@@ -11,13 +11,14 @@ from rfcore import PITCH, SD_OFF, ACT_END                   # noqa: E402
 # --- Sizes ---
 CELL      = "sf_buf"
 W_F       = 2.0      # follower finger width, um
-L_F       = 0.13     # finger length, um
+L_F       = 0.15     # finger length, um
 NF_SF     = 225      # follower fingers in all
 NF_ROWS   = (113, 112)  # lower row gate above, upper row gate below
 NF_DUM    = 2        # end dummy fingers
 GBUS_W    = 1.4      # shared in bus, Metal1, between the rows
 GSTRAP_W  = 0.8      # in strap, Metal2 and Metal3, centred on the bus
-DBUS_W    = 1.0      # vdd straps, below and above the pair
+DBUS_W    = 2.0      # vdd buses, Metal1 only, below and above the pair
+DEXT_W    = 1.0      # vdd bus ends to the legs, Metal2 and Metal3, on the bus's outer half
 LEG_W     = 3.0      # in and out feed legs, Metal4
 LEG_WD    = 2.0      # vdd feed legs
 BAR_W     = 3.0      # in and out feed bars, Metal5
@@ -25,12 +26,16 @@ BAR_WD    = 2.0      # vdd feed bar
 TAP_W     = 0.78     # substrate tie strips
 TAP_GAP   = 0.8      # devices to a tie strip
 #           w, um     l, um
-R_SINK    = (16.0,    9.5)
+R_SINK    = (20.0,    9.5)
 W_SW      = 5.0      # switch finger width, um
 NF_SW     = 24       # switch fingers
 SW_GATE_W = 1.0      # pdb bus width
 PAD_H     = 1.4      # out pad past the resistor's head
 SINK_GAP  = 1.2      # out leg to the resistor's pSD
+#           w, um     l, um
+PULL_UP   = (1.0,     0.13)
+NW_GAP    = 1.5      # resistor's pSD to the pull-up's nwell
+NTAP_GAP  = 0.8      # pull-up's active to its nwell tie
 
 assert sum(NF_ROWS) == NF_SF
 
@@ -88,15 +93,24 @@ for row in rows:
         else:
             rect("Metal1", x - 0.08, ya + W_F, x + 0.08, db[1])
     rect("Metal1", *db)
-    cuts("Via1", *db)
-    row["drain"] = (LEG_D[0], db[1], mirror(*LEG_D)[1], db[3])
-    for b in (row["drain"], row["src"]):
-        rect("Metal2", *b)
-        rect("Metal3", *b)
-        cuts("Via2", *b)
+    ey = (db[1], db[1] + DEXT_W) if row["up"] else (db[3] - DEXT_W, db[3])
+    row["drain"] = (LEG_D[0], ey[0], mirror(*LEG_D)[1], ey[1])
+    row["ends"] = []
+    for x0, x1 in ((LEG_D[0], db[0] + 1.0), (db[2] - 1.0, mirror(*LEG_D)[1])):
+        end = (x0, ey[0], x1, ey[1])
+        rect("Metal2", *end)
+        cuts("Via1", max(x0, db[0]), ey[0], min(x1, db[2]), ey[1])
+        row["ends"].append(end)
+    for x0, x1 in (LEG_D, mirror(*LEG_D)):
+        rect("Metal3", x0, ey[0], x1, ey[1])
+        cuts("Via2", x0, ey[0], x1, ey[1])
+    b = row["src"]
+    rect("Metal2", *b)
+    rect("Metal3", *b)
+    cuts("Via2", *b)
 
 # --- Dummies, and tie strips at the row ends ---
-DUM_W = NF_DUM * PITCH + ACT_END
+DUM_W = NF_DUM * core.pitch() + ACT_END
 dums = []
 for row in rows:
     st = row["st"]
@@ -117,13 +131,13 @@ XS = mirror(*LEG_S)[1] + SINK_GAP + 0.2
 sw_len = NF_SW * PITCH + ACT_END
 XW = XS + (R_SINK[0] - sw_len) / 2
 YW = BAR_S[0] + 0.27 + SW_GATE_W
-# mos() draws the core's finger width: the switch's for this one call
-core.w_f = W_SW
+# mos() draws the core's finger: the switch's for this one call
+core.w_f, core.l_f = W_SW, 0.13
 sw_st, sw_po = mos(XW, YW, NF_SW)
-core.w_f = W_F
 
 # pdb: gate bus below, Metal2 over it
 pdb = gate_bar(sw_po, YW, True, SW_GATE_W)
+core.w_f, core.l_f = W_F, L_F
 rect("Metal2", *pdb)
 cuts("Via1", pdb[0], pdb[1], pdb[2], pdb[3] - 0.35)
 
@@ -146,11 +160,48 @@ n_pad = [cuts(c, *via_box) for c in ("Via1", "Via2", "Via3")]
 out_link = (mirror(*LEG_S)[0], pad[1], pad[2], pad[3])
 rect("Metal4", *out_link)
 
+# --- Pull-up: PMOS on pdb, holds out at VDD in power-down ---
+# drain on the left stripe, towards the out pad; source and nwell tie on the right
+XP = XS + R_SINK[0] + 0.2 + NW_GAP + 0.41
+YP = HEAD_OUT[1] + 0.35
+core.place("pmos", XP, YP, w="%gu" % PULL_UP[0], l="%gu" % PULL_UP[1], ng=1)
+XT = XP + 0.81 + NTAP_GAP
+YT = YP - 0.5
+core.place("ntap1", XT, YT, w="1u", l="2u")
+nwell = (XP - 0.41, YT - 0.34, XT + 1.34, YT + 2.34)
+rect("NWell", *nwell)
+
+# source to the tie; vdd from the top bar down a Metal4 leg onto the tie
+rect("Metal1", XP + 0.58, YP + 0.3, XT + 0.5, YP + 0.7)
+tie = (XT, YT, XT + 1.0, YT + 2.0)
+for m in ("Metal2", "Metal3", "Metal4"):
+    rect(m, *tie)
+for c in ("Via1", "Via2", "Via3"):
+    cuts(c, *tie)
+
+# drain: Metal2 and Metal3 to the out pad
+column(XP + 0.15, YP + 0.1, YP + PULL_UP[0] - 0.1)
+drain_pu = (XP - 0.1, YP + 0.05, XP + 0.4, YP + PULL_UP[0] - 0.05)
+rect("Metal2", *drain_pu)
+cuts("Via2", *drain_pu, margin=0.05)
+rect("Metal3", pad[2] - 1.0, drain_pu[1], drain_pu[2], drain_pu[3])
+
+# gate: contact below the active, Metal3 down to the pdb bus
+pu_gate = gate_bar([XP + 0.34], YP, True, 0.5)
+gate_pad = (pu_gate[0] - 0.05, pu_gate[1] - 0.05, pu_gate[2] + 0.05, pu_gate[3])
+rect("Metal2", *gate_pad)
+cuts("Via1", *pu_gate, margin=0.05)
+cuts("Via2", *gate_pad, margin=0.05)
+pdb_run = (gate_pad[0], pdb[1], gate_pad[2], gate_pad[3])
+rect("Metal3", *pdb_run)
+rect("Metal2", pdb[2] - 0.5, pdb[1], gate_pad[2], pdb[3])
+cuts("Via2", gate_pad[0], pdb[1], gate_pad[2], pdb[3], margin=0.05)
+
 # --- Substrate ring, tie strips joined to it ---
 RING_X0 = LEG_S[0] - TAP_GAP - TAP_W
-RING_X1 = XS + R_SINK[0] + 0.2 + TAP_GAP
+RING_X1 = nwell[2] + TAP_GAP + 0.5
 RING_Y0 = min(BAR_S[0], pdb[1]) - TAP_GAP - TAP_W
-RING_Y1 = max(BAR_D[1], pad[3]) + TAP_GAP
+RING_Y1 = max(BAR_D[1], pad[3], nwell[3]) + TAP_GAP + 0.5
 ring_m1 = core.ring(RING_X0, RING_Y0, RING_X1, RING_Y1, TAP_W)
 ties = []
 for x in (TIE_L, TIE_R):
@@ -190,7 +241,9 @@ for lg, ls, ld in ((LEG_G, LEG_S, LEG_D), (mirror(*LEG_G), mirror(*LEG_S), mirro
         cuts("Via3", ld[0], row["drain"][1], ld[1], row["drain"][3])
 rect("Metal5", LEG_G[0], BAR_G[0], mirror(*LEG_G)[1], BAR_G[1])
 rect("Metal5", LEG_S[0], BAR_S[0], mirror(*LEG_S)[1], BAR_S[1])
-rect("Metal5", LEG_D[0], BAR_D[0], mirror(*LEG_D)[1], BAR_D[1])
+rect("Metal5", LEG_D[0], BAR_D[0], tie[2], BAR_D[1])
+rect("Metal4", tie[0], min(tie[1], BAR_D[0]), tie[2], BAR_D[1])
+cuts("Via4", tie[0], BAR_D[0], tie[2], BAR_D[1])
 
 # --- Ports ---
 label("Metal5", XC - 1.0, BAR_G[0], XC + 1.0, BAR_G[1], "in")

@@ -32,6 +32,34 @@ def iip3(spec, f1, f2, pin_dbm):
     return IIP3(float(low), float(high), float(min(low, high)), side)
 
 
+@dataclass(frozen=True)
+class Intermod:
+    low_dbc: float    # at n f_lo - (n - 1) f_hi
+    high_dbc: float   # at n f_hi - (n - 1) f_lo
+    worst_dbc: float  # max(low, high)
+    worst_side: str   # 'low' or 'high'
+
+
+# order 2n - 1 at n f_lo - (n - 1) f_hi and its mirror, each against the weaker tone
+def intermod_dbc(spec, f1, f2, order):
+    """Odd-order intermodulation (3, 5, ...) of a coherent Spectrum, dBc on both sides; tone order free."""
+    if f1 == f2:
+        raise MeasureError("the two tones must differ")
+    if order < 3 or order % 2 == 0:
+        raise MeasureError(f"order {order} is not an odd order of 3 or more")
+    lo, hi = min(f1, f2), max(f1, f2)
+    n = (order + 1) // 2
+    if n * lo - (n - 1) * hi <= 0:
+        raise MeasureError(f"the low order-{order} product of {lo:g} and {hi:g} Hz is not above DC")
+    tone = min(abs(spec.amplitude(lo)), abs(spec.amplitude(hi)))
+    if tone == 0.0:
+        raise MeasureError("zero tone amplitude: no dBc value")
+    low = spec.dbv(n * lo - (n - 1) * hi) - 20.0 * np.log10(tone)
+    high = spec.dbv(n * hi - (n - 1) * lo) - 20.0 * np.log10(tone)
+    side = "low" if low >= high else "high"
+    return Intermod(float(low), float(high), float(max(low, high)), side)
+
+
 def mixing_bins(spec, f1, f2, max_order):
     """Bins of all |m f1 + n f2| with |m| + |n| <= max_order (DC included)."""
     k1, k2 = spec.index(f1), spec.index(f2)
