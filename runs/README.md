@@ -61,3 +61,14 @@ located the bias drift; they describe the circuits they name.
 - `wake_tones.log`: `make wake-tones` (bench wake_tones, `python3 -m benches.power_down --tones`),
   seven leaves, 2026-12-25: two tones at -25 dBm from 2 us after pd falls, at tt, against the
   settled circuit's.
+- `sf_buf_twotone_before.csv`, `.log` and `sf_buf_twotone_after.csv`, `.log`: `make follower-tones
+  FOLLOWER_RECORD=before` and `=after` (bench sf_buf_tones of signoff/sf_buf.toml), sf_buf's own
+  extraction alone at tt, ss_cold and ff_hot, 2026-12-25: two tones at d's -20 dBm level from the
+  drain tank into 150 fF, the follower's IM3 and IM5 against its own tones, its current and out's
+  DC level. Before is the 450/0.13 um follower with the 16 um rppd sink, after the 450/0.15 um
+  one with the 20 um sink and the pull-up; each file lists its circuit.
+- `sf_buf_attempts.csv`: the same bench on trial netlists of sf_buf, schematic with estimated
+  wiring capacitance, 2026-12-25: the follower's three recorded attempts and the bounds that
+  decided them (no wiring, an ideal sink, a current sink beside the rppd).
+- `sf_buf_out_caps.txt`: out's wiring capacitance by neighbour (Magic's extraction) and by layer
+  (layout/net_caps.py, a geometric estimate), before and after the redraw, 2026-12-25.
