@@ -45,7 +45,8 @@ rect, place, cuts, column = core.rect, core.place, core.cuts, core.column
 label, mos, gate_bar, dummy = core.label, core.mos, core.gate_bar, core.dummy
 
 # --- Follower rows ---
-# one in bus between the two rows, gates facing it; vdd straps outside, out over each active
+# one in bus between the two rows, gates facing it; out over each active on Metal2 and Metal3,
+# vdd outside on Metal1 alone, so out faces vdd only between the fingers (R22)
 Y_B = W_F + 0.27 + GBUS_W + 0.27
 rows = []
 for ya, nf, up in ((0.0, NF_ROWS[0], True), (Y_B, NF_ROWS[1], False)):
@@ -95,12 +96,9 @@ for row in rows:
     rect("Metal1", *db)
     ey = (db[1], db[1] + DEXT_W) if row["up"] else (db[3] - DEXT_W, db[3])
     row["drain"] = (LEG_D[0], ey[0], mirror(*LEG_D)[1], ey[1])
-    row["ends"] = []
     for x0, x1 in ((LEG_D[0], db[0] + 1.0), (db[2] - 1.0, mirror(*LEG_D)[1])):
-        end = (x0, ey[0], x1, ey[1])
-        rect("Metal2", *end)
+        rect("Metal2", x0, ey[0], x1, ey[1])
         cuts("Via1", max(x0, db[0]), ey[0], min(x1, db[2]), ey[1])
-        row["ends"].append(end)
     for x0, x1 in (LEG_D, mirror(*LEG_D)):
         rect("Metal3", x0, ey[0], x1, ey[1])
         cuts("Via2", x0, ey[0], x1, ey[1])

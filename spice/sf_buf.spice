@@ -2,7 +2,8 @@
 * sf_buf.spice    source follower into the mixer's gm input
 * ----------------------------------------------------------------------------
 .subckt sf_buf in out pdb vdd vss
-* wide for a low Vgs (room at 1.08 V, -40 C); 0.15 um: 3.4 dB off IM3 at ss_cold against 0.13 um
+* wide for a low Vgs (room at 1.08 V, -40 C); 0.15 um takes 1.1 dB off IM3 at ss_cold, the
+* worst corner, against 0.13 um, and adds 3 dB at ff_hot
 XMSF vdd in out vss sg13_lv_nmos w=450u l=0.15u ng=225
 * resistive sink, 127 ohm at tt, 133 with the switch: no knee, no bias noise; 4.7 mA at tt
 XRSK out sk  vss rppd w=20u l=9.5u b=0
