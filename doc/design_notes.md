@@ -584,6 +584,51 @@ netlist, and not kept.
   nodesets: all 20 sweeps of M3 at ss_cold's code 0 converged directly. 10 pS moves g3 by about
   1 uV through Rb3; 1e12 and 1e13 still fell back three times. The try with neither is gone.
 
+## The follower's own IM3 did not come down by 6 dB (R20, DR-22, DR-23)
+- Bench: sf_buf_tones (`make follower-tones`), sf_buf alone on its extraction with two tones at
+  d's -20 dBm level (213, 187 and 210 mV a tone at tt, ss_cold and ff_hot) from the drain tank
+  into 150 fF. The follower before the redesign (450/0.13 um, 16 um rppd sink) read IM3 of
+  -53.0, -46.3 and -56.9 dBc (runs/sf_buf_twotone_before.csv). The aim was 6 dB off at tt and
+  3 dB at ss_cold.
+- Cause: with a resistive sink the current swing that the follower delivers is v/R + jwCv, and
+  v/R over the bias current is v over out's DC level whatever R is. More current through a lower
+  R therefore buys nothing at tt. The bounds on the same bench (runs/sf_buf_attempts.csv,
+  schematic with the extracted wiring) show it. With no wiring at all the follower reads -57.2
+  and -51.2 dBc, and with an ideal sink of the same current it reads -60.4 and -61.4 dBc.
+- Tried (three recorded attempts, same file): out's vdd straps taken off (-54.7 and -48.2 dBc), a
+  wider follower (700 and 900 um, worse, because the product made in Cgs at in grows with width),
+  a 0.15 um channel (1.1 dB better at ss_cold, 3 dB worse at ff_hot) and a drain bootstrapped
+  by a second device (triode, -41.9 dBc at tt, since the drain has only the difference of two
+  Vgs near weak inversion). A 400/1 um NMOS sink moved its current by -17 and +14% over RFOUT's
+  swing at ss_cold (the plan allows 5%), and beside a 10 um rppd read -40.5 dBc.
+- Kept: 450/0.15 um with a 20 um rppd sink (127 ohm at tt) and out's vdd straps taken off.
+  Drawn and extracted it reads -53.2, -49.2 and -53.8 dBc (runs/sf_buf_twotone_after.csv), 0.2 dB
+  better at tt, 2.9 dB at ss_cold and 3.1 dB worse at ff_hot. The follower draws 4.68 mA at tt
+  (3.77 before) and the supply at code 15 is 12.66 mA there. Its Vgs plus the switch's drop is
+  0.646 V at ss_cold, inside the 0.66 V of DR-12. The aim stays on the pending list
+  (sf_buf_im3_aim). Only a sink that holds its current over the swing reaches it, and no
+  transistor sink does at 1.08 V.
+- Out's wiring went from 96 fF to vdd and 19 fF to vss to 70 and 26 fF (Magic's extraction,
+  runs/sf_buf_out_caps.txt). The 47 fF that is left to vdd lies between the kit's own Metal1 on
+  the source and drain stripes of the fingers, so no strap can move it.
+
+## RFOUT floated high in power-down (DR-26)
+- What was seen: with the sink open RFOUT rose to 1.04 V at tt, 0.78 V at ss_cold (still rising
+  after 100 us) and 1.17 V at ff_hot (power_down bench, extracted), not the 0.7 to 0.9 V of the
+  estimate.
+- Fix: a 1/0.13 um PMOS on pdb from vdd to out holds RFOUT at VDD in power-down. It adds about
+  1 fF at out. A pull-down would draw current through the follower, whose gate stays at VDD
+  through Ld. The mixer must tolerate VDD at its gate, or be off, while pd is high.
+
+## A 100 us power-down needed a paced step
+- What failed: the long power-down case lets the step grow to 100 ns while pd is high. With a
+  25 MHz pacer from 0.2 us before pd falls, gear's steps after the fall reached 2.97 ns, over the
+  wake-up cases' 2 ns (its steps average about a fortieth of the pacer's period and peak near a
+  thirteenth).
+- Fix: a 50 MHz pacer, whose largest step after the fall is 1.6 ns. The bench fails a run whose
+  step after the fall exceeds 2 ns. Halving every step moved the long case's wake-up from 0.3751
+  to 0.3738 us at tt.
+
 ## Sizing figures of the blocks
 The reasons for the sizes, with the figures of the design runs that set them (schematic, first
 cuts, each block's own bench), as the netlists' comments held them before the style pass; the
