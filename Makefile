@@ -75,8 +75,9 @@ signoff: deps layout extract
 test: pytest signoff
 
 # The codes of the locked corners and of the crossings, one table. signoff sim exits non-zero
-# while the table is stale (the row trim_table); a corner whose search failed leaves no
-# trim_choice.csv, and the write step then fails.
+# while the table is stale (the row trim_table), or while runs/trim_slopes.csv lacks the corner
+# (trim_near_best); the choice is written before the record is read. A corner whose search failed
+# leaves no trim_choice.csv, and the write step then fails.
 trim: deps layout extract
 	signoff sim signoff/rosds.toml trim --corner $(CORNER_LIST) || true
 	signoff sim $(CROSSINGS) trim --corner $(CROSSING_LIST) || true
@@ -95,9 +96,12 @@ trim-sweep: deps layout extract
 	signoff sim signoff/rosds.toml trim_sweep --corner $(CORNER_LIST) | tee runs/trim_sweep.log
 	cat build/signoff/rosds.sim.trim_sweep/spec/trim_sweep/*/trim_check.csv | awk 'NR==1 || !/^corner/' > runs/trim_sweep.csv
 
+# The corners, then the crossings: the record that the trim bench's trim_near_best reads.
 trim-slopes: deps layout extract
-	signoff sim signoff/rosds.toml trim_slopes --corner $(CORNER_LIST) | tee runs/trim_slopes.log
-	cat build/signoff/rosds.sim.trim_slopes/spec/trim_slopes/*/trim_check.csv | awk 'NR==1 || !/^corner/' > runs/trim_slopes.csv
+	set -o pipefail; signoff sim signoff/rosds.toml trim_slopes --corner $(CORNER_LIST) | tee runs/trim_slopes.log
+	set -o pipefail; signoff sim $(CROSSINGS) trim_slopes --corner $(CROSSING_LIST) | tee -a runs/trim_slopes.log
+	cat build/signoff/rosds.sim.trim_slopes/spec/trim_slopes/*/trim_check.csv \
+	  build/signoff/rosds_crossings.sim.trim_slopes/spec/trim_slopes/*/trim_check.csv | awk 'NR==1 || !/^corner/' > runs/trim_slopes.csv
 
 im5-nodes: deps layout extract
 	signoff sim signoff/rosds.toml im5_nodes --corner $(CORNER_LIST) | tee runs/im5_nodes.log

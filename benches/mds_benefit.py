@@ -4,9 +4,13 @@
 # The specification sets this row on the schematic, so the bench stays there once
 # the leaves are drawn: its decks include $SIGNOFF_HEADER and spice/CELL.spice
 # themselves, and its entry in signoff/rosds.toml lists no cell (a bench that lists
-# cells must simulate signoff's netlist, the extraction).
+# cells must simulate signoff's netlist, the extraction). Its code comes from the trim
+# rule on the schematic's own DC sweeps, not from the extracted trim table.
+
+import time
 
 from benches import rf, tones
+from trim import search
 
 PIN_DBM = -25.0
 M3      = "@n.xdut.xaux.xm3.nsg13_lv_nmos"
@@ -23,7 +27,9 @@ def gain_db(run, code):
 # vaux to VSS behind Rb3; Cc and M3 stay, the input loop keeps its tuning
 def bench():
     run = rf.Run(schematic=True)
-    code = rf.trim_code(run.corner)
+    start = time.monotonic()
+    code = search.rule_code(search.sweep_codes(run))
+    rule_seconds = time.monotonic() - start
     if code == 0:
         raise rf.BenchError(f"the trim code at {run.corner} is 0, the auxiliary path's off state: nothing to compare")
     on, _, _, _ = tones.iip3_point(run, code, PIN_DBM, "tones_trimmed")
@@ -39,6 +45,11 @@ def bench():
     rf.emit("vaux_off_v", vaux_off)
     rf.emit("m3_current_off_ua", 1e6 * i3_off)
     rf.emit("trim_code", code)
+    rf.emit("rule_seconds", rule_seconds)
+    try:
+        rf.emit("table_code", rf.trim_code(run.corner))
+    except rf.BenchError as error:
+        print(f"trim table: {error}")
 
 
 if __name__ == "__main__":

@@ -10,12 +10,155 @@ from measure.twotone import IIP3
 from trim import search
 
 
-def test_target_rises_as_the_sixth_power_of_temperature():
-    assert search.target_m3(27.0) == pytest.approx(0.44e-3)
-    assert search.target_m3(-40.0) == pytest.approx(0.44e-3 * (233.15 / 300.15) ** 6)
-    assert search.target_m3(85.0) > search.target_m3(27.0) > search.target_m3(-40.0)
+# --- The rule ---
+def points(g3):
+    """One Point a code with M3's g3 as given, M1's fixed."""
+    return [search.Point(code, {"M1": 7e-3, "M3": 1e-4 * code}, {"M1": (0.05, 0.09, -0.047, 0.0, 0.0),
+                                                             "M3": (0.01, 0.1, value, 0.0, 0.0)})
+            for code, value in enumerate(g3)]
 
 
+# g3 rising to a peak at code 8 and falling after it, as at ff_hot
+PEAKED = [0.0, 0.20, 0.32, 0.39, 0.44, 0.465, 0.483, 0.490, 0.492, 0.490, 0.487, 0.483, 0.478, 0.473, 0.469, 0.464]
+
+
+def test_rule_takes_the_first_code_on_the_plateau():
+    # 3% below the peak is 0.47724: code 5 lies under it, code 6 over
+    assert search.rule_code(points(PEAKED)) == 6
+    assert search.plateau_share(points(PEAKED), 6) == pytest.approx(0.483 / 0.492)
+
+
+def test_rule_does_not_depend_on_the_order_of_the_codes():
+    rising = [0.1 * (1 - 0.7 ** code) for code in range(16)]
+    expected = search.rule_code(points(rising))
+    assert 0 < expected < 15
+    assert search.rule_code(points(rising)[::-1]) == expected
+    assert search.rule_code(points(PEAKED)[::-1]) == 6
+
+
+def test_rule_finds_the_top_code_only_when_g3_still_rises_steeply():
+    assert search.rule_code(points([0.01 * code for code in range(16)])) == 15
+
+
+def test_rule_refuses_a_missing_or_repeated_code_and_a_g3_that_is_never_positive():
+    with pytest.raises(rf.BenchError, match="every code once"):
+        search.rule_code(points(PEAKED)[:-1])
+    with pytest.raises(rf.BenchError, match="every code once"):
+        search.rule_code(points(PEAKED) + points(PEAKED)[:1])
+    with pytest.raises(rf.BenchError, match="no plateau"):
+        search.rule_code(points([-0.1] * 16))
+
+
+# --- trim_near_best against a record ---
+HEADER = "corner,code,tabled,iip3_dbm,iip3_low_dbm,iip3_high_dbm,floor_dbc,slope_worst\n"
+
+
+def record_file(tmp_path, sweeps, extra=""):
+    """A record of the trim_slopes form: {corner: [(iip3, slope or 'floor') at each code]}."""
+    lines = [HEADER]
+    for corner, rows in sweeps.items():
+        lines += [f"{corner},{code},0,{iip3},{iip3},{iip3},-110.0,{slope}\n" for code, (iip3, slope) in enumerate(rows)]
+    path = tmp_path / "trim_slopes.csv"
+    path.write_text("".join(lines) + extra)
+    return path
+
+
+# best IIP3 at code 9 with a slope of 5.6; the best cubic code is 6 (2.8), code 7 is not cubic
+SWEEP = [(3.0, 3.2)] * 5 + [(8.0, 2.6), (9.0, 2.8), (10.0, 3.4), (11.0, 4.0), (13.0, 5.6),
+                            (10.5, 4.8), (8.5, 4.1), (7.0, 3.8), (6.0, 3.5), (5.0, 3.3), (4.0, "floor")]
+
+
+def test_near_best_at_a_corner_needs_the_slope_and_one_code_of_the_best_cubic(tmp_path):
+    record = search.read_record("ff_hot", record_file(tmp_path, {"ff_hot": SWEEP}))
+    assert search.near_best("ff_hot", 6, record) == (1, 9, 6)
+    assert search.near_best("ff_hot", 5, record)[0] == 0      # one code off, slope 2.6
+    assert search.near_best("ff_hot", 7, record)[0] == 0      # one code off, slope 3.4
+    assert search.near_best("ff_hot", 9, record)[0] == 0      # the best, not cubic
+    assert search.near_best("ff_hot", 14, record)[0] == 0     # cubic, eight codes off
+    assert search.step_at_best(record, 9) == pytest.approx(2.5)
+
+
+def test_near_best_at_tt_needs_one_code_of_the_best_alone(tmp_path):
+    record = search.read_record("tt", record_file(tmp_path, {"tt": SWEEP}))
+    assert [search.near_best("tt", code, record)[0] for code in (7, 8, 9, 10, 11)] == [0, 1, 1, 1, 0]
+
+
+def test_near_best_picks_the_best_in_either_order(tmp_path):
+    reversed_sweep = SWEEP[::-1]
+    record = search.read_record("ss_cold", record_file(tmp_path, {"ss_cold": reversed_sweep}))
+    assert search.near_best("ss_cold", 9, record) == (1, 6, 9)
+    assert search.near_best("ss_cold", 8, record)[0] == 0
+
+
+def test_near_best_refuses_the_ends_and_a_sweep_with_no_cubic_code(tmp_path):
+    ends = [(12.0, 3.0)] + [(5.0, 3.0)] * 14 + [(12.5, 3.0)]
+    record = search.read_record("ff_hot", record_file(tmp_path, {"ff_hot": ends}))
+    assert search.near_best("ff_hot", 15, record) == (0, 15, 15)
+    assert search.near_best("ff_hot", 0, record)[0] == 0
+    record = search.read_record("tt", record_file(tmp_path, {"tt": ends[::-1]}))
+    assert search.near_best("tt", 0, record) == (0, 0, 0)
+    flat = [(5.0, 4.0)] * 16
+    record = search.read_record("ss_cold", record_file(tmp_path, {"ss_cold": flat}))
+    assert search.near_best("ss_cold", 5, record) == (0, 0, None)
+
+
+def test_record_keeps_each_corner_apart(tmp_path):
+    path = record_file(tmp_path, {"tt": SWEEP, "ff_hot": SWEEP[::-1]})
+    assert search.read_record("tt", path)[9] == search.Recorded(13.0, 5.6)
+    assert search.read_record("ff_hot", path)[0] == search.Recorded(4.0, None)
+
+
+# --- A record that cannot be read fails ---
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(rf.BenchError, match="missing"):
+        search.read_record("tt", tmp_path / "absent.csv")
+
+
+def test_a_record_without_the_corner_fails(tmp_path):
+    with pytest.raises(rf.BenchError, match="no sweep at ff_lowv_hot"):
+        search.read_record("ff_lowv_hot", record_file(tmp_path, {"tt": SWEEP}))
+
+
+def test_a_code_twice_fails(tmp_path):
+    path = record_file(tmp_path, {"tt": SWEEP}, "tt,9,0,1.0,1.0,1.0,-110.0,3.0\n")
+    with pytest.raises(rf.BenchError, match="twice"):
+        search.read_record("tt", path)
+
+
+def test_a_missing_code_fails(tmp_path):
+    path = record_file(tmp_path, {"tt": SWEEP[:15]})
+    with pytest.raises(rf.BenchError, match=r"lacks codes \[15\]"):
+        search.read_record("tt", path)
+
+
+@pytest.mark.parametrize("line", ["tt,16,0,1.0,1.0,1.0,-110.0,3.0",      # no 4-bit code
+                                  "tt,9,0,1.0,1.0,1.0",                   # fields cut short
+                                  "tt,9,0,1.0,1.0,1.0,-110.0,3.0,7",      # a field too many
+                                  "tt,9,0,abc,1.0,1.0,-110.0,3.0",        # no number
+                                  "tt,9,0,nan,1.0,1.0,-110.0,3.0",        # not finite
+                                  "tt,9,0,1.0,1.0,1.0,-110.0,"])          # empty slope
+def test_a_garbled_line_fails_even_at_another_corner(tmp_path, line):
+    path = record_file(tmp_path, {"ff_hot": SWEEP, "tt": SWEEP})
+    text = path.read_text().replace("tt,9,0,13.0,13.0,13.0,-110.0,5.6\n", line + "\n")
+    assert line in text
+    path.write_text(text)
+    with pytest.raises(rf.BenchError):
+        search.read_record("ff_hot", path)
+
+
+def test_a_record_without_its_columns_fails(tmp_path):
+    path = tmp_path / "trim_slopes.csv"
+    path.write_text("corner,code,iip3_dbm\ntt,0,1.0\n")
+    with pytest.raises(rf.BenchError, match="slope_worst"):
+        search.read_record("tt", path)
+
+
+def test_the_committed_record_reads_at_the_three_corners():
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert sorted(search.read_record(corner)) == list(range(16))
+
+
+# --- The model's rule ---
 def row(code, iip3, slope):
     return dict(code=code, iip3=IIP3(iip3, iip3 + 1, iip3, "low"), slope=slope)
 
@@ -32,6 +175,7 @@ def test_model_rule_gives_none_without_a_cubic_code():
     assert search.model_choice([row(0, 4.0, 2.5), row(1, 6.0, None)]) is None
 
 
+# --- The trim table ---
 def test_write_table_refuses_two_choices_for_one_corner(tmp_path):
     choice = tmp_path / "a.csv"
     choice.write_text("corner,code,i_m3_ma,model_iip3_dbm,model_code\ntt,5,0.44,10.1,6\n")

@@ -6,17 +6,27 @@ trim/codes.csv from its choices (--write)."""
 
 import argparse
 import csv
+import math
+import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 from benches import rf
 from measure import twotone
 from model import bench as model_bench, decks, harmonic
 
 # --- The rule in the table ---
-# the code whose in-circuit M3 current is nearest a target that rises as T^6
-# (calibrated on runs/trim_slopes.csv; design notes, "The trim target follows temperature")
-TARGET_M3_A     = 0.44e-3
-TARGET_EXPONENT = 6
+# M3 is biased where its g3 reaches its plateau over the DAC's span: the first code whose g3 in its
+# own vgs comes within PLATEAU_BAND of the most that any code gives. On the plateau one code's step,
+# the replica's mismatch and the bias reference's drift move M3's g3 least. M1's g1 to g3 move under
+# 4% over all codes, so M3's g3 alone decides. The band is a chosen tolerance, between the usual 2%
+# and 5% settling bands, not a derived figure.
+PLATEAU_BAND = 0.03
+
+# --- trim_near_best, from the recorded two-tone sweep of every code ---
+RECORD  = rf.ROOT / "runs" / "trim_slopes.csv"
+TYPICAL = "tt"      # judged without im3_slope, which is out of reach there (DR-11)
 
 # --- The model's rule, printed beside it ---
 # the best model IIP3 among codes whose predicted slope stays within 3 +- 0.3
@@ -26,9 +36,156 @@ CODES = range(16)
 WORKERS = 3
 
 
-def target_m3(temp_c):
-    """M3's target DC current at a temperature in C."""
-    return TARGET_M3_A * ((temp_c + 273.15) / 300.15) ** TARGET_EXPONENT
+# --- DC sweeps of M1 and M3 at every code ---
+# The model's own sweeps and fits of the two devices (model/decks.py), nothing else: the same g1 to
+# g5 that its blocks hold, in a few seconds a code, so that the schematic's bench can take its code
+# by the rule too.
+RULE_DEVICES = (decks.M1, decks.M3)
+
+
+@dataclass(frozen=True)
+class Point:
+    """One code's DC figures: each device's current, A, and g1 to g5 in its own vgs."""
+    code:    int
+    current: dict
+    g:       dict    # device -> (g1, g2, g3, g4, g5)
+
+
+def dc_point(block, code):
+    """A code's Point from the model's Block."""
+    return Point(code, {d.name: block.current[d.name] for d in RULE_DEVICES},
+                 {d.name: tuple(block.g(d.name, n) for n in range(1, 6)) for d in RULE_DEVICES})
+
+
+def sweep_code(run, code, top):
+    """M1's and M3's sweeps at one code, from nodesets at its operating point as the model's
+    decks do (at ss_cold's code 0 the operating point needs them)."""
+    netlist = decks.circuit(code, top)
+    log = run.ngspice(f"rule_op_{code}", run.deck(f"rule operating point, code {code}",
+                                                  f"{netlist}\n.control\nset numdgt=16\nop\nprint all\n.endc"), stepping=True)
+    nodes = [(name, value) for name, value in re.findall(rf"(?im)^(xdut\.[\w.]+)\s*=\s*({decks.NUMBER})\s*$", log)
+             if not decks.UNSET.match(name)]
+    if len(nodes) < 20:
+        raise rf.BenchError(f"the operating point of code {code} printed {len(nodes)} nodes")
+    probes = " ".join(f"i(v.xdut.{decks.probe(d)})" for d in RULE_DEVICES)
+    control = "\n".join([f"op\nprint {probes}", *(decks.sweep_lines(code, d) for d in RULE_DEVICES)])
+    tries = ((nodes, []), ([(n, v) for n, v in nodes if re.fullmatch(r"xdut\.\w+", n)], []),
+             ([], [".options rshunt=1e11"]))
+    for attempt, (keep, options) in enumerate(tries):
+        nodeset = "\n".join([f".nodeset v({name})={value}" for name, value in keep] + options)
+        try:
+            log = run.ngspice(f"rule_{code}", run.deck(f"rule sweeps, code {code}",
+                                                        f"{netlist}\n{nodeset}\n.control\n{control}\n.endc"), stepping=True)
+            break
+        except rf.BenchError as error:
+            if attempt == len(tries) - 1 or "transient op" not in str(error).lower() and "source stepping failed" not in str(error).lower():
+                raise
+            print(f"rule code {code}: {error}; again with {len(tries[attempt + 1][0])} nodesets", file=sys.stderr)
+    current, g = {}, {}
+    for device in RULE_DEVICES:
+        current[device.name] = rf.measured(log, f"i(v.xdut.{decks.probe(device)})")
+        x, values, center = decks.read_sweep(run, code, device)
+        poly = decks.fit_device(device, x, values, center)
+        g[device.name] = tuple(poly.get((0,) * n, 0.0) for n in range(1, 6))
+    return Point(code, current, g)
+
+
+def sweep_codes(run, top=None):
+    """Every code's Point, from the DC sweeps alone."""
+    top = top or decks.top_for_model(rf.TOP.read_text())
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda code: sweep_code(run, code, top), CODES))
+
+
+def rule_code(points):
+    """The code the rule tables: the first whose M3 g3 lies within PLATEAU_BAND of the largest."""
+    g3 = {point.code: point.g["M3"][2] for point in points}
+    if sorted(g3) != list(CODES) or len(g3) != len(points):
+        raise rf.BenchError(f"the rule needs every code once, got {sorted(point.code for point in points)}")
+    top = max(g3.values())
+    if not top > 0:
+        raise rf.BenchError("M3's g3 is positive at no code: no plateau to find")
+    return min(code for code, value in g3.items() if value >= (1 - PLATEAU_BAND) * top)
+
+
+def plateau_share(points, code):
+    """M3's g3 at code over the largest of any code."""
+    g3 = {point.code: point.g["M3"][2] for point in points}
+    return g3[code] / max(g3.values())
+
+
+# --- The record ---
+@dataclass(frozen=True)
+class Recorded:
+    iip3:  float           # worse side, -25 dBm a tone, dBm
+    slope: float | None    # worst local IM3 slope; None where the record says 'floor'
+
+
+def cubic(slope):
+    return slope is not None and SLOPE_BAND[0] <= slope <= SLOPE_BAND[1]
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise rf.BenchError(f"{where}: '{text}' is no number") from None
+    if not math.isfinite(value):
+        raise rf.BenchError(f"{where}: {text} is not finite")
+    return value
+
+
+def read_record(corner, path=RECORD):
+    """Every code's recorded IIP3 and worst slope at the corner. Fails on a missing file, a
+    corner that is absent or lacks a code, a code twice, or any line it cannot read."""
+    if not path.is_file():
+        raise rf.BenchError(f"{path} is missing: run 'make trim-slopes'")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    table = csv.DictReader(lines)
+    needed = {"corner", "code", "iip3_dbm", "slope_worst"}
+    if not table.fieldnames or not needed <= set(table.fieldnames):
+        raise rf.BenchError(f"{path.name}: the header lacks {sorted(needed - set(table.fieldnames or []))}")
+    found = {}
+    for line, row in enumerate(table, 2):
+        where = f"{path.name}, row {line}"
+        if None in row or None in row.values():
+            raise rf.BenchError(f"{where}: {len(table.fieldnames)} fields expected")
+        code = number(row["code"], where)
+        if code != int(code) or int(code) not in CODES:
+            raise rf.BenchError(f"{where}: code {row['code']} is not 4 bits")
+        key = (row["corner"], int(code))
+        if key in found:
+            raise rf.BenchError(f"{where}: code {key[1]} at {key[0]} is recorded twice")
+        slope = None if row["slope_worst"] == "floor" else number(row["slope_worst"], where)
+        found[key] = Recorded(number(row["iip3_dbm"], where), slope)
+    codes = {code: recorded for (name, code), recorded in found.items() if name == corner}
+    if not codes:
+        raise rf.BenchError(f"{path.name} holds no sweep at {corner}: run 'make trim-slopes'")
+    missing = sorted(set(CODES) - set(codes))
+    if missing:
+        raise rf.BenchError(f"{path.name} lacks codes {missing} at {corner}")
+    return codes
+
+
+def near_best(corner, code, record):
+    """(1 or 0, the sweep's best code, its best cubic code or None). At tt the code must lie
+    within one code of the best; elsewhere it must meet im3_slope and lie within one code of the
+    best code that does; never at 0 or 15."""
+    best = max(record, key=lambda c: record[c].iip3)
+    cubic_codes = [c for c in record if cubic(record[c].slope)]
+    best_cubic = max(cubic_codes, key=lambda c: record[c].iip3) if cubic_codes else None
+    if code in (CODES[0], CODES[-1]):
+        met = False
+    elif corner == TYPICAL:
+        met = abs(code - best) <= 1
+    else:
+        met = best_cubic is not None and cubic(record[code].slope) and abs(code - best_cubic) <= 1
+    return int(met), best, best_cubic
+
+
+def step_at_best(record, best):
+    """The largest IIP3 fall from the best code to a neighbour, dB."""
+    return max(record[best].iip3 - record[c].iip3 for c in (best - 1, best + 1) if c in record)
 
 
 def settle(block, pin):
@@ -67,9 +224,8 @@ def search(run):
     top = decks.top_for_model(rf.TOP.read_text())
     with ThreadPoolExecutor(WORKERS) as pool:
         rows = list(pool.map(lambda code: evaluate(run, code, top), CODES))
-    target = target_m3(run.temp)
-    chosen = min(rows, key=lambda row: abs(row["block"].current["M3"] - target))
-    return chosen, model_choice(rows), rows
+    points = [dc_point(row["block"], row["code"]) for row in rows]
+    return rows[rule_code(points)], model_choice(rows), rows, points
 
 
 def table_code(corner):
@@ -101,28 +257,51 @@ def write_codes(run, rows):
 
 def bench():
     run = rf.Run()
-    chosen, model, rows = search(run)
+    chosen, model, rows, points = search(run)
+    code, block = chosen["code"], chosen["block"]
     write_codes(run, rows)
     with open(run.dir / "trim_choice.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["corner", "code", "i_m3_ma", "model_iip3_dbm", "model_code"])
-        table.writerow([run.corner, chosen["code"], f"{1e3 * chosen['block'].current['M3']:.4f}",
+        table.writerow([run.corner, code, f"{1e3 * block.current['M3']:.4f}",
                         settled(chosen["iip3"])[0], model["code"] if model else "none"])
-    rf.emit("code", chosen["code"])
-    rf.emit("table_current", int(table_code(run.corner) == chosen["code"]))
-    rf.emit("i_m3_ma", 1e3 * chosen["block"].current["M3"])
-    rf.emit("target_m3_ma", 1e3 * target_m3(run.temp))
-    rf.emit("i_m1_ma", 1e3 * chosen["block"].current["M1"])
+
+    # the rule's code and the table's, the model's own choice beside them
+    rf.emit("code", code)
+    rf.emit("table_current", int(table_code(run.corner) == code))
+    rf.emit("i_m3_ma", 1e3 * block.current["M3"])
+    rf.emit("i_m1_ma", 1e3 * block.current["M1"])
+    rf.emit("g3_m3", block.g("M3", 3))
+    rf.emit("g3_m1", block.g("M1", 3))
+    rf.emit("plateau_share", plateau_share(points, code))
     if chosen["iip3"] is not None:
         rf.emit("model_iip3_dbm", chosen["iip3"].worst_dbm)
     if chosen["slope"] is not None:
         rf.emit("model_slope", chosen["slope"])
     if model is None:
         print("model rule: no code with a predicted slope within 3 +- 0.3")
-        return
-    rf.emit("model_code", model["code"])
-    rf.emit("model_code_iip3_dbm", model["iip3"].worst_dbm)
-    rf.emit("model_code_slope", model["slope"])
+    else:
+        rf.emit("model_code", model["code"])
+        rf.emit("model_code_iip3_dbm", model["iip3"].worst_dbm)
+        rf.emit("model_code_slope", model["slope"])
+
+    # the code against the recorded sweep; a record it cannot read fails the bench
+    record = read_record(run.corner)
+    met, best, best_cubic = near_best(run.corner, code, record)
+    rf.emit("sweep_best_code", best)
+    rf.emit("sweep_best_iip3_dbm", record[best].iip3)
+    rf.emit("sweep_step_db", step_at_best(record, best))
+    if best_cubic is None:
+        print("recorded sweep: no code with a slope within 3 +- 0.3")
+    else:
+        rf.emit("sweep_best_cubic_code", best_cubic)
+        rf.emit("sweep_best_cubic_iip3_dbm", record[best_cubic].iip3)
+    rf.emit("sweep_iip3_dbm", record[code].iip3)
+    if record[code].slope is None:
+        print(f"recorded sweep: the slope at code {code} is at the floor")
+    else:
+        rf.emit("sweep_slope", record[code].slope)
+    rf.emit("trim_near_best", met)
 
 
 HEADER = ("# Generated by 'make trim' (python3 -m trim.search --write) from the trim bench's choices at\n"
