@@ -28,7 +28,8 @@ def gain_db(run, code):
 def bench():
     run = rf.Run(schematic=True)
     start = time.monotonic()
-    code = search.rule_code(search.sweep_codes(run))
+    points = search.sweep_codes(run)
+    code = search.rule_code(points)
     rule_seconds = time.monotonic() - start
     if code == 0:
         raise rf.BenchError(f"the trim code at {run.corner} is 0, the auxiliary path's off state: nothing to compare")
@@ -45,6 +46,8 @@ def bench():
     rf.emit("vaux_off_v", vaux_off)
     rf.emit("m3_current_off_ua", 1e6 * i3_off)
     rf.emit("trim_code", code)
+    rf.emit("cancel_ratio", search.cancel_ratio(search.by_code(points)[code]))
+    rf.emit("cancel_ratio_below", search.cancel_ratio(search.by_code(points)[code - 1]))
     rf.emit("rule_seconds", rule_seconds)
     try:
         rf.emit("table_code", rf.trim_code(run.corner))

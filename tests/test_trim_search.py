@@ -11,42 +11,59 @@ from trim import search
 
 
 # --- The rule ---
-def points(g3):
+# M1 as at tt: g1 0.05, g2 0.09, g3 -0.047, so |e1| = 0.047 + 2 x 0.09^2 / (3 x 0.05) = 0.155
+E1 = 0.155
+
+
+def points(g3, m1=(0.05, 0.09, -0.047, 0.0, 0.0)):
     """One Point a code with M3's g3 as given, M1's fixed."""
-    return [search.Point(code, {"M1": 7e-3, "M3": 1e-4 * code}, {"M1": (0.05, 0.09, -0.047, 0.0, 0.0),
-                                                             "M3": (0.01, 0.1, value, 0.0, 0.0)})
+    return [search.Point(code, {"M1": 7e-3, "M3": 1e-4 * code}, {"M1": m1, "M3": (0.01, 0.1, value, 0.0, 0.0)})
             for code, value in enumerate(g3)]
 
 
-# g3 rising to a peak at code 8 and falling after it, as at ff_hot
-PEAKED = [0.0, 0.20, 0.32, 0.39, 0.44, 0.465, 0.483, 0.490, 0.492, 0.490, 0.487, 0.483, 0.478, 0.473, 0.469, 0.464]
+# g3 rising to a peak at code 8 and falling after it, as at ff_hot: 3.45 x |e1| = 0.53475 is
+# reached at code 5, the peak lies inside the span
+PEAKED = [0.0, 0.30, 0.45, 0.50, 0.53, 0.540, 0.548, 0.553, 0.555, 0.553, 0.550, 0.546, 0.541, 0.536, 0.530, 0.525]
+# g3 rising over the whole span, as at tt: 0.53475 first reached at code 10
+RISING = [0.0, 0.16, 0.28, 0.36, 0.42, 0.46, 0.49, 0.51, 0.52, 0.530, 0.537, 0.541, 0.544, 0.546, 0.547, 0.548]
 
 
-def test_rule_takes_the_first_code_on_the_plateau():
-    # 3% below the peak is 0.47724: code 5 lies under it, code 6 over
-    assert search.rule_code(points(PEAKED)) == 6
-    assert search.plateau_share(points(PEAKED), 6) == pytest.approx(0.483 / 0.492)
+def test_main_term_is_the_mds_expression():
+    assert search.main_term(points(RISING)[0]) == pytest.approx(E1)
+    assert search.cancel_ratio(points(RISING)[10]) == pytest.approx(0.537 / E1)
+
+
+def test_rule_takes_the_first_code_that_cancels_where_g3_still_rises():
+    assert search.past_peak(points(RISING)) is None
+    assert search.rule_code(points(RISING)) == 10
+
+
+def test_rule_holds_off_the_rising_flank_where_g3_peaks_inside_the_span():
+    assert search.past_peak(points(PEAKED)) == 9
+    assert search.rule_code(points(PEAKED)) == 9
+
+
+def test_rule_tables_the_span_s_end_when_only_it_cancels():
+    # a slow rise that reaches 3.45 x |e1| at code 15 alone; trim_near_best then refuses it
+    slow = [0.0357 * code for code in range(16)]
+    assert search.rule_code(points(slow)) == 15
+    assert search.near_best("ss_cold", 15, {code: search.Recorded(0.0, 3.0) for code in range(16)})[0] == 0
 
 
 def test_rule_does_not_depend_on_the_order_of_the_codes():
-    rising = [0.1 * (1 - 0.7 ** code) for code in range(16)]
-    expected = search.rule_code(points(rising))
-    assert 0 < expected < 15
-    assert search.rule_code(points(rising)[::-1]) == expected
-    assert search.rule_code(points(PEAKED)[::-1]) == 6
+    assert search.rule_code(points(RISING)[::-1]) == 10
+    assert search.rule_code(points(PEAKED)[::-1]) == 9
 
 
-def test_rule_finds_the_top_code_only_when_g3_still_rises_steeply():
-    assert search.rule_code(points([0.01 * code for code in range(16)])) == 15
-
-
-def test_rule_refuses_a_missing_or_repeated_code_and_a_g3_that_is_never_positive():
+def test_rule_refuses_a_missing_or_repeated_code_a_g3_that_never_cancels_and_no_main_stage():
     with pytest.raises(rf.BenchError, match="every code once"):
         search.rule_code(points(PEAKED)[:-1])
     with pytest.raises(rf.BenchError, match="every code once"):
         search.rule_code(points(PEAKED) + points(PEAKED)[:1])
-    with pytest.raises(rf.BenchError, match="no plateau"):
-        search.rule_code(points([-0.1] * 16))
+    with pytest.raises(rf.BenchError, match="no code cancels"):
+        search.rule_code(points([0.1] * 16))
+    with pytest.raises(rf.BenchError, match="no main stage"):
+        search.rule_code(points(RISING, (0.0, 0.09, -0.047, 0.0, 0.0)))
 
 
 # --- trim_near_best against a record ---

@@ -17,12 +17,17 @@ from measure import twotone
 from model import bench as model_bench, decks, harmonic
 
 # --- The rule in the table ---
-# M3 is biased where its g3 reaches its plateau over the DAC's span: the first code whose g3 in its
-# own vgs comes within PLATEAU_BAND of the most that any code gives. On the plateau one code's step,
-# the replica's mismatch and the bias reference's drift move M3's g3 least. M1's g1 to g3 move under
-# 4% over all codes, so M3's g3 alone decides. The band is a chosen tolerance, between the usual 2%
-# and 5% settling bands, not a derived figure.
-PLATEAU_BAND = 0.03
+# MDS asks M3's g3 to cancel the main stage's third order, which with the source inductors is
+# M1's g3 less the g2 term that its degeneration rebuilds at 2w: e1 = g3 - 2 g2^2 / (3 g1)
+# (the MDS expression with the source network short at the tones' difference and far above 1/g1
+# at their sum). M3 is taken at the first code whose g3, in its own vgs, reaches CANCEL_RATIO
+# times |e1|; where M3's g3 peaks inside the DAC's span, not before the first code past the peak,
+# since on the rising flank its g3 follows its own swing (g4 > 0) and the slope leaves 3.
+# CANCEL_RATIO is the rule's one constant, the same at every corner: it stands for the gates'
+# drive ratio and phases, which these DC figures do not hold. It was set once, on the schematic
+# at tt where the row mds_benefit takes its code, between code 9's ratio (3.43) and code 10's
+# (3.48); no other corner's figure set it (design notes, "The trim rule from DC sweeps").
+CANCEL_RATIO = 3.45
 
 # --- trim_near_best, from the recorded two-tone sweep of every code ---
 RECORD  = rf.ROOT / "runs" / "trim_slopes.csv"
@@ -97,21 +102,42 @@ def sweep_codes(run, top=None):
         return list(pool.map(lambda code: sweep_code(run, code, top), CODES))
 
 
-def rule_code(points):
-    """The code the rule tables: the first whose M3 g3 lies within PLATEAU_BAND of the largest."""
-    g3 = {point.code: point.g["M3"][2] for point in points}
-    if sorted(g3) != list(CODES) or len(g3) != len(points):
+def main_term(point):
+    """|e1| = |g3 - 2 g2^2 / (3 g1)| of M1 at the code, A/V^3."""
+    g1, g2, g3 = point.g["M1"][:3]
+    if not g1 > 0:
+        raise rf.BenchError(f"M1's g1 at code {point.code} is {g1:.3g}: no main stage to cancel")
+    return abs(g3 - 2 * g2 ** 2 / (3 * g1))
+
+
+def cancel_ratio(point):
+    """M3's g3 over the main stage's |e1| at the code."""
+    return point.g["M3"][2] / main_term(point)
+
+
+def by_code(points):
+    table = {point.code: point for point in points}
+    if sorted(table) != list(CODES) or len(table) != len(points):
         raise rf.BenchError(f"the rule needs every code once, got {sorted(point.code for point in points)}")
-    top = max(g3.values())
-    if not top > 0:
-        raise rf.BenchError("M3's g3 is positive at no code: no plateau to find")
-    return min(code for code, value in g3.items() if value >= (1 - PLATEAU_BAND) * top)
+    return table
 
 
-def plateau_share(points, code):
-    """M3's g3 at code over the largest of any code."""
-    g3 = {point.code: point.g["M3"][2] for point in points}
-    return g3[code] / max(g3.values())
+def past_peak(points):
+    """The first code past M3's g3 peak where the peak lies inside the span, else None."""
+    table = by_code(points)
+    peak = max(CODES, key=lambda code: table[code].g["M3"][2])
+    return peak + 1 if peak < CODES[-1] else None
+
+
+def rule_code(points):
+    """The code the rule tables: the first whose M3 g3 reaches CANCEL_RATIO x |e1|, and not
+    before the first code past M3's g3 peak."""
+    table = by_code(points)
+    reached = [code for code in CODES if cancel_ratio(table[code]) >= CANCEL_RATIO]
+    if not reached:
+        best = max(cancel_ratio(point) for point in points)
+        raise rf.BenchError(f"M3's g3 reaches {best:.2f} x |e1| at most, under {CANCEL_RATIO}: no code cancels")
+    return max(reached[0], past_peak(points) or CODES[0])
 
 
 # --- The record ---
@@ -273,7 +299,11 @@ def bench():
     rf.emit("i_m1_ma", 1e3 * block.current["M1"])
     rf.emit("g3_m3", block.g("M3", 3))
     rf.emit("g3_m1", block.g("M1", 3))
-    rf.emit("plateau_share", plateau_share(points, code))
+    rf.emit("cancel_ratio", cancel_ratio(by_code(points)[code]))
+    if past_peak(points) is None:
+        print("M3's g3 rises over the whole DAC span: no peak inside it")
+    else:
+        rf.emit("g3_peak_past_code", past_peak(points))
     if chosen["iip3"] is not None:
         rf.emit("model_iip3_dbm", chosen["iip3"].worst_dbm)
     if chosen["slope"] is not None:
