@@ -2,11 +2,12 @@
 rosds design review: findings and what answers them
 ===================================================
 
-rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed six times: the plan by reading
+rosds, the 2.4 GHz MDS-linearized cascode LNA, was reviewed seven times: the plan by reading
 (first and second reviews), the plan as built by the first circuit (third review, DR-11 to
 DR-15), the first circuit's runs (R1 to R7), the drawn core and model with the plan's new parts
-(fourth review, R8 to R13 and DR-16 to DR-20), and the slow feeds as built (fifth review, R14
-to R18 and DR-21). Section 7 gathers the findings that the power-down mode answers. Each finding
+(fourth review, R8 to R13 and DR-16 to DR-20), the slow feeds as built (fifth review, R14
+to R18 and DR-21), and the seven-leaf tree as built (sixth review, R19 to R26 and DR-22 to
+DR-26, section 8). Section 7 gathers the findings that the power-down mode answers. Each finding
 below carries its failing case, its severity, the fix or the reason for none, and the test or
 run that answers it with its result. In sections 1 to 5 and R14, "sign-off run" is ``signoff
 run signoff/rosds.toml`` of 2026-12-24, with four leaves drawn; R17 and section 7 cite the run of
@@ -55,7 +56,8 @@ what answers them follow.
        model keeps M3's g2 and its fits span the real swing (M3 in vgs, vds and vbs over
        +-120 mV, its terms to third order from the middle +-60 mV), ``model`` bench and
        ``make trim`` (runs/model_codes.csv)
-     - the DAC span passes tt's and ff_hot's optimum, not ss_cold's (IIP3 still rising at code 15);
+     - the DAC span passes tt's and ff_hot's optimum, not ss_cold's (runs/trim_slopes.csv of
+       2026-12-25: best codes 9 and 5 at tt and ff_hot, ss_cold still rising at code 15);
        M3's fifth order found (DR-11); the model meets its 2 dB goal (DR-13) but not the slope
        (design notes: the model's predicted IM3 slope)
    * - DR-5
@@ -63,8 +65,10 @@ what answers them follow.
      - high
      - ``trim`` runs the model's block simulations: a DC source in series with each gate feed
        and a probe in each source return, the bias chain live
-     - codes differ by corner and crossing (trim/codes.csv: tt 10, ss_cold 9, ff_hot 10); the rule
-       is a temperature-scaled M3-current target, kept by the fourth review (R12)
+     - codes differ by corner and crossing (trim/codes.csv: tt 10, ss_cold 8, ff_hot 9, the
+       crossings 6 to 12); the rule reads M1's and M3's g1 to g3 from DC sweeps at each code
+       (R19, section 8), in place of the temperature-scaled M3-current target that the fourth
+       review kept (R12)
    * - DR-6
      - Gain and NF into the wrong load and source temperature
      - high
@@ -453,7 +457,140 @@ tt); the planted fault sf_buf_switch_on_pd is caught by pd_idd.
      - 13.84, 10.67 and 8.65 dBm at codes 9, 10 and 11: M3 within -9.3 % and +4.0 %, g3 within
        -4.09 and +1.66 mV at tt; M3's current and g3 set the wake-up at every corner
 
-8. Not built, and why
+8. Sixth review (R19 to R26, DR-22 to DR-26)
+============================================
+
+The sixth review read the seven-leaf tree as built (R19 to R26) and broke the plan's new parts
+with hand calculations and scratch runs (DR-22 to DR-26). R19, R20, R22 to R24, R26 and DR-22 to
+DR-24 and DR-26 are answered here; R21 and R25 belong to the macro and DR-25 to the low-gain mode,
+which are not built yet. "Sign-off run" in this section is ``signoff run signoff/rosds.toml``
+of 2026-12-25 on this tree, which README's table holds; "record" is runs/trim_slopes.csv
+(``make trim-slopes`` of 2026-12-25 on the redesigned follower, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - 
+     - finding and failing case
+     - severity
+     - fix; test or run
+     - result
+   * - R19
+     - The trim gives MDS away at the corners: the current target, a fit through two corners'
+       two-tone results, tabled ff_hot at code 15 (3.43 dBm against 5.07 at code 0) and every
+       fast-hot crossing at 15
+     - high
+     - one rule from DC sweeps of M1's and M3's g1 to g3 at each code, the same at every corner
+       and crossing (trim/search.py, design notes "The trim rule from DC sweeps"); mds_benefit
+       takes the schematic's code by it; rows trim_near_best (the trim bench against the record)
+       and mds_corners (the tabled code against code 0); tests/test_trim_search.py
+     - trim/codes.csv: tt 10, ss_cold 8, ff_hot 9, the crossings 6 to 12, none at 0 or 15;
+       sign-off run: trim_near_best met at tt, ss_cold and ff_hot, im3_slope 2.88 and 3.26
+       dB/dB at ss_cold and ff_hot, the worst IIP3 3.07 dBm at ss_cold (1.91 before),
+       mds_benefit 7.47 dB at code 10 (schematic); ``make crossings``: trim_near_best missed
+       at the six crossings, pending as trim_near_best_crossings (design notes)
+   * - R20
+     - The follower is the IIP3 bottleneck at tt: its own IM3 (-52 to -56 dBc) the largest at
+       RFOUT
+     - high
+     - sf_buf's own bench (sf_buf_tones, ``make follower-tones``), recorded before and after;
+       the follower 450/0.15 um with a 20 um rppd sink, redrawn; sf_buf's row im3 (at most
+       -49 dBc) in its own configuration
+     - follower alone, extracted: -53.01, -46.31, -56.88 dBc before and -53.18, -49.22,
+       -53.78 after (tt, ss_cold, ff_hot; runs/sf_buf_twotone_before.csv, _after.csv); the aim
+       (6 dB at tt, 3 dB at ss_cold) missed after three recorded attempts
+       (runs/sf_buf_attempts.csv), pending as sf_buf_im3_aim; whole circuit at tt's code 10:
+       10.67 before, 11.49 dBm after (record)
+   * - R21
+     - No ESD at RFIN
+     - high
+     - the macro with the kit's diodes at RFIN (architecture, section 6)
+     - not built here: the macro is the next piece of work
+   * - R22
+     - out faces VDD across the follower: 96 fF of out's wiring to VDD
+     - medium
+     - out's vdd straps taken off, vdd on Metal1 buses only (layout/sf_buf.py); out's wiring split
+       by layer (layout/net_caps.py)
+     - Magic's extraction: out to vdd 96.4 to 70.1 fF, to vss 19.4 to 26.1 fF
+       (runs/sf_buf_out_caps.txt); the 47 fF left to vdd lies between the kit's Metal1 on the
+       fingers' stripes; ``signoff run signoff/sf_buf.toml`` of 2026-12-25: SIGNOFF PASS, gain
+       -2.34 to -2.30 dB, the follower's IM3 -53.8 to -49.2 dBc
+   * - R23
+     - Power-down leaves RFOUT floating, and the benches start warm: pd held 2.2 us at most,
+       pd_cycle powered up with pd low
+     - medium
+     - the pull-up (DR-26); power_down adds a 100 us power-down case, paced at 50 MHz (design
+       notes); pd_cycle holds pd high until 300 ns, as the power-up sequence says
+     - sign-off run: RFOUT held at VDD in power-down (1.20, 1.08 and 1.32 V at tt,
+       ss_cold and ff_hot); wake-up after the 2.2 us pulse, the 100 us power-down and the
+       sequenced ramp: 0.376, 0.375 and 0.435 us at tt, 0.428, 0.426 and 0.484 at ss_cold, 0.354,
+       0.352 and 0.407 at ff_hot; pd_cycle 14.27 dB with the sequenced power-up
+   * - R24
+     - Documents quote figures that their records do not hold
+     - low
+     - each listed figure read against its record and corrected: the bypass's opening (0.363 to
+       0.958 us, feed_bypass's row), the trim codes, the MDS benefit at the corners (mds_corners),
+       the crossings' supply current (runs/crossings.csv), the die-temperature advice removed
+       (no run behind it); the README's and datasheet's tables remade from the sign-off run
+     - README and datasheet read against the sign-off run of 2026-12-25 and runs/ and
+       corrected (every table of the electrical characteristics, linearity, temperature,
+       power-down, supply at each corner and crossing, model and figure of merit); the bypass's
+       opening 0.363 to 0.958 us; the die-temperature advice and three figures with no run
+       behind them removed; the review table's codes (DR-4, DR-5) and the design notes'
+       crossings supply (16.07 and 14.93 mA) corrected; design-notes entries that describe earlier
+       circuits keep their own dated runs
+   * - R25
+     - The extracted rows rest on eight estimated wire loads at the top
+     - medium
+     - the macro extracts the top wiring (architecture, section 6)
+     - not built here: the macro is the next piece of work
+   * - R26
+     - The supply current is reported at tt alone
+     - medium
+     - row idd_corners (stretch): the supply bench at code 15 at every corner and crossing,
+       against the datasheet's maximum
+     - sign-off run: 12.66, 8.12 and 18.65 mA at tt, ss_cold and ff_hot; ``make
+       crossings``: 9.82 to 16.07 mA; ff_hot passes the row's 18 mA, set before the follower's
+       redesign, and stands on the pending list (idd_corners); the datasheet gives the measured
+       maximum
+   * - DR-22
+     - The follower's target cannot be relative to the core's residual
+     - medium
+     - the follower measured alone first; aim 6 dB off its own IM3 at tt, 3 dB at ss_cold
+     - see R20: 0.2 dB at tt, 2.9 dB at ss_cold; with an ideal sink of the same current the
+       bench reads -60.4 and -61.4 dBc (runs/sf_buf_attempts.csv)
+   * - DR-23
+     - A transistor sink has no room at ss_cold
+     - medium
+     - a transistor sink tried on the follower's bench at ss_cold before any was kept
+     - a 400/1 um NMOS sink moved its current by -17 and +14% over RFOUT's swing at ss_cold (5%
+       allowed), and read -40.5 dBc beside a 10 um rppd (runs/sf_buf_attempts.csv); the rppd
+       sink stays
+   * - DR-24
+     - A DC rule cannot resolve the one-code RF shift
+     - medium
+     - trim_near_best with one code of slack, im3_slope where it applies; mds_corners a goal
+       (stretch row); the DAC's step made finer where a corner moves more than 3 dB a code
+     - the largest fall from a corner's best code to a neighbour is 2.99 dB at tt, 1.66 at
+       ff_hot, 0.19 at ss_cold (record), so the DAC keeps its step; tt_ind_dc_whole reads 3.04 dB
+       (pending as dac_step_finer); mds_corners +8.34, +2.78 and +0.48 dB at tt, ss_cold and
+       ff_hot (stretch, missed, pending); MDS gains over code 0 at every crossing (+0.49 to
+       +6.95 dB)
+   * - DR-25
+     - Low gain as planned moves mid and M3's current
+     - high
+     - the split cascode (architecture, section 7)
+     - not built here: the low-gain mode follows the macro
+   * - DR-26
+     - RFOUT in power-down can only be held at VDD
+     - medium
+     - a 1/0.13 um PMOS on pdb from vdd to out in sf_buf; the pin tables say that the mixer must
+       tolerate VDD at its gate or be off while pd is high
+     - sign-off run: pd_idd 0.013 uA at tt, leakage at most 0.71 uA (ff_hot); RFOUT 1.20 V in
+       power-down at tt (rfout_pd, printed at every corner)
+
+9. Not built, and why
 =====================
 
 The architecture asks for a rule script of the project's own (LU.b and the wide-line spacings).

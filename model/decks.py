@@ -442,48 +442,60 @@ OWN_NETS = {net for inserts in INSERTS.values() for _, net, _ in inserts}
 UNSET = re.compile(rf"(?i)^xdut\.({'|'.join(sorted(OWN_NETS))})$|^xdut\.x\w+\.(\d+|m)$")
 
 
+def operating_nodes(run, name, code, netlist):
+    """The operating point's node voltages, for nodesets: [(node, value)]."""
+    log = run.ngspice(name, run.deck(f"operating point, code {code}",
+                                     f"{netlist}\n.control\nset numdgt=16\nop\nprint all\n.endc"), stepping=True)
+    nodes = [(node, value) for node, value in re.findall(rf"(?im)^(xdut\.[\w.]+)\s*=\s*({NUMBER})\s*$", log)
+             if not UNSET.match(node)]
+    if len(nodes) < 20:
+        raise rf.BenchError(f"the operating point of code {code} printed {len(nodes)} nodes")
+    return nodes
+
+
+def with_nodesets(nodes, attempt, label):
+    """attempt(nodeset lines) with nodesets on every node, and again where the operating point
+    fell back to a transient one: with nodesets on the top cell's nets alone, then with none and
+    10 pS from every node to ground. At ss_cold's code 0 vaux is held by picoamperes, and with
+    the drawn feed_bypass the deck with neither nodesets nor the shunts fell back too (design
+    notes)."""
+    tries = ((nodes, []), ([(n, v) for n, v in nodes if re.fullmatch(r"xdut\.\w+", n)], []),
+             ([], [".options rshunt=1e11"]))
+    for number, (keep, options) in enumerate(tries):
+        try:
+            return attempt("\n".join([f".nodeset v({node})={value}" for node, value in keep] + options))
+        except rf.BenchError as error:
+            if number == len(tries) - 1 or "transient op" not in str(error).lower() and "source stepping failed" not in str(error).lower():
+                raise
+            keep, options = tries[number + 1]
+            print(f"{label}: {error}; again with {len(keep)} nodesets {' '.join(options)}", file=sys.stderr)
+
+
 def simulate(run, code, top_text, noise=True):
     """Run one code's decks; return its Block. noise=False leaves out .noise and the passives
     (the trim search needs neither)."""
     netlist = circuit(code, top_text)
     # Sweeps and .ac start from nodesets at the operating point: from scratch, some codes at
     # ss_cold found no operating point but ngspice's transient fallback (design notes).
-    log = run.ngspice(f"model_op_{code}", run.deck(f"model operating point, code {code}",
-                                                   f"{netlist}\n.control\nset numdgt=16\nop\nprint all\n.endc"), stepping=True)
-    nodes = [(name, value) for name, value in re.findall(rf"(?im)^(xdut\.[\w.]+)\s*=\s*({NUMBER})\s*$", log)
-             if not UNSET.match(name)]
-    if len(nodes) < 20:
-        raise rf.BenchError(f"the operating point of code {code} printed {len(nodes)} nodes")
+    nodes = operating_nodes(run, f"model_op_{code}", code, netlist)
     probes = " ".join(f"i(v.xdut.{probe(d)})" for d in DEVICES)
     # every plot is destroyed once written: kept, a code's thousand analyses held 3.4 GB, and eight
     # samples side by side ran out of memory
     control = [f"op\nprint {probes}", *(sweep_lines(code, d) for d in DEVICES), ac_lines(code),
                *(charge_lines(code, charges) for charges in CHARGES)]
     noise_control = f"noise v(rfout) vs lin 1 {F0:.6g} {F0:.6g}\nsetplot noise1\nwrite noise_{code}.raw"
-    # Nodesets on every node make most operating points converge at once; where one fell back
-    # to the transient operating point (ss_cold, code 0), the decks run again with nodesets on
-    # the top cell's nets alone, then with none and 10 pS from every node to ground: at ss_cold's
-    # code 0 vaux is held by picoamperes, and with the drawn feed_bypass the deck with neither
-    # nodesets nor the shunts fell back too (design notes).
-    tries = ((nodes, []), ([(n, v) for n, v in nodes if re.fullmatch(r"xdut\.\w+", n)], []),
-             ([], [".options rshunt=1e11"]))
-    for attempt, (keep, options) in enumerate(tries):
-        nodeset = "\n".join([f".nodeset v({name})={value}" for name, value in keep] + options)
-        try:
-            log = run.ngspice(f"model_{code}", run.deck(f"model block simulations, code {code}",
-                                                        f"{netlist}\n{nodeset}\n.control\n" + "\n".join(control) + "\n.endc"), stepping=True)
-            # .noise of the same netlist, for its total beside the model's sum (a deck of its own:
-            # the noise plot is named only after the plots before it)
-            if noise:
-                run.ngspice(f"model_noise_{code}", run.deck(f"model .noise, code {code}",
-                            f"{netlist}\n{nodeset}\n.control\n{noise_control}\n.endc"), stepping=True)
-                run.ngspice(f"model_passives_{code}", run.deck("model passives alone", passives_deck(code)))
-            break
-        except rf.BenchError as error:
-            if attempt == len(tries) - 1 or "transient op" not in str(error).lower() and "source stepping failed" not in str(error).lower():
-                raise
-            keep, options = tries[attempt + 1]
-            print(f"model code {code}: {error}; again with {len(keep)} nodesets {' '.join(options)}", file=sys.stderr)
+
+    def attempt(nodeset):
+        run.ngspice(f"model_{code}", run.deck(f"model block simulations, code {code}",
+                                              f"{netlist}\n{nodeset}\n.control\n" + "\n".join(control) + "\n.endc"), stepping=True)
+        # .noise of the same netlist, for its total beside the model's sum (a deck of its own:
+        # the noise plot is named only after the plots before it)
+        if noise:
+            run.ngspice(f"model_noise_{code}", run.deck(f"model .noise, code {code}",
+                        f"{netlist}\n{nodeset}\n.control\n{noise_control}\n.endc"), stepping=True)
+            run.ngspice(f"model_passives_{code}", run.deck("model passives alone", passives_deck(code)))
+
+    with_nodesets(nodes, attempt, f"model code {code}")
     return read_block(run, code, noise)
 
 

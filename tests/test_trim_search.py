@@ -55,13 +55,20 @@ def test_rule_does_not_depend_on_the_order_of_the_codes():
     assert search.rule_code(points(PEAKED)[::-1]) == 9
 
 
-def test_rule_refuses_a_missing_or_repeated_code_a_g3_that_never_cancels_and_no_main_stage():
+def test_rule_takes_the_nearest_code_when_none_cancels():
+    # half the current a code, as with a replica of twice its width: the ratio tops out at 3.2
+    short = [0.0, 0.30, 0.40, 0.45, 0.47, 0.48, 0.49, 0.495, 0.497, 0.496, 0.494, 0.49, 0.485, 0.48, 0.475, 0.47]
+    assert search.rule_code(points(short)) == 8
+    assert search.rule_code(points(short)[::-1]) == 8
+
+
+def test_rule_refuses_a_missing_or_repeated_code_a_g3_never_positive_and_no_main_stage():
     with pytest.raises(rf.BenchError, match="every code once"):
         search.rule_code(points(PEAKED)[:-1])
     with pytest.raises(rf.BenchError, match="every code once"):
         search.rule_code(points(PEAKED) + points(PEAKED)[:1])
-    with pytest.raises(rf.BenchError, match="no code cancels"):
-        search.rule_code(points([0.1] * 16))
+    with pytest.raises(rf.BenchError, match="positive at no code"):
+        search.rule_code(points([-0.1] * 16))
     with pytest.raises(rf.BenchError, match="no main stage"):
         search.rule_code(points(RISING, (0.0, 0.09, -0.047, 0.0, 0.0)))
 

@@ -7,8 +7,6 @@ trim/codes.csv from its choices (--write)."""
 import argparse
 import csv
 import math
-import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -66,26 +64,12 @@ def sweep_code(run, code, top):
     """M1's and M3's sweeps at one code, from nodesets at its operating point as the model's
     decks do (at ss_cold's code 0 the operating point needs them)."""
     netlist = decks.circuit(code, top)
-    log = run.ngspice(f"rule_op_{code}", run.deck(f"rule operating point, code {code}",
-                                                  f"{netlist}\n.control\nset numdgt=16\nop\nprint all\n.endc"), stepping=True)
-    nodes = [(name, value) for name, value in re.findall(rf"(?im)^(xdut\.[\w.]+)\s*=\s*({decks.NUMBER})\s*$", log)
-             if not decks.UNSET.match(name)]
-    if len(nodes) < 20:
-        raise rf.BenchError(f"the operating point of code {code} printed {len(nodes)} nodes")
+    nodes = decks.operating_nodes(run, f"rule_op_{code}", code, netlist)
     probes = " ".join(f"i(v.xdut.{decks.probe(d)})" for d in RULE_DEVICES)
     control = "\n".join([f"op\nprint {probes}", *(decks.sweep_lines(code, d) for d in RULE_DEVICES)])
-    tries = ((nodes, []), ([(n, v) for n, v in nodes if re.fullmatch(r"xdut\.\w+", n)], []),
-             ([], [".options rshunt=1e11"]))
-    for attempt, (keep, options) in enumerate(tries):
-        nodeset = "\n".join([f".nodeset v({name})={value}" for name, value in keep] + options)
-        try:
-            log = run.ngspice(f"rule_{code}", run.deck(f"rule sweeps, code {code}",
-                                                        f"{netlist}\n{nodeset}\n.control\n{control}\n.endc"), stepping=True)
-            break
-        except rf.BenchError as error:
-            if attempt == len(tries) - 1 or "transient op" not in str(error).lower() and "source stepping failed" not in str(error).lower():
-                raise
-            print(f"rule code {code}: {error}; again with {len(tries[attempt + 1][0])} nodesets", file=sys.stderr)
+    log = decks.with_nodesets(nodes, lambda nodeset: run.ngspice(
+        f"rule_{code}", run.deck(f"rule sweeps, code {code}", f"{netlist}\n{nodeset}\n.control\n{control}\n.endc"),
+        stepping=True), f"rule code {code}")
     current, g = {}, {}
     for device in RULE_DEVICES:
         current[device.name] = rf.measured(log, f"i(v.xdut.{decks.probe(device)})")
@@ -131,12 +115,17 @@ def past_peak(points):
 
 def rule_code(points):
     """The code the rule tables: the first whose M3 g3 reaches CANCEL_RATIO x |e1|, and not
-    before the first code past M3's g3 peak."""
+    before the first code past M3's g3 peak; where none reaches it, the code of the largest ratio."""
     table = by_code(points)
-    reached = [code for code in CODES if cancel_ratio(table[code]) >= CANCEL_RATIO]
+    ratios = {code: cancel_ratio(table[code]) for code in CODES}
+    if not max(ratios.values()) > 0:
+        raise rf.BenchError("M3's g3 is positive at no code: nothing to cancel with")
+    reached = [code for code in CODES if ratios[code] >= CANCEL_RATIO]
     if not reached:
-        best = max(cancel_ratio(point) for point in points)
-        raise rf.BenchError(f"M3's g3 reaches {best:.2f} x |e1| at most, under {CANCEL_RATIO}: no code cancels")
+        # a replica or DAC that falls short still gets the code nearest cancellation
+        nearest = max(CODES, key=lambda code: ratios[code])
+        print(f"no code reaches {CANCEL_RATIO} x |e1|: the largest ratio is {ratios[nearest]:.2f}, at code {nearest}")
+        return nearest
     return max(reached[0], past_peak(points) or CODES[0])
 
 

@@ -16,7 +16,7 @@ their own (DRC, LVS, extraction), and every RF row is read on their extraction.
  RFIN (50 ohm port)                              VDD --+-- Ld 2 nH (Q=8) || tank MIM || Rld 430 ohm
    |                                                   |
    Cb 10 pF (MIM, DC block)                            d ------------------ sf_buf ---> RFOUT (150 fF)
-   |                                                   |             (drawn: NMOS follower, 160 ohm sink)
+   |                                                   |             (drawn: NMOS follower 450/0.15 um, 127 ohm sink)
    Lg 7.2 nH (Q=8)                                     |
    |                             +==================== | ======= drawn core ==================+
    g1 ---+-- Rb1 250 k - vg1 <---| bias_mirror        M2 cascode 256 um, gate vcas (Rcas, 5 pF) |
@@ -34,7 +34,7 @@ their own (DRC, LVS, extraction), and every RF row is read on their extraction.
  beta_ref (constant-gm, start-up) -> bias_mirror -> vg1, vcas, dac4's unit current
  beta_ref's itim -> feed_bypass: pass gates across Rb1 and Rb3, closed from power-up or pd's fall until its timer runs out
  pd -> beta_ref (start-up and loop off, makes pdb) -> bias_mirror (mirror gates to their off rails, vg1 and vcas
-       to VSS), sf_buf (sink open), feed_bypass (timer reset, pass gates closed)
+       to VSS), sf_buf (sink open, RFOUT pulled to VDD), feed_bypass (timer reset, pass gates closed)
  beta_ref, sf_buf and feed_bypass are drawn too, each a cell of its own beside the core.
  Not drawn: the top cell, whose wiring between the leaves is estimated (eight wire loads), the
  lumped inductors, the MIMs (Cb, Cc, Cbt, Ccas, tank, decoupling) and the resistors (Rb1, Rb3
@@ -59,7 +59,7 @@ The top cell's pins are these.
 | pin | function |
 |---|---|
 | `rfin` | 50 ohm RF input, DC-blocked inside |
-| `rfout` | follower output into the mixer's gm input (150 fF) |
+| `rfout` | follower output into the mixer's gm input (150 fF); held at VDD in power-down, so the mixer must tolerate VDD at its gate or be off while pd is high |
 | `t0` to `t3` | static trim code, LSB `t0`, tied to VDD or VSS through 1 kohm or more |
 | `pd` | power-down, active high, CMOS levels; held high until VDD is within its range (datasheet, section 6) |
 | `vdd`, `vss` | 1.08 to 1.32 V supply; ground and substrate |
@@ -77,48 +77,55 @@ passives and wiring between the leaves are not drawn; mds_benefit and mds_gain_d
 **schematic**, as the specification sets them. Each row is the worst over its corners (tt;
 ss_cold = ss, 1.08 V, -40 C, wcs passives; ff_hot = ff, 1.32 V, 85 C, bcs passives) and, for
 the small-signal rows, over -40, 27 and 85 C at each corner; every RF row is taken after trim
-(trim/codes.csv: tt 10, ss_cold 5, ff_hot 15).
+(trim/codes.csv: tt 10, ss_cold 8, ff_hot 9). The run is SIGNOFF OPEN on im3_slope_tt alone,
+the row shown out of reach; the fresh-clone CI of the same tree gives the same figures.
 
 | row | limit | worst (range) | where | status |
 |---|---|---|---|---|
-| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.26 dB (13.26 to 14.35) | ss_cold, 85 C | met, extracted |
-| noise figure, 2.44 GHz | <= 4.5 dB | 3.35 dB (2.23 to 3.35) | ss_cold, 85 C | met, extracted |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -15.6 dB (-17.7 to -15.6) | ff_hot, -40 C | met, extracted |
-| stability mu, 0.1 to 10 GHz | > 1 | 1.44 (1.44 to 1.70) | ff_hot, -40 C | met, extracted |
-| IIP3, -25 dBm tones, worse side | >= -6 dBm | 1.91 dBm (1.91 to 10.67) | ss_cold | met, extracted |
-| IIP3 at tt over -30, -25, -20 dBm (im3_sweep) | | 10.95, 10.67, 6.98 dBm: least 6.98 | tt | printed, extracted |
-| two-tone numerical floor after 10 ns | <= -80 dBc | -108.0 dBc (-116.6 to -108.0) | ff_hot | met, extracted |
-| IM3 slope, -30/-25/-20 dBm (worst local), ss_cold and ff_hot | 2.7 to 3.3 dB/dB | 3.24 (3.20 to 3.24) | ss_cold | met, extracted |
-| IM3 slope at tt (im3_slope_tt) | 2.7 to 3.3 dB/dB | 4.90 | tt | **missed**, out of reach (three recorded attempts), pending |
-| MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.04 dB (11.52 against 4.48 dBm) | tt | met, schematic |
-| supply current (code 15, the most any code draws) | <= 14 mA | 11.79 mA | tt | met, extracted |
-| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.20 dB | tt | met, extracted |
-| function, same at every corner | >= 12 dB | 13.14 dB (13.14 to 14.42) | ss_cold | met, extracted |
+| gain, half EMF to RFOUT, 2.44 GHz | >= 12 dB | 13.19 dB (13.19 to 14.27) | ss_cold, 85 C | met, extracted |
+| noise figure, 2.44 GHz | <= 4.5 dB | 3.32 dB (2.26 to 3.32) | ss_cold, 85 C | met, extracted |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -15.4 dB (-18.0 to -15.4) | ff_hot, -40 C | met, extracted |
+| stability mu, 0.1 to 10 GHz | > 1 | 1.32 (1.32 to 1.67) | ff_hot, -40 C | met, extracted |
+| IIP3, -25 dBm tones, worse side | >= -6 dBm | 3.07 dBm (3.07 to 11.49) | ss_cold | met, extracted |
+| IIP3 at tt over -30, -25, -20 dBm (im3_sweep) | | 11.59, 11.49, 7.71 dBm: least 7.71 | tt | printed, extracted |
+| two-tone numerical floor after 10 ns | <= -80 dBc | -107.8 dBc (-118.8 to -107.8) | ff_hot | met, extracted |
+| IM3 slope, -30/-25/-20 dBm (worst local), ss_cold and ff_hot | 2.7 to 3.3 dB/dB | 3.26 (2.88 to 3.26) | ff_hot | met, extracted |
+| IM3 slope at tt (im3_slope_tt) | 2.7 to 3.3 dB/dB | 4.80 | tt | **missed**, out of reach (three recorded attempts), pending |
+| MDS benefit, IIP3 over aux gate grounded | >= 6 dB | 7.47 dB (11.70 against 4.23 dBm) | tt | met, schematic |
+| supply current (code 15, the most any code draws) | <= 14 mA | 12.66 mA | tt | met, extracted |
+| function_tt, gain of a -40 dBm tone from power-up | >= 12 dB | 14.14 dB | tt | met, extracted |
+| function, same at every corner | >= 12 dB | 13.03 dB (13.03 to 14.14) | ss_cold | met, extracted |
 | start-up, 20 us ramp | <= 5 us | 0 us (settled before VDD reached 95%) | all | met, extracted |
 | DAC DNL, 20 mismatch samples | <= 0.5 LSB | 0.043 LSB | tt | met, extracted |
-| stretch: IIP3 at typical | >= 2 dBm | 10.67 dBm | tt | met, extracted |
-| stretch: model IIP3 at typical, -25 dBm a tone (model_iip3_typ) | | 10.43 dBm (cubic limit 9.55) | tt | printed, model |
-| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (1.60 to 2.75 dBm) | ss_cold | met, model |
-| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 0.24 dB (10.43 against 10.67 dBm) | tt | met, model against extracted |
+| stretch: IIP3 at typical | >= 2 dBm | 11.49 dBm | tt | met, extracted |
+| stretch: model IIP3 at typical, -25 dBm a tone (model_iip3_typ) | | 11.30 dBm (cubic limit 10.20) | tt | printed, model |
+| stretch: model IIP3 >= -8 dBm, 40 samples at ss_cold (iip3_yield) | >= 90% | 100% (2.51 to 4.18 dBm) | ss_cold | met, model |
+| goal: model IIP3 within 2 dB of two_tone at tt (model_iip3_error_db) | <= 2 dB | 0.19 dB (11.30 against 11.49 dBm) | tt | met, model against extracted |
 | project: trim table current | = 1 | 1 | all | met, extracted |
-| project: gain delta, trimmed vs aux off | within 0.5 dB | 0.36 dB | tt | met, schematic |
-| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 8.33 dBm (8.33 to 14.59) | tt | met, extracted |
-| project: two-tone floor after 10 ns (iip3_floor_settled) | <= -100 dBc | -108.0 dBc | ff_hot | met, extracted |
-| project: function's gain against the settled circuit's .ac | within 0.5 dB | -0.33 dB (-0.33 to +0.06) | ss_cold | met, extracted |
-| project: function's supply current against the settled op | within 5% | -1.75% (-1.75 to +0.03) | ff_hot | met, extracted |
+| project: tabled code against the recorded sweep of every code (trim_near_best) | = 1 | 1 | all | met, extracted |
+| project: gain delta, trimmed vs aux off | within 0.5 dB | 0.35 dB | tt | met, schematic |
+| project: IIP3 of 8 mismatch samples at the tabled code | >= -6 dBm | 8.71 dBm (8.71 to 12.70) | tt | met, extracted |
+| project: two-tone floor after 10 ns (iip3_floor_settled) | <= -100 dBc | -107.8 dBc | ff_hot | met, extracted |
+| project: function's gain against the settled circuit's .ac | within 0.5 dB | -0.35 dB (-0.35 to +0.05) | ss_cold | met, extracted |
+| project: function's supply current against the settled op | within 5% | -1.68% (-1.68 to +0.02) | ff_hot | met, extracted |
 | project: start-up reaches the conducting point | 0.9 to 1.1 | 1.00 | all | met, extracted |
 | project: start-up after a 200 ns ramp | <= 1 us | 0.48 us | ff_hot | met, extracted |
-| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.22 dB (2.91 against 3.13 dBm) | tt | met, model against extracted |
-| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 2.08 dBm (2.08 to 10.43) | ss_cold | met, model |
-| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.79 dB (2.36 to 2.79; .noise 2.49 to 2.79) | ff_hot | met, model |
-| project: supply current in power-down, 2 us after pd rises (pd_idd) | <= 1 uA | 0.016 uA | tt | met, extracted |
-| project: the same at every corner (pd_idd_leakage) | <= 10 uA | 0.69 uA (0.006 to 0.69) | ff_hot | met, extracted |
-| project: wake-up, pd pulse and sequenced 20 us ramp (wake_up) | <= 2 us | 0.48 us (0.40 to 0.48) | ss_cold | met, extracted |
-| project: gain of a -40 dBm tone after power-up, power-down and wake-up (pd_cycle) | >= 12 dB | 14.30 dB (settled 14.30) | tt | met, extracted |
+| project stretch: supply current at code 15 at every corner (idd_corners) | <= 18 mA | 18.65 mA (8.12 to 18.65) | ff_hot | **missed**, extracted, pending |
+| project goal: model at code 0, auxiliary path off (model_code0_error_db) | <= 1 dB | 0.21 dB (2.94 against 3.15 dBm) | tt | met, model against extracted |
+| project stretch: IIP3 at the tabled code over code 0 at every corner (mds_corners) | >= 3 dB | 0.48 dB (tt 8.34, ss_cold 2.78, ff_hot 0.48) | ff_hot | **missed**, extracted, pending |
+| project stretch: model IIP3 at every corner (model_iip3) | >= -6 dBm | 3.04 dBm (3.04 to 11.30) | ss_cold | met, model |
+| project stretch: model NF from per-device contributions (model_nf) | <= 4.5 dB | 2.84 dB (2.37 to 2.84; .noise 2.47 to 2.87) | ff_hot | met, model |
+| project: supply current in power-down, 2 us after pd rises (pd_idd) | <= 1 uA | 0.013 uA | tt | met, extracted |
+| project: the same at every corner (pd_idd_leakage) | <= 10 uA | 0.71 uA (0.0015 to 0.71) | ff_hot | met, extracted |
+| project stretch: RFOUT 2 us after pd rises, 150 fF (rfout_pd) | | VDD: 1.20 V (1.08 to 1.32) | all | printed, extracted |
+| project: wake-up, 2.2 us and 100 us pd pulses and sequenced 20 us ramp (wake_up) | <= 2 us | 0.48 us (0.41 to 0.48) | ss_cold | met, extracted |
+| project: gain of a -40 dBm tone after power-up, power-down and wake-up (pd_cycle) | >= 12 dB | 14.27 dB (settled 14.27) | tt | met, extracted |
 
 Each drawn leaf is signed off in its own configuration (kind analog): zero DRC errors in the kit's
 deck (main and extra rules), an LVS match, and one row on the block alone, on its extraction at the
-three corners (same run):
+three corners. The figures are from each leaf's own sign-off; sf_buf's from `signoff run
+signoff/sf_buf.toml` of 2026-12-25 on the redrawn cell (SIGNOFF PASS), the others from their last
+runs, whose cells this work did not change; CI runs every one of them again.
 
 | leaf | row | limit | figures | area |
 |---|---|---|---|---|
@@ -127,16 +134,16 @@ three corners (same run):
 | bias_mirror | replica current over I_REF | 10 to 12 | 10.67 to 11.51 | 15819 um2 |
 | dac4 | worst DNL, 20 samples a corner | <= 0.5 LSB | 0.038 LSB | 3941 um2 |
 | beta_ref | I_REF into bias_mirror's input | 12.2 to 31.8 uA | 12.87 to 30.30 uA | 11985 um2 |
-| sf_buf | gain into 150 fF at 2.44 GHz | -2.5 to -2.0 dB | -2.29 to -2.24 dB | 2322 um2 |
+| sf_buf | gain into 150 fF at 2.44 GHz; its own IM3, two tones at d's -20 dBm level | -2.55 to -2.05 dB; <= -49 dBc | -2.34 to -2.30 dB; -53.8 to -49.2 dBc | 2871 um2 |
 | feed_bypass | pd falling to the pass gates open | 0.3 to 1.5 us | 0.363 to 0.958 us | 1395 um2 |
 
 The planted faults are caught: two of dac4's bit weights swapped (in its schematic and layout
 alike) fail dac_mismatch; M3r's finger count slipped from 46 to 92 (schematic and layout alike)
-halves the replica ratio and fails trim_table, whose search reads M3's current from the model's
-block simulations; one dac4 unit wired to the wrong bit in the layout fails dac4's LVS; sf_buf's
-sink switch gated by pd in place of pdb draws milliamps in power-down and fails pd_idd. What
-is not met or not built yet is in `signoff/pending`, printed by CI. Recorded runs are in `runs/`
-(README there): the code sweeps with the IM3 slopes (`make trim-slopes`), the attempts at
+halves the replica ratio and fails trim_table, since the trim search then finds no code whose M3
+g3 reaches the rule's ratio and takes code 15, the nearest; one dac4 unit wired to the wrong bit
+in the layout fails dac4's LVS; sf_buf's sink switch gated by pd in place of pdb draws milliamps
+in power-down and fails pd_idd. What is not met or not built yet is in `signoff/pending`, printed by CI. Recorded runs
+are in `runs/` (README there): the code sweeps with the IM3 slopes (`make trim-slopes`), the attempts at
 im3_slope, the crossings (`make crossings`), the model at every code (`make trim`), the datasheet's
 curves (`make curves`), the bias nodes through a two-tone run before and after the slow gate feeds
 (`make bias-drift`), IIP3 over temperature and at code 0 (`make iip3-temp`), the band of M3's current that

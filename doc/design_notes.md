@@ -169,7 +169,7 @@ netlist, and not kept.
   7.07. The trim measures M3's current, so the table absorbs it; lna_aux's own row holds the drain
   at vb to read the drawn ratio.
 
-## The trim target follows temperature
+## The trim target follows temperature (the rule before R19)
 - The two-tone optimum and the cubic codes lie at different M3 currents at each corner
   (runs/trim_slopes.csv, extracted). The first rule, 0.45 mA at 27 C times (T / 300 K)^4
   (0.16 mA at ss_cold, 0.91 mA at ff_hot), was calibrated on the record of the circuit before
@@ -193,11 +193,10 @@ netlist, and not kept.
   through its own pin, outside the probe.
 
 ## The crossings (make crossings)
-- Every limit of the specification met at the six crossings (runs/crossings.csv, extracted); the
-  supply current, bounded at typical only, reads 15.7 mA at ff, 1.08 V, 85 C and 14.1 mA at ff with
-  wcs passives (code 15: the constant-gm reference and M1's velocity saturation). The trim bench
-  there shows
-  M1's current following the inductors' DC resistance: 8.3 mA with a tenth and 6.0 mA with the
+- Every limit of the specification met at the six crossings (runs/crossings.csv, `make crossings`
+  of 2026-12-25, extracted). The supply current, bounded at typical only, reads 16.07 mA at ff,
+  1.08 V, 85 C and 14.93 mA at ff with wcs passives (code 15: the constant-gm reference and M1's
+  velocity saturation). The trim bench there shows M1's current following the inductors' DC resistance: 8.3 mA with a tenth and 6.0 mA with the
   whole of the 2.44 GHz loss, against 7.0 mA nominal, since bias_mirror's RS1 replicates the nominal
   drop. Left open: a replica of L1 + L2's DC resistance is not to be had on chip.
 
@@ -335,9 +334,9 @@ netlist, and not kept.
   and mds_benefit (a binding row, 7.42 dB at code 10 on the bench's own figure) falls to nothing.
   The table is not changed for a rule that turns the linearizer off at typical; the choice
   between im3_slope and mds_benefit at tt is for the design review (DR-11).
-- What stands: the table keeps the temperature-scaled M3-current target; the trim bench prints
-  the model's IIP3 at the tabled code, the model's own rule and its code (model_code), and writes
-  both per code (runs/model_codes.csv).
+- What stands: the table kept the temperature-scaled M3-current target until the rule from DC
+  sweeps (R19); the trim bench prints the model's IIP3 at the tabled code, the model's own rule
+  and its code (model_code), and writes both per code (runs/model_codes.csv).
 
 ## The replica fault needed an upward slip
 - What failed: M3r typed as 23 or 22 fingers (half) could not be drawn: with 11 or 12 fingers a
@@ -628,6 +627,69 @@ netlist, and not kept.
 - Fix: a 50 MHz pacer, whose largest step after the fall is 1.6 ns. The bench fails a run whose
   step after the fall exceeds 2 ns. Halving every step moved the long case's wake-up from 0.3751
   to 0.3738 us at tt.
+
+## The trim rule from DC sweeps (R19, DR-24)
+- What failed: the current target, 0.44 mA at 27 C times (T / 300 K)^6, was a fit through two
+  corners' two-tone results. It tabled ff_hot and every fast-hot crossing at code 15, where MDS
+  lost 1.6 dB against code 0 at ff_hot (R19). A first DC rule, the first code whose M3 g3 lies
+  within 3% of its largest over the span, tabled ss_cold at 13 and ff_hot at 6. On the new
+  follower's record those read slopes of 3.876 and 3.830, so both would fail im3_slope.
+- What the DC figures show (bench trim, the model's DC sweeps of M1 and M3 at each code,
+  extracted): M1's g1 to g3 move under 3% over the codes. M3's g3 rises over the whole span at tt
+  and ss_cold (0.557 and 0.648 A/V^3 at codes 10 and 8). At ff_hot it peaks at code 8 (0.492)
+  and falls after it. No figure of M3 alone (its g3 against its plateau, or its inversion level
+  g3 I^2 / g1^3) orders the three corners as the record does. The cubic codes lie at weaker
+  inversion at ss_cold than at tt, and at ff_hot only past M3's g3 peak.
+- Rule (trim/search.py): the main stage's third order is M1's g3 less the g2 term that its
+  degeneration rebuilds at 2w, |e1| = |g3 - 2 g2^2 / (3 g1)|. That is the MDS expression with
+  the source network short at the tones' difference and well above 1/g1 at their sum. The rule
+  takes the first code whose M3 g3 reaches 3.45 |e1|, and not before the first code past M3's g3
+  peak where that peak lies inside the span. On the rising flank M3's g4 is positive, so its g3
+  follows its own gate swing. At ff_hot codes 1 to 8 read slopes of 0.63 to 3.83 there, with the
+  null at code 5 (10.18 dBm, slope 2.25), while codes 9 to 15 are cubic.
+- The constant 3.45 stands for the gates' drive ratio and phases, which the DC figures do not
+  hold. At 2.44 GHz M3's vgs swings 1.9 times M1's (an .ac run of the extracted circuit at tt,
+  codes 9 and 10, from a scratch copy of the trim bench's deck), so it is no bare cube of a
+  drive ratio. It was set once, on the schematic at tt, where mds_benefit takes its code. The
+  ratio reads 3.43 at code 9 and 3.48 at code 10 there (bench mds_benefit of the sign-off run of
+  2026-12-25), the same to two decimals on the extracted leaves (bench trim). Code 9 gives
+  5.22 dB of benefit on the schematic against 7.47 at code 10 (signoff sim of mds_benefit at tt,
+  2026-12-25, code 9 forced in a scratch copy of the bench). No other corner set it. At tt M3's
+  g3 sits on its plateau and moves 1.5% a code, so the rule cannot resolve tt's one-code shift
+  between the schematic and the drawn circuit (DR-24).
+- Table (`make trim`): tt 10, ss_cold 8, ff_hot 9, ff_hot_wcs 12, ff_lowv_hot 7, ss_cold_bcs 6,
+  ss_highv_cold 7, tt_ind_dc_tenth 9, tt_ind_dc_whole 10; no code at 0 or 15.
+- Judged on the record (runs/trim_slopes.csv, `make trim-slopes` of 2026-12-25 on the new
+  follower, extracted, -25 dBm):
+
+| corner | code | IIP3, slope | code 0 | best cubic code | sweep's best | trim_near_best |
+|---|---|---|---|---|---|---|
+| tt | 10 | 11.49 dBm, 4.80 | 3.15 | 15 (5.50) | 9 (12.75) | met (within one of the best) |
+| ss_cold | 8 | 3.07, 2.88 | 0.29 | 9 (3.55) | 15 (6.04, 4.09) | met |
+| ff_hot | 9 | 5.06, 3.26 | 4.58 | 9 (5.06) | 5 (10.18, 2.25) | met |
+| ff_hot_wcs | 12 | 6.30, 3.61 | 5.04 | 1 (4.33) | 8 (10.83) | missed |
+| ff_lowv_hot | 7 | 5.26, 3.46 | 1.11 | 4 (4.66) | 6 (5.59) | missed |
+| ss_cold_bcs | 6 | 2.58, 3.16 | -0.58 | 15 (3.82) | 11 (4.58) | missed (no code can meet it) |
+| ss_highv_cold | 7 | 2.78, 2.39 | 2.29 | 1 (2.74) | 15 (9.42) | missed |
+| tt_ind_dc_tenth | 9 | 10.04, 5.40 | 3.09 | 1 (3.65) | 10 (11.45) | missed |
+| tt_ind_dc_whole | 10 | 9.76, 4.34 | 3.12 | 13 (6.10) | 9 (12.80) | missed |
+
+- The three corners of the locked rows meet trim_near_best, and im3_slope holds at ss_cold and
+  ff_hot. At four of the six crossings the only cubic codes near the optimum are 0 to 2, where
+  M3 is all but off, or 13 to 15; near the MDS null the higher orders at -20 dBm bend the slope.
+  At ff_lowv_hot the best cubic code, 4, lies three codes under the rule's 7, on the rising side
+  of a shallow null (5.59 dBm at code 6). At ss_highv_cold the slope stays under 2.7 from code 2 to 14, while IIP3 climbs to 9.42 dBm at
+  15. At ss_cold_bcs the best cubic code is 15, which no table may hold, and 14 is not cubic. The
+  misses stand on the pending list with their codes. Meeting them would mean giving up the
+  cancellation that the rule exists for.
+- MDS's gain over code 0 (same record): tt +8.34, ss_cold +2.78, ff_hot +0.48 dB, and +0.49 to
+  +6.95 dB at the crossings; it is positive at every corner and crossing. The worst corner's IIP3
+  rose from 1.91 to 3.07 dBm. ss_cold's code 9 would gain 3.26 dB with a slope of 3.17, but a
+  ratio high enough to take it moves tt to code 11.
+- The DAC's step: the largest fall from a corner's best code to a neighbour is 2.99 dB at tt (9
+  to 8), 1.66 at ff_hot and 0.19 at ss_cold, and 3.04 dB at tt_ind_dc_whole (9 to 10). That one
+  crossing passes the plan's 3 dB a code. A finer step near the centre (M3r's ratio, or a fifth
+  bit) is not built; it stands on the pending list.
 
 ## Sizing figures of the blocks
 The reasons for the sizes, with the figures of the design runs that set them (schematic, first

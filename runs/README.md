@@ -3,9 +3,11 @@
 Made by make targets from signoff's own benches, committed with their generator named here;
 failures are recorded too. Each says whether it ran on the schematic or on the drawn leaves'
 extraction (fingers folded, make extract). "Seven leaves" means the final circuit, every leaf
-drawn and extracted, with the trim table of 2026-12-25 (tt 10, ss_cold 5, ff_hot 15). The first
-four entries are im3_slope's attempts on earlier circuits, and bias_drift_before.csv the run that
-located the bias drift; they describe the circuits they name.
+drawn and extracted, with the redesigned follower (450/0.15 um, 20 um rppd sink, the pull-up on
+pdb) and the trim table of the rule from DC sweeps (tt 10, ss_cold 8, ff_hot 9). The first four
+entries are im3_slope's attempts on earlier circuits, and bias_drift_before.csv the run that
+located the bias drift; they describe the circuits they name. The follower's before records
+describe the follower before its redesign.
 
 - `trim_sweep.csv`, `trim_sweep.log`: `make trim-sweep` (bench trim_sweep, `python3 -m trim.check
   --all`), two tones at -25 dBm at every code at tt, ss_cold and ff_hot; schematic, first circuit,
@@ -21,10 +23,13 @@ located the bias drift; they describe the circuits they name.
   coherent 50 ns window slid through a 310 ns two-tone run at -25 dBm, with each window's floor,
   at the tabled code and code 0. It located the drift (design notes, R9).
 - `trim_slopes.csv`, `trim_slopes.log`: `make trim-slopes`, seven leaves, 2026-12-25: IIP3 at
-  -25 dBm and each side's local IM3 slopes at every code and corner ('floor' where a product
-  stands within 10 dB of its run's floor). The trim target is calibrated on it, so its 'tabled'
-  column marks the table it ran with (tt 10, ss_cold 9, ff_hot 10); every code's figures are the
-  final circuit's.
+  -25 dBm and each side's local IM3 slopes at every code, at the three corners and the six
+  crossings ('floor' where a product stands within 10 dB of its run's floor). The trim bench's
+  row trim_near_best reads it. Its 'tabled' column marks trim/codes.csv's code. The runs
+  started while the table was being remade, so the log's tabled_code lines name the table that
+  each run began with. The crossings ran as three signoff sim processes side by side (two with
+  --out build/signoff/xts2 and xts3); the lines of ff_lowv_hot and ss_highv_cold are their
+  benches' own command.log, since their process was stopped after them.
 - `model_codes.csv`: `make trim` (bench trim, `python3 -m trim.search --bench`), seven leaves,
   2026-12-25: the model at every code and corner (M1's and M3's currents and g1 to g3, the model's
   IIP3 at -25 dBm of both sides and its predicted IM3 slope).
