@@ -77,8 +77,9 @@ passives and wiring between the leaves are not drawn; mds_benefit and mds_gain_d
 **schematic**, as the specification sets them. Each row is the worst over its corners (tt;
 ss_cold = ss, 1.08 V, -40 C, wcs passives; ff_hot = ff, 1.32 V, 85 C, bcs passives) and, for
 the small-signal rows, over -40, 27 and 85 C at each corner; every RF row is taken after trim
-(trim/codes.csv: tt 10, ss_cold 8, ff_hot 9). The run is SIGNOFF OPEN on im3_slope_tt alone,
-the row shown out of reach; the fresh-clone CI of the same tree gives the same figures.
+(trim/codes.csv: tt 10, ss_cold 8, ff_hot 9). The fresh-clone CI of 2026-12-25 gave the same
+figures: rosds SIGNOFF OPEN on im3_slope_tt alone, the row shown out of reach, its three planted
+faults caught, and every leaf SIGNOFF PASS (15 min on 8 cores).
 
 | row | limit | worst (range) | where | status |
 |---|---|---|---|---|
@@ -125,7 +126,8 @@ Each drawn leaf is signed off in its own configuration (kind analog): zero DRC e
 deck (main and extra rules), an LVS match, and one row on the block alone, on its extraction at the
 three corners. The figures are from each leaf's own sign-off; sf_buf's from `signoff run
 signoff/sf_buf.toml` of 2026-12-25 on the redrawn cell (SIGNOFF PASS), the others from their last
-runs, whose cells this work did not change; CI runs every one of them again.
+runs, whose cells this work did not change; the fresh-clone CI of 2026-12-25 read the same
+figures for every leaf.
 
 | leaf | row | limit | figures | area |
 |---|---|---|---|---|
