@@ -49,10 +49,11 @@ def bench():
     rf.emit("cancel_ratio", search.cancel_ratio(search.by_code(points)[code]))
     rf.emit("cancel_ratio_below", search.cancel_ratio(search.by_code(points)[code - 1]))
     rf.emit("rule_seconds", rule_seconds)
-    try:
-        rf.emit("table_code", rf.trim_code(run.corner))
-    except rf.BenchError as error:
-        print(f"trim table: {error}")
+    table = search.table_code(run.corner)
+    if table is None:
+        print(f"trim table: no code for {run.corner}")
+    else:
+        rf.emit("table_code", table)
 
 
 if __name__ == "__main__":

@@ -231,8 +231,8 @@ def evaluate(run, code, top):
 
 
 def model_choice(rows):
-    cubic = [row for row in rows if row["slope"] is not None and SLOPE_BAND[0] <= row["slope"] <= SLOPE_BAND[1]]
-    return max(cubic, key=lambda row: row["iip3"].worst_dbm) if cubic else None
+    candidates = [row for row in rows if cubic(row["slope"])]
+    return max(candidates, key=lambda row: row["iip3"].worst_dbm) if candidates else None
 
 
 def search(run):
@@ -289,10 +289,11 @@ def bench():
     rf.emit("g3_m3", block.g("M3", 3))
     rf.emit("g3_m1", block.g("M1", 3))
     rf.emit("cancel_ratio", cancel_ratio(by_code(points)[code]))
-    if past_peak(points) is None:
+    peak = past_peak(points)
+    if peak is None:
         print("M3's g3 rises over the whole DAC span: no peak inside it")
     else:
-        rf.emit("g3_peak_past_code", past_peak(points))
+        rf.emit("g3_peak_past_code", peak)
     if chosen["iip3"] is not None:
         rf.emit("model_iip3_dbm", chosen["iip3"].worst_dbm)
     if chosen["slope"] is not None:
